@@ -1,0 +1,118 @@
+# ---------------------------------------------------------------------------
+# macro_bench.py  Read, write and supply measures of the whole macro
+# ---------------------------------------------------------------------------
+
+import numpy as np
+
+import schedule
+from waves import MeasureError, first_crossing, settled_at, supply_energy, value_at, average
+
+# Q is sampled this long before the next rising edge
+SAMPLE_AHEAD = 1e-9
+
+
+def q_vector(plot, bit):
+    return plot[f"q{bit}"]
+
+
+def cell_vector(plot, row, column):
+    return plot[f"xdut.xcore.xc{column}.xr{row}.q"]
+
+
+def clock_rise(plot, cycle):
+    vdd = value_at(plot.time, plot["vdd"], cycle.rise)
+    when = first_crossing(plot.time, plot["clk"], vdd / 2, cycle.start, cycle.stop, +1)
+    if when is None:
+        raise MeasureError(f"no clock edge in the cycle starting at {cycle.start:.4g} s")
+    return when
+
+
+def word_at(plot, when):
+    """Q as a 16-bit word, each bit decided at half the periphery supply."""
+    vdd = value_at(plot.time, plot["vdd"], when)
+    word = 0
+    for bit in range(schedule.BITS):
+        if value_at(plot.time, q_vector(plot, bit), when) > vdd / 2:
+            word |= 1 << bit
+    return word
+
+
+def bit_count(word):
+    return bin(word).count("1")
+
+
+def read_checks(plot, timeline, preset, q_preset):
+    """Bit errors and access time of every read.
+
+    Access runs from the clock's rising 50% to Q within 10% of its final rail,
+    taken on every bit that moves in that read.
+    """
+    errors = 0
+    access = []
+    previous = q_preset
+    for cycle, expected in schedule.expected_reads(timeline, preset):
+        sample = cycle.stop - SAMPLE_AHEAD
+        got = word_at(plot, sample)
+        errors += bit_count(got ^ expected)
+        edge = clock_rise(plot, cycle)
+        vdd = value_at(plot.time, plot["vdd"], sample)
+        for bit in range(schedule.BITS):
+            if ((got ^ expected) >> bit & 1) or not ((previous ^ expected) >> bit & 1):
+                continue
+            target = vdd if expected >> bit & 1 else 0.0
+            settled = settled_at(plot.time, q_vector(plot, bit), target, 0.1 * vdd, edge, sample)
+            # a bit right by half supply but outside its band is timed to the sample
+            access.append(max((settled if settled is not None else sample) - edge, 0.0))
+        previous = got
+    return errors, access
+
+
+def write_times(plot, timeline, preset, cell, ws):
+    """Write time of every written cell, WS rising 50% to q past 90% of its swing.
+
+    A write whose node never crosses within its cycle is counted and timed to
+    the end of the cycle, so the figure can only be too small by being absent.
+    """
+    words = list(preset)
+    times = []
+    incomplete = 0
+    for cycle in timeline.writes():
+        edge_vdd = value_at(plot.time, plot["vdd"], cycle.rise)
+        vdda = value_at(plot.time, plot["vdda"], cycle.rise)
+        for column in range(schedule.BITS):
+            if not cycle.mask >> column & 1:
+                continue
+            new = cycle.data >> column & 1
+            old = words[cycle.address] >> column & 1
+            if new == old:
+                continue
+            start = first_crossing(plot.time, ws(column), edge_vdd / 2, cycle.rise, cycle.stop, +1)
+            if start is None:
+                raise MeasureError(f"WS of column {column} never rises in the write at {cycle.rise:.4g} s")
+            level = 0.9 * vdda if new else 0.1 * vdda
+            node = cell(cycle.address, column)
+            done = first_crossing(plot.time, node, level, start, cycle.stop, +1 if new else -1)
+            if done is None:
+                incomplete += 1
+                done = cycle.stop
+            times.append(done - start)
+        words[cycle.address] = (words[cycle.address] & ~cycle.mask | cycle.data & cycle.mask) & schedule.ALL
+    return times, incomplete
+
+
+def read_energy(plot, timeline):
+    """Energy from VDD and VDDA over each read cycle, centred on its rising edge."""
+    energies = []
+    for cycle in timeline.reads():
+        start = cycle.rise - cycle.period / 2
+        stop = cycle.rise + cycle.period / 2
+        energy = supply_energy(plot.time, plot["vdd"], plot["vvdd#branch"], start, stop)
+        energy += supply_energy(plot.time, plot["vdda"], plot["vvdda#branch"], start, stop)
+        energies.append(energy)
+    return energies
+
+
+def supply_currents(plot, window):
+    i_vdd = -average(plot.time, plot["vvdd#branch"], window.start, window.stop)
+    i_vdda = -average(plot.time, plot["vvdda#branch"], window.start, window.stop)
+    return i_vdd, i_vdda

@@ -1,0 +1,23 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# retention.py  Read-back after the lowered array supply
+# ---------------------------------------------------------------------------
+
+import sys
+
+import macro_bench
+import schedule
+from report import main
+from waves import average
+
+
+def measure(plot):
+    timeline, preset, q_preset = schedule.retention()
+    errors, _ = macro_bench.read_checks(plot, timeline, preset, q_preset)
+    window = timeline.windows[0]
+    held = average(plot.time, plot["vdda"], window.start, window.stop)
+    return {"bit_errors": errors, "vdda_held_v": held}
+
+
+if __name__ == "__main__":
+    sys.exit(main(measure, "retention.raw"))

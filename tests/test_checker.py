@@ -1,0 +1,99 @@
+# ---------------------------------------------------------------------------
+# test_checker.py  Checkerboard measure on synthetic macro waveforms
+# ---------------------------------------------------------------------------
+
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+import checker
+import rawfile
+from macro_cases import LN10, MacroCase
+from rawwrite import truncate, write_raw
+
+SCRIPT = Path(checker.__file__)
+TAU = 0.2e-9
+
+
+def figures(tmp_path, case):
+    path = write_raw(tmp_path / "checker.raw", case.vectors())
+    return checker.measure(rawfile.read_plot(path))
+
+
+def test_known_access_and_write(tmp_path):
+    result = figures(tmp_path, MacroCase("checker", tau=TAU))
+    assert result["bit_errors"] == 0
+    assert result["t_access_ns"] == pytest.approx((1.0e-9 + TAU * LN10) * 1e9, rel=0.03)
+    assert result["t_write_ns"] == pytest.approx((0.3e-9 + TAU * LN10) * 1e9, rel=0.03)
+    assert result["write_incomplete"] == 0
+
+
+def test_read_energy(tmp_path):
+    # 1 pC from 1.8 V in each read plus 1 nA over a 50 ns cycle
+    result = figures(tmp_path, MacroCase("checker", tau=TAU))
+    assert result["e_read_pj"] == pytest.approx(1.8 + 1.8 * 1e-9 * 50e-9 * 1e12, rel=0.02)
+
+
+@pytest.mark.parametrize("slow_edge", [0, 1])
+def test_rising_and_falling_outputs(tmp_path, slow_edge):
+    # Q of every bit alternates, so the slow reads are all one polarity of Q
+    case = MacroCase("checker", tau=TAU,
+                     access=lambda index, bit: 2.5e-9 if (index + bit) % 2 == slow_edge else 1.0e-9)
+    result = figures(tmp_path, case)
+    assert result["t_access_ns"] == pytest.approx((2.5e-9 + TAU * LN10) * 1e9, rel=0.03)
+
+
+@pytest.mark.parametrize("slow", [(0, 3), (15, 12)])
+def test_worst_access_in_either_order(tmp_path, slow):
+    case = MacroCase("checker", tau=TAU,
+                     access=lambda index, bit: 3.0e-9 if (index, bit) == slow else 1.0e-9)
+    assert figures(tmp_path, case)["t_access_ns"] == pytest.approx((3.0e-9 + TAU * LN10) * 1e9, rel=0.03)
+
+
+@pytest.mark.parametrize("slow", [(0, 0), (15, 15), (7, 8)])
+def test_worst_write_in_either_order(tmp_path, slow):
+    case = MacroCase("checker", tau=TAU,
+                     write=lambda row, column: 1.5e-9 if (row, column) == slow else 0.3e-9)
+    assert figures(tmp_path, case)["t_write_ns"] == pytest.approx((1.5e-9 + TAU * LN10) * 1e9, rel=0.03)
+
+
+@pytest.mark.parametrize("first, last", [(2e-12, 1e-12), (1e-12, 2e-12)])
+def test_worst_energy_in_either_order(tmp_path, first, last):
+    case = MacroCase("checker", tau=TAU, leak=0.0,
+                     read_charge=lambda index: first if index == 0 else (last if index == 15 else 0.5e-12))
+    assert figures(tmp_path, case)["e_read_pj"] == pytest.approx(1.8 * 2, rel=0.02)
+
+
+def test_bit_error_counted(tmp_path):
+    case = MacroCase("checker", tau=TAU, flip_read={4: 0b101})
+    assert figures(tmp_path, case)["bit_errors"] == 2
+
+
+def test_incomplete_write_counted(tmp_path):
+    case = MacroCase("checker", tau=TAU, write=lambda row, column: 40e-9 if (row, column) == (3, 3) else 0.3e-9)
+    result = figures(tmp_path, case)
+    assert result["write_incomplete"] == 1
+    assert result["t_write_ns"] > 2
+
+
+def test_truncated_raw_fails(tmp_path):
+    path = write_raw(tmp_path / "checker.raw", MacroCase("checker", tau=TAU).vectors())
+    truncate(path, 0.7)
+    run = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path)], capture_output=True, text=True)
+    assert run.returncode != 0
+    assert "bit_errors" not in run.stdout
+
+
+def test_missing_raw_fails(tmp_path):
+    run = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path)], capture_output=True, text=True)
+    assert run.returncode != 0
+
+
+def test_script_prints_figures(tmp_path):
+    write_raw(tmp_path / "checker.raw", MacroCase("checker", tau=TAU).vectors())
+    run = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path)], capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    names = [line.split(" = ")[0] for line in run.stdout.splitlines()]
+    assert {"bit_errors", "t_access_ns", "t_write_ns", "e_read_pj"} <= set(names)
