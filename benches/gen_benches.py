@@ -11,6 +11,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "measure"))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "cells"))
+import gen_core  # noqa: E402
 import schedule  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -24,14 +26,26 @@ TITLES = {
     "halfsel": "Half-select slice of two columns and 16 rows",
 }
 
-# Output step: interpolated points keep the raw file small; 20 ps still
-# resolves a 100 ps edge to a few per cent.
+# Output step: the saved vectors are linearized to it, which keeps the raw
+# file small; 20 ps still resolves a 100 ps edge to a few per cent. The
+# largest internal step is set apart, because ngspice otherwise caps it at
+# the output step. The interp option is not used: it stops writing points
+# after the first long step in ngspice 45.
 STEP = {"checker": "20p", "address": "50p", "standby": "50p", "retention": "50p", "halfsel": "10p"}
+MAX_STEP = "2n"
+
+# The run goes on a little past the last cycle
+TAIL = 2e-9
 
 # Gate loads of the 14 columns left out of the slice, per row line
 OTHER_COLUMNS = 14
-WL_GATE = ("sky130_fd_pr__nfet_01v8_lvt", 0.6, 0.15)
-RWL_GATE = ("sky130_fd_pr__nfet_01v8", 0.6, 0.18)
+WL_GATE = ("sky130_fd_pr__nfet_01v8_lvt", 0.7, 0.15)      # MNA of krill_bitcell
+RWL_GATE = ("sky130_fd_pr__nfet_01v8", 0.42, 0.15)        # MNW of krill_bitcell
+ROW_WIRE_FF = gen_core.ROW_PIECE_FF * gen_core.COLUMNS
+WSG_GATE_P = ("sky130_fd_pr__pfet_01v8_hvt", 1.84, 0.15)   # XMPA and XMPE of krill_wsgate
+WSG_GATE_N = ("sky130_fd_pr__nfet_01v8", 2.34, 0.15)       # XMNA and XMNE of krill_wsgate
+WBLE_GATE_P = ("sky130_fd_pr__pfet_01v8_hvt", 1.26, 0.15)  # XMPE of krill_wbldrv
+WBLE_GATE_N = ("sky130_fd_pr__nfet_01v8", 0.84, 0.15)      # XMNE of krill_wbldrv
 
 # Sense latch node that follows Q
 Q_LATCH = "ql"
@@ -47,7 +61,8 @@ def pwl(events, stop):
         points.append((f"{when:.6g}", level))
         points.append((f"{when + schedule.EDGE:.6g}", new))
         level = new
-    points.append((f"{stop:.6g}", level))
+    if stop > events[-1][0] + schedule.EDGE:
+        points.append((f"{stop:.6g}", level))
     text = " ".join(f"{t} {'{vdd}' if v else '0'}" for t, v in points)
     return f"pwl({text})"
 
@@ -93,7 +108,7 @@ def header(name):
 
 
 def macro_deck(name, timeline, preset, q_preset, save_cells):
-    stop = timeline.time
+    stop = timeline.time + TAIL
     lines = header(name)
     lines += [".include macro/krill_macro.spice", ""]
     lines += [RULE, "* Supplies", RULE, "vvdd   vdd   0 {vdd}"]
@@ -132,17 +147,26 @@ def macro_deck(name, timeline, preset, q_preset, save_cells):
         saves += [f"xdut.xcore.ws{column}" for column in range(schedule.BITS)]
         saves += [f"xdut.xcore.xc{column}.xr{row}.q"
                   for row in range(schedule.WORDS) for column in range(schedule.BITS)]
-    lines += ["", ".options interp", "", ".control", "set num_threads=1", "set filetype=binary"]
+    lines += ["", ".control", "set num_threads=1", "set filetype=binary"]
     for index in range(0, len(saves), 8):
         lines.append("save " + " ".join(saves[index:index + 8]))
-    lines.append(f"tran {STEP[name]} {stop:.6g}")
+    lines.append(f"tran {STEP[name]} {stop:.6g} 0 {MAX_STEP}")
+    lines.append("linearize")
     lines.append(f"write {name}.raw")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
+def gate_load(name, net, model, width, length):
+    """A device whose gate stands for OTHER_COLUMNS gates, source and drain on its own rail."""
+    wide = width * OTHER_COLUMNS
+    rail = "vdd" if "pfet" in model else "0"
+    return (f"{name} {rail} {net} {rail} {rail} {model} w={wide:.3g} l={length} "
+            f"ad={wide * 0.29:.3g} as={wide * 0.29:.3g} pd={2 * (wide + 0.29):.3g} ps={2 * (wide + 0.29):.3g}")
+
+
 def halfsel_deck(timeline, preset):
-    stop = timeline.time
+    stop = timeline.time + TAIL
     lines = header("halfsel")
     lines += [RULE, "* Supplies", RULE,
               "vvdd   vdd   0 {vdd}", "vvdda  vdda  0 {vdda}", "vvddio vddio 0 {vdd}", ""]
@@ -163,21 +187,17 @@ def halfsel_deck(timeline, preset):
         lines.append(f"+ ws{column} wsdn{column} wbl{column} rbl{column} vdda 0 krill_col")
         lines.append(f"xsa{column} rbl{column} 0 0 out{column} vdd 0 krill_sense")
 
-    lines += ["", RULE, "* Other 14 columns as loads", RULE]
-    lines.append("* masked WS gates and WBL drivers on WSG and WBLE")
-    for column in range(2, 2 + OTHER_COLUMNS):
-        lines.append(f"xw{column} wsg 0 0 ws{column} wsdn{column} vdd 0 krill_wsgate")
-        lines.append(f"xwb{column} wble 0 0 wbl{column} vdd 0 krill_wbldrv")
-    lines.append("* one gate per row line, as wide as the 14 cells it stands for")
+    lines += ["", RULE, "* Other 14 columns as gate loads", RULE]
+    lines.append("* one gate per line, as wide as the 14 gates it stands for")
+    for net, (model, width, length) in (("wsg", WSG_GATE_P), ("wsg", WSG_GATE_N),
+                                        ("wble", WBLE_GATE_P), ("wble", WBLE_GATE_N)):
+        lines.append(gate_load(f"xg{net}{model[-3:]}", net, model, width, length))
+    lines.append("* and the whole row's wire")
     for row in range(schedule.WORDS):
-        model, width, length = WL_GATE
-        wide = width * OTHER_COLUMNS
-        lines.append(f"xgw{row} 0 wl{row} 0 0 {model} w={wide:.3g} l={length} "
-                     f"ad={wide * 0.29:.3g} as={wide * 0.29:.3g} pd={2 * (wide + 0.29):.3g} ps={2 * (wide + 0.29):.3g}")
-        model, width, length = RWL_GATE
-        wide = width * OTHER_COLUMNS
-        lines.append(f"xgr{row} 0 rwl{row} 0 0 {model} w={wide:.3g} l={length} "
-                     f"ad={wide * 0.29:.3g} as={wide * 0.29:.3g} pd={2 * (wide + 0.29):.3g} ps={2 * (wide + 0.29):.3g}")
+        lines.append(f"cwl{row} wl{row} 0 {ROW_WIRE_FF:.3g}f")
+        lines.append(f"crwl{row} rwl{row} 0 {ROW_WIRE_FF:.3g}f")
+        lines.append(gate_load(f"xgw{row}", f"wl{row}", *WL_GATE))
+        lines.append(gate_load(f"xgr{row}", f"rwl{row}", *RWL_GATE))
 
     lines += ["", RULE, "* Presets", RULE]
     lines += cell_presets(preset, "", (0, 1))
@@ -187,10 +207,11 @@ def halfsel_deck(timeline, preset):
     saves = ["clk", "vdd", "vdda", "ws0", "ws1"]
     saves += [f"xc{column}.xr{row}.{node}" for column in (0, 1)
               for row in range(schedule.WORDS) for node in ("q", "qb")]
-    lines += ["", ".options interp", "", ".control", "set num_threads=1", "set filetype=binary"]
+    lines += ["", ".control", "set num_threads=1", "set filetype=binary"]
     for index in range(0, len(saves), 8):
         lines.append("save " + " ".join(saves[index:index + 8]))
-    lines.append(f"tran {STEP['halfsel']} {stop:.6g}")
+    lines.append(f"tran {STEP['halfsel']} {stop:.6g} 0 {MAX_STEP}")
+    lines.append("linearize")
     lines.append("write halfsel.raw")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)

@@ -19,11 +19,11 @@ def run_folder(argv):
     return Path(folder)
 
 
-def load(folder, name):
+def load(folder, name, analysis):
     path = Path(folder) / name
     if not path.is_file():
         raise MeasureError(f"{path} is missing: the simulation wrote no raw file")
-    return read_plot(path)
+    return read_plot(path, analysis)
 
 
 def emit(figures):
@@ -31,11 +31,11 @@ def emit(figures):
         print(f"{name} = {value:.6g}")
 
 
-def main(measure, raw_name):
+def main(measure, raw_name, analysis="transient"):
     """Run measure(plot) on the raw file of the run folder and print its figures."""
     try:
         folder = run_folder(sys.argv)
-        figures = measure(load(folder, raw_name))
+        figures = measure(load(folder, raw_name, analysis))
     except (RawError, MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

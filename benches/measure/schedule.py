@@ -168,8 +168,8 @@ def address():
 
 
 STANDBY_PERIOD = 25e-9
-STANDBY_SETTLE = 500e-9
-STANDBY_SPAN = 500e-9
+STANDBY_SETTLE = 300e-9
+STANDBY_SPAN = 200e-9
 
 
 def standby():

@@ -9,16 +9,20 @@ class MeasureError(Exception):
     pass
 
 
+# slack on the ends of a run, for times summed from cycle lengths
+EPSILON = 1e-12
+
+
 def window(time, start, stop):
     if stop <= start:
         raise MeasureError(f"empty window {start} to {stop}")
-    if start < time[0] or stop > time[-1]:
+    if start < time[0] - EPSILON or stop > time[-1] + EPSILON:
         raise MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the run, {time[0]:.4g} to {time[-1]:.4g} s")
     return (time >= start) & (time <= stop)
 
 
 def value_at(time, wave, when):
-    if when < time[0] or when > time[-1]:
+    if when < time[0] - EPSILON or when > time[-1] + EPSILON:
         raise MeasureError(f"time {when:.4g} s lies outside the run")
     return float(np.interp(when, time, wave))
 

@@ -1,0 +1,44 @@
+# Design failures
+
+Each entry is a failure met while the first cut of the macro was built, with its cause and the fix that
+was taken. Figures are from the schematic in the block benches named.
+
+## 1. Half-select bump on a stored 0 under WL
+
+A stored 0 in a column masked during a write rose 191 mV at tt when its row's WL rose (benches/blocks/cell_write.sp).
+The charge held on node n and the WL coupling through a wide MNA caused it. MNA and MNB were narrowed to 0.7 um and
+MNL and MNF widened to 1.0 um, which brought the move to 82 mV at tt and 95 mV at ff_hot.
+
+## 2. Write of 1 stalled at ss_cold
+
+Q stopped near 0.75 V, the supply less the body-raised lvt threshold, just above the 0.63 V trip of the right
+inverter, so the cell did not flip (cell_write, ss_cold). A wide lvt MNR against the weak long MPR lowered the
+trip, and a minimum MNG lightened q. The write of 1 now takes 0.90 ns at ss_cold.
+
+## 3. Leakage of an lvt MNR
+
+The first lvt MNR at l=0.15 leaked 1.34 nA per cell holding 0 at ff_hot (benches/blocks/cell_leak.sp), which
+would have spent a third of the array budget. At l=0.18 it leaks 0.195 nA with the same write time.
+
+## 4. Model bin of a long hvt PMOS
+
+A pfet_01v8_hvt at w=0.42 and l=0.5 or l=0.6 fails the model's parameter check at ss ("Pclm is not
+positive"). Runs under signoff set ng_nomodcheck and would not have shown it. MPR uses l=0.25, and the delay
+chains use only l=0.25 and l=1.0.
+
+## 5. Write sequence out of order at ss_cold
+
+WSG rose before the far WL was high, and WBLE fell before WL was low (benches/blocks/periph_seq.sp, ss_cold).
+Inverter pairs at l=0.5 are slower at tt than at ss_cold relative to the decoder, so they did not track it.
+Every chain of krill_wsgen now uses l=0.25 and l=1.0 stages, which scale with the decoder by about 1.6 between
+tt and ss_cold, and every margin of the sequence is positive at the five corners.
+
+## 6. Slow edges out of the delay chains
+
+WSG rose in 210 ps at tt because weak long-channel stages drove the wide output gates. The last stage of each
+chain is a short l=0.15 inverter.
+
+## 7. WBL held off ground and slow to return
+
+The first write-bitline driver pulled WBL low through a NAND3 stack and held it at 338 mV during a write of 0,
+then took 0.43 ns to return high. WBL is now driven by one inverter behind a small NAND3.
