@@ -99,7 +99,7 @@ class MacroCase:
             current[inside] -= self.read_charge(index) / 1e-9
         for window in timeline.windows:
             if window.label in self.standby:
-                inside = (time >= window.start - 100e-9) & (time <= window.stop)
+                inside = (time >= window.start - 100e-9) & (time <= window.stop + 10e-9)
                 current[inside] = -self.standby[window.label]
         vectors["vvdd#branch"] = current
         vectors["vvdda#branch"] = np.zeros_like(time)

@@ -42,3 +42,18 @@ chain is a short l=0.15 inverter.
 
 The first write-bitline driver pulled WBL low through a NAND3 stack and held it at 338 mV during a write of 0,
 then took 0.43 ns to return high. WBL is now driven by one inverter behind a small NAND3.
+
+## 8. Delay-chain devices outside the ss model
+
+Three PMOS of the read delay chain in krill_ctrl were pfet_01v8_hvt at w=0.42 with l=0.5 and l=0.6, which the
+kit's ss model refuses ("Dsub is negative", "Pclm is not positive") when ngspice checks models. They are now
+w=0.84 at l=1.0 and l=0.5, and LEN opens 0.49 ns after the sense output at tt, 0.70 ns at ss_cold and 0.42 ns
+at ff_hot (benches/blocks/sense_read.sp).
+
+## 9. Read 1 lost at sf_cold
+
+The checker at sf_cold read 56 bits wrong, every one a stored 1 read as 0, in 7 of the 16 words (checker at
+sf_cold, schematic). The cells held their data, RBL fell by 1.25 ns and the sense output rose by 1.5 ns, and
+Q rose while LEN was high, but the latch fell back to 0 as LEN closed slowly (about 0.6 ns from top to
+bottom) at slow NMOS and fast PMOS. The block bench with modelled read stacks does not show it. This is not
+fixed yet, so the checkerboard and read-access rows stand on the pending list with their figures.
