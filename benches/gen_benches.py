@@ -30,9 +30,13 @@ TITLES = {
 # file small; 20 ps still resolves a 100 ps edge to a few per cent. The
 # largest internal step is set apart, because ngspice otherwise caps it at
 # the output step. The interp option is not used: it stops writing points
-# after the first long step in ngspice 45.
+# after the first long step in ngspice 45. The slice is integrated by Gear's
+# method with short steps: with the trapezoidal rule two mismatch samples at
+# ff_hot flipped every stored 0 of a column at once, in the clock-low phase
+# where nothing drives the cells, and Gear's method, a tenth of the step or a
+# tenth of reltol each removed the flip.
 STEP = {"checker": "20p", "address": "50p", "standby": "50p", "retention": "50p", "halfsel": "10p"}
-MAX_STEP = "2n"
+MAX_STEP = {"checker": "2n", "address": "2n", "standby": "2n", "retention": "2n", "halfsel": "0.25n"}
 
 # The run goes on a little past the last cycle
 TAIL = 2e-9
@@ -150,7 +154,7 @@ def macro_deck(name, timeline, preset, q_preset, save_cells):
     lines += ["", ".control", "set num_threads=1", "set filetype=binary"]
     for index in range(0, len(saves), 8):
         lines.append("save " + " ".join(saves[index:index + 8]))
-    lines.append(f"tran {STEP[name]} {stop:.6g} 0 {MAX_STEP}")
+    lines.append(f"tran {STEP[name]} {stop:.6g} 0 {MAX_STEP[name]}")
     lines.append("linearize")
     lines.append(f"write {name}.raw")
     lines += [".endc", ".end", ""]
@@ -204,13 +208,15 @@ def halfsel_deck(timeline, preset):
     for column in (0, 1):
         lines.append(f".ic v(xsa{column}.{Q_LATCH})=0 v(xsa{column}.{Q_LATCH_BAR})={{vdd}}")
 
+    lines += ["", ".options method=gear"]
+
     saves = ["clk", "vdd", "vdda", "ws0", "ws1"]
     saves += [f"xc{column}.xr{row}.{node}" for column in (0, 1)
               for row in range(schedule.WORDS) for node in ("q", "qb")]
     lines += ["", ".control", "set num_threads=1", "set filetype=binary"]
     for index in range(0, len(saves), 8):
         lines.append("save " + " ".join(saves[index:index + 8]))
-    lines.append(f"tran {STEP['halfsel']} {stop:.6g} 0 {MAX_STEP}")
+    lines.append(f"tran {STEP['halfsel']} {stop:.6g} 0 {MAX_STEP['halfsel']}")
     lines.append("linearize")
     lines.append("write halfsel.raw")
     lines += [".endc", ".end", ""]

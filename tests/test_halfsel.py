@@ -55,6 +55,14 @@ def test_flip_counts_full_swing(tmp_path):
     assert result["dv_max_mv"] == pytest.approx(VDD * 1e3, rel=0.01)
 
 
+def test_flip_with_the_clock_low_counts(tmp_path):
+    # a masked cell that flips before the edge belongs to that write, not to a later one
+    result = figures(tmp_path, HalfselCase(tau=TAU, flip=(6, 11, 1), flip_offset=-8e-9))
+    assert result["flips"] == 1
+    assert result["write_errors"] == 0
+    assert result["dv_max_mv"] == pytest.approx(VDD * 1e3, rel=0.01)
+
+
 def test_lost_write_counted(tmp_path):
     result = figures(tmp_path, HalfselCase(tau=TAU, lost_write=8))
     assert result["write_errors"] >= 1

@@ -12,8 +12,8 @@ import schedule
 from report import main
 from waves import MeasureError, value_at, window
 
-# reference level of each half-selected cell, taken this long before the edge
-REFERENCE_AHEAD = 1e-9
+# Each write cycle is watched whole, from its start with the clock low, so a
+# cell that moves before the edge or between writes is seen in its own cycle.
 
 
 def node(plot, row, column, name="q"):
@@ -35,7 +35,7 @@ def measure(plot):
 
     for index, cycle in enumerate(timeline.writes()):
         vdda = value_at(plot.time, plot["vdda"], cycle.rise)
-        before = cycle.rise - REFERENCE_AHEAD
+        before = cycle.start
         new_words = list(words)
         new_words[cycle.address] = (words[cycle.address] & ~cycle.mask | cycle.data & cycle.mask) & 0b11
         for row in range(schedule.WORDS):

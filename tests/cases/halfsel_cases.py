@@ -12,13 +12,14 @@ class HalfselCase:
     """Two columns of 16 cells; bumps are (write index, row, column, node, height),
     a triangle of that height on the node inside that write's cycle."""
 
-    def __init__(self, tau=0.2e-9, write=None, bumps=(), flip=None, lost_write=None):
+    def __init__(self, tau=0.2e-9, write=None, bumps=(), flip=None, lost_write=None, flip_offset=2e-9):
         self.timeline, self.preset, _ = schedule.halfsel()
         self.tau = tau
         self.write = write or (lambda index: 0.3e-9)
         self.bumps = bumps
         self.flip = flip
         self.lost_write = lost_write
+        self.flip_offset = flip_offset
 
     def vectors(self):
         timeline = self.timeline
@@ -41,7 +42,7 @@ class HalfselCase:
             index, row, column = self.flip
             cycle = timeline.writes()[index]
             old = self.preset[row] >> column & 1
-            steps.setdefault((row, column), []).append((cycle.rise + 2e-9, VDD * (1 - old)))
+            steps.setdefault((row, column), []).append((cycle.rise + self.flip_offset, VDD * (1 - old)))
         for column in (0, 1):
             vectors[f"ws{column}"] = ramp(ws_events[column], time)
         for row in range(schedule.WORDS):

@@ -55,5 +55,19 @@ at ff_hot (benches/blocks/sense_read.sp).
 The checker at sf_cold read 56 bits wrong, every one a stored 1 read as 0, in 7 of the 16 words (checker at
 sf_cold, schematic). The cells held their data, RBL fell by 1.25 ns and the sense output rose by 1.5 ns, and
 Q rose while LEN was high, but the latch fell back to 0 as LEN closed slowly (about 0.6 ns from top to
-bottom) at slow NMOS and fast PMOS. The block bench with modelled read stacks does not show it. This is not
-fixed yet, so the checkerboard and read-access rows stand on the pending list with their figures.
+bottom) at slow NMOS and fast PMOS. The block bench with modelled read stacks does not show it.
+
+The clocked keeper of the latch had its clock device next to qlb. As LEN fell, that device opened onto a
+middle node held at VDD while qlb was barely pulled down, and the small ql node was pulled by the keeper's
+gate coupling, so the latch flipped back. Two repairs were tried on a read-only copy of the checker (a
+preset checkerboard read back at 20 MHz, schematic), and neither is in the tree:
+
+| Attempt | Change | Result |
+|---|---|---|
+| 1 | Keeper not clocked, long-channel devices (w=0.42, l=1) that the input stage must overpower | Worse: every read of the sense block bench fails at ss_cold and sf_cold, because the two-high NMOS input stack no longer wins |
+| 2 | Keeper with its data devices next to qlb and the clock devices at the rails, forward inverter doubled | 0 errors at tt, ss_cold and fs_hot (access 2.10, 2.97 and 2.61 ns), but still 56 errors at sf_cold, now every stored 0 read as 1 as LEN closes (access of the good bits 3.25 ns) |
+
+The second attempt shows that the race is in the close of the latch itself, with LEN falling in about 0.6 ns
+from one driver across 16 columns and the diode-foot sense output resting near 0.7 V for a stored 0 at
+sf_cold. The next repair is a local LEN buffer in each column, so that the latch sees a sharp edge. Until
+then the checkerboard and read-access rows stand on the pending list with their figures.
