@@ -29,43 +29,48 @@ is timed by its own generator, and the core holds the array with the per-column 
 ## 2. Results
 
 The table gives each figure of the specification as it stands, from the schematic with estimated wire
-loads (no block is drawn yet). Each figure names the run that made it: `signoff sim signoff/krill.toml
-BENCH --corner CORNER` on this tree. The limits are the specification's.
+loads (no block is drawn yet). Each figure names its bench. Unless the notes below say otherwise, the
+figures come from one whole `signoff run signoff/krill.toml` of `make test` on this tree, and the limits
+are the specification's.
 
 | Row | Limit | Figure | Where | Run |
 |---|---|---|---|---|
 | function_tt | 0 bit errors | 0 | tt | checker |
-| checkerboard | 0 bit errors at every corner | 0 at each of the five corners | all | checker |
-| read_access | at most 5 ns | 2.96 ns (tt 1.71, ff_hot 1.55, fs_hot 2.46, sf_cold SF_ACCESS) | ss_cold | checker |
-| write_time | at most 2 ns | 0.67 ns (tt 0.31, ff_hot 0.25, sf_cold SF_WRITE) | ss_cold, fs_hot | checker |
-| read_energy | at most 5 pJ a word | 3.83 pJ, the largest of the 16 reads (mean 2.25 pJ) | tt | checker |
-| standby_leakage | at most 2 uA | 0.072 uA (VDD 0.022, VDDA 0.050), all zeros with the clock stopped low | ff_hot | standby |
-| half_select | at most 150 mV over 20 samples | 72.9 mV, nominal devices (tt 64.7, ss_cold 33.1, ff_hot 62.9, sf_cold 61.1) | fs_hot | halfsel, one nominal run a corner |
+| checkerboard | 0 bit errors at every corner | 0 at tt, ss_cold, ff_hot and fs_hot; 56 at sf_cold, missed and pending | all | checker |
+| read_access | at most 5 ns | 2.96 ns (tt 1.88, ff_hot 1.55, fs_hot 2.46); 5.30 ns at sf_cold, missed and pending | ss_cold | checker |
+| write_time | at most 2 ns | 0.67 ns (tt 0.31, ff_hot 0.25, sf_cold 0.45) | ss_cold, fs_hot | checker |
+| read_energy | at most 5 pJ a word | 3.81 pJ, the largest of the 16 reads (mean 2.26 pJ) | tt | checker |
+| standby_leakage | at most 2 uA | 0.111 uA (VDD 0.061, VDDA 0.050), all zeros with the clock stopped high | ff_hot | standby |
+| half_select | at most 150 mV over 20 samples | 99.8 mV, the largest of 20 samples (tt 71.0, ss_cold 83.4, ff_hot 61.6, fs_hot 79.9) | sf_cold | halfsel, 20 samples a corner |
 | hold_snm | at least 200 mV over 40 samples | 546.8 mV, least of 80 samples | ss_cold, 85 C | snm |
 | retention_0v8 (stretch) | 0 bit errors | 0 | tt, VDDA 0.8 V | retention |
 | address_bits (own) | 0 bit errors | 0 | tt | address |
 | address_q_hold (own) | 0 bit errors | 0 | tt | address |
-| halfsel_write_errors (own) | 0 cells over 20 samples | 0, nominal devices at the five corners | all | halfsel, one nominal run a corner |
-| halfsel_write_time (own) | at most 2 ns over 20 samples | 0.84 ns, nominal devices | ss_cold | halfsel, one nominal run a corner |
+| halfsel_write_errors (own) | 0 cells over 20 samples | 0 at the five corners | all | halfsel, 20 samples a corner |
+| halfsel_write_time (own) | at most 2 ns over 20 samples | 1.31 ns, the largest of 20 samples (tt 0.38, ff_hot 0.24, sf_cold 0.52, fs_hot 0.65) | ss_cold | halfsel, 20 samples a corner |
 | model_agreement | at most 15% | not built | | |
 | bist_bench, bist_reset | 0 failures, 0 unknown outputs | not built | | |
 | flow rows | routed, no negative slack | not built | | |
 
-The half-select rows over 20 mismatch samples a corner are taken by `make test`, whose figures are
-printed by `signoff run`; the nominal runs above are the ones recorded here. The rows marked "(extracted)"
-in the specification are met on the schematic only until the core is drawn, which the pending list
-says.
+The half-select figures at tt, ss_cold, sf_cold and fs_hot come from that run, in which the slice was
+still integrated by the trapezoidal rule; those at ff_hot come from `signoff sim signoff/krill.toml halfsel
+--corner ff_hot` with Gear's method, which the slice now uses (Design failures, section 10). The miss at sf_cold is a read 1 or 0 lost as the sense latch closes under the trapezoidal
+rule; the same design read a preset checkerboard at sf_cold with no error and 2.67 ns of access under
+Gear's method (Design failures, section 9), and the checker has yet to be run that way at every corner.
+The rows marked "(extracted)" in the specification are met on the schematic only until the core is
+drawn, which the pending list says.
 
-The figures that the plan's budgets rest on were taken early, from the same runs.
+The figures that the plan's budgets rest on were taken early, from block benches and single runs of `signoff sim`.
 
 | Figure | Value | Run |
 |---|---|---|
 | One cell's leakage at ff_hot, holding 0 and holding 1 | 0.229 nA and 0.075 nA, of which VDDA 0.195 and 0.057 nA | `make block BENCH=cell_leak CORNER=ff` |
 | Control and 16 sense columns at ff_hot, clock low and high | 15.9 nA and 15.8 nA | `make block BENCH=sense_leak CORNER=ff` |
 | Decoder, WS generator and 16 WBL drivers at ff_hot, clock low and high | 5.05 nA and 4.99 nA | `make block BENCH=periph_leak CORNER=ff` |
-| Whole macro's standby current at ff_hot, largest of four windows | 0.072 uA | standby at ff_hot |
+| Whole macro's standby current at ff_hot, largest of four windows | 0.111 uA | standby at ff_hot |
 | Read access at ss_cold | 2.96 ns | checker at ss_cold |
 | CPU time of one whole-macro run | 19 to 20 minutes (checker at each corner but tt), 25 minutes (checker at tt, address, retention, each with a 0.5 ns step cap), 41 minutes (standby, 0.5 ns cap, 1 us windows) | the runs above |
+| CPU time of the whole `signoff run` | 321 minutes, 74 minutes on 8 cores | `make test` |
 | CPU time of one half-select sample | 0.9 to 1 minute | halfsel at tt |
 
 About a fifth of each whole-macro run is spent before the transient starts, because ngspice 45 sets up

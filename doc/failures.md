@@ -67,7 +67,21 @@ preset checkerboard read back at 20 MHz, schematic), and neither is in the tree:
 | 1 | Keeper not clocked, long-channel devices (w=0.42, l=1) that the input stage must overpower | Worse: every read of the sense block bench fails at ss_cold and sf_cold, because the two-high NMOS input stack no longer wins |
 | 2 | Keeper with its data devices next to qlb and the clock devices at the rails, forward inverter doubled | 0 errors at tt, ss_cold and fs_hot (access 2.10, 2.97 and 2.61 ns), but still 56 errors at sf_cold, now every stored 0 read as 1 as LEN closes (access of the good bits 3.25 ns) |
 
-The second attempt shows that the race is in the close of the latch itself, with LEN falling in about 0.6 ns
-from one driver across 16 columns and the diode-foot sense output resting near 0.7 V for a stored 0 at
-sf_cold. The next repair is a local LEN buffer in each column, so that the latch sees a sharp edge. Until
-then the checkerboard and read-access rows stand on the pending list with their figures.
+The second attempt shows that the fault lies in the close of the latch. A third run kept the design as it
+is in the tree and integrated the same read-only copy by Gear's method in place of the trapezoidal rule: 0
+errors and 2.67 ns of access at sf_cold. The same change removed the column flips of section 10, so the miss
+at sf_cold is most likely a fault of the trapezoidal integration at a slow latch edge, not of the circuit.
+The benches of the whole macro still use the trapezoidal rule, because the change has been run on this one
+case only; the checker must be run at the five corners under Gear's method before the checkerboard and
+read-access rows leave the pending list.
+
+## 10. Stored zeros of a column flipped with nothing driving them
+
+In two of the 20 mismatch samples of the half-select slice at ff_hot (samples 4 and 15), every stored 0 of
+the written column turned to 1 at once, 1.8 ns into the clock-low phase of a cycle, with WL, WS and WSDN at
+rest and q overshooting to 2.06 V (halfsel at ff_hot, schematic). The flip came at the same time in both
+samples, moved when the largest step changed, and was gone with Gear's method, with a tenth of the step or
+with a tenth of reltol, so it was taken as a fault of the trapezoidal integration and not of the circuit.
+The slice is now integrated by Gear's method with steps of at most 0.25 ns, and 20 samples at ff_hot give
+no flip, no write error and at most 61.6 mV. The measure was also changed to watch each write cycle from its
+start, so a cell that moves with the clock low is counted in that cycle.
