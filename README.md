@@ -77,6 +77,15 @@ About a fifth of each whole-macro run is spent before the transient starts, beca
 the kit's device subcircuits in a time that grows with the square of their count (20 s for 1,000
 transistors, 300 s for 4,000).
 
+The plots below are drawn by `doc/plots/make_plots.py` from the snm runs at ss_cold and the checker at
+ss_cold (schematic). The hold butterfly shows the 40 mismatch samples at 85 C. The read waveforms show Q
+settling 2.96 ns after the clock at the slow corner; the ringing on Q and CLK after each edge is that of
+the trapezoidal rule, which the macro benches still use (Design failures, section 9).
+
+![Hold butterfly at ss_cold, 85 C](doc/plots/butterfly.png)
+
+![First read of the checkerboard at ss_cold](doc/plots/read_ss_cold.png)
+
 ## 3. Set-up and use
 
 Two commands do all the set-up on a fresh machine. Each builds the Python environment from

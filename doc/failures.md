@@ -71,8 +71,9 @@ The second attempt shows that the fault lies in the close of the latch. A third 
 is in the tree and integrated the same read-only copy by Gear's method in place of the trapezoidal rule: 0
 errors and 2.67 ns of access at sf_cold. The same change removed the column flips of section 10, so the miss
 at sf_cold is most likely a fault of the trapezoidal integration at a slow latch edge, not of the circuit.
-The benches of the whole macro still use the trapezoidal rule, because the change has been run on this one
-case only; the checker must be run at the five corners under Gear's method before the checkerboard and
+The outputs of the checker at ss_cold also ring by about 0.1 V after each edge, as the trapezoidal rule
+does. The benches of the whole macro still use the trapezoidal rule, because the change has been run on this
+one case only; the checker must be run at the five corners under Gear's method before the checkerboard and
 read-access rows leave the pending list.
 
 ## 10. Stored zeros of a column flipped with nothing driving them
