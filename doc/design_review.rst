@@ -31,7 +31,7 @@ or fail the test, on the schematic with estimated wire loads.
      - Self-timed write in which WL falls first, WBL returns high while WS is still high, and WS falls last,
        so n of every written column is left high
      - halfsel, after one preconditioning write of each polarity to the masked column
-     - Met (halfsel, 20 samples a corner, 99.8 mV at sf_cold)
+     - Met (halfsel, 20 samples a corner, 61.6 mV at ff_hot)
    * - 2
      - A 1 is charged through MNB and MNA to VDD less a body-raised threshold, near the trip of MNR at
        sf_cold and ss_cold, and no locked row writes under mismatch.
@@ -40,7 +40,7 @@ or fail the test, on the schematic with estimated wire loads.
        against the slowest write of a 1
      - halfsel write_errors and t_write_ns of the written cells over 20 samples at every corner
        (rows halfsel_write_errors and halfsel_write_time)
-     - Met (halfsel, 20 samples a corner, 0 errors, 1.31 ns at ss_cold)
+     - Met (halfsel, 20 samples a corner, 0 errors, 1.08 ns at ss_cold)
    * - 3
      - With flip-flops, every enable pulsed for one clock-to-Q at each edge with the old CE, WE and address,
        so a read after a write raised the old row's WL.

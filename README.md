@@ -41,20 +41,19 @@ are the specification's.
 | write_time | at most 2 ns | 0.67 ns (tt 0.31, ff_hot 0.25, sf_cold 0.45) | ss_cold, fs_hot | checker |
 | read_energy | at most 5 pJ a word | 3.81 pJ, the largest of the 16 reads (mean 2.26 pJ) | tt | checker |
 | standby_leakage | at most 2 uA | 0.111 uA (VDD 0.061, VDDA 0.050), all zeros with the clock stopped high | ff_hot | standby |
-| half_select | at most 150 mV over 20 samples | 99.8 mV, the largest of 20 samples (tt 71.0, ss_cold 83.4, ff_hot 61.6, fs_hot 79.9) | sf_cold | halfsel, 20 samples a corner |
+| half_select | at most 150 mV over 20 samples | 61.6 mV, the largest of 20 samples (tt 55.7, ss_cold 53.2, sf_cold 56.5, fs_hot 60.4) | ff_hot | halfsel, 20 samples a corner |
 | hold_snm | at least 200 mV over 40 samples | 546.8 mV, least of 80 samples | ss_cold, 85 C | snm |
 | retention_0v8 (stretch) | 0 bit errors | 0 | tt, VDDA 0.8 V | retention |
 | address_bits (own) | 0 bit errors | 0 | tt | address |
 | address_q_hold (own) | 0 bit errors | 0 | tt | address |
 | halfsel_write_errors (own) | 0 cells over 20 samples | 0 at the five corners | all | halfsel, 20 samples a corner |
-| halfsel_write_time (own) | at most 2 ns over 20 samples | 1.31 ns, the largest of 20 samples (tt 0.38, ff_hot 0.24, sf_cold 0.52, fs_hot 0.65) | ss_cold | halfsel, 20 samples a corner |
+| halfsel_write_time (own) | at most 2 ns over 20 samples | 1.08 ns, the largest of 20 samples (tt 0.34, ff_hot 0.24, sf_cold 0.49, fs_hot 0.73) | ss_cold | halfsel, 20 samples a corner |
 | model_agreement | at most 15% | not built | | |
 | bist_bench, bist_reset | 0 failures, 0 unknown outputs | not built | | |
 | flow rows | routed, no negative slack | not built | | |
 
-The half-select figures at tt, ss_cold, sf_cold and fs_hot come from that run, in which the slice was
-still integrated by the trapezoidal rule; those at ff_hot come from `signoff sim signoff/krill.toml halfsel
---corner ff_hot` with Gear's method, which the slice now uses (Design failures, section 10). The miss at sf_cold is a read 1 or 0 lost as the sense latch closes under the trapezoidal
+The half-select slice is integrated by Gear's method (Design failures, section 10). Under the trapezoidal
+rule the same slice had shown up to 99.8 mV, most of it ringing. The miss at sf_cold is a read 1 or 0 lost as the sense latch closes under the trapezoidal
 rule; the same design read a preset checkerboard at sf_cold with no error and 2.67 ns of access under
 Gear's method (Design failures, section 9), and the checker has yet to be run that way at every corner.
 The rows marked "(extracted)" in the specification are met on the schematic only until the core is
