@@ -53,7 +53,7 @@ are the specification's.
 | flow rows | routed, no negative slack | not built | | |
 
 The half-select slice is integrated by Gear's method (Design failures, section 10). Under the trapezoidal
-rule the same slice had shown up to 99.8 mV, most of it ringing. The miss at sf_cold is a read 1 or 0 lost as the sense latch closes under the trapezoidal
+rule the same slice had shown up to 99.8 mV, with nothing changed but the integration. The miss at sf_cold is a read 1 or 0 lost as the sense latch closes under the trapezoidal
 rule; the same design read a preset checkerboard at sf_cold with no error and 2.67 ns of access under
 Gear's method (Design failures, section 9), and the checker has yet to be run that way at every corner.
 The rows marked "(extracted)" in the specification are met on the schematic only until the core is
