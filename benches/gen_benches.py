@@ -151,14 +151,20 @@ def macro_deck(name, timeline, preset, q_preset, save_cells):
         saves += [f"xdut.xcore.ws{column}" for column in range(schedule.BITS)]
         saves += [f"xdut.xcore.xc{column}.xr{row}.q"
                   for row in range(schedule.WORDS) for column in range(schedule.BITS)]
-    lines += ["", ".control", "set num_threads=1", "set filetype=binary"]
+    lines += control(name, saves, stop)
+    return "\n".join(lines)
+
+
+def control(name, saves, stop):
+    """Control block: saves, the transient, linearized output to NAME.raw."""
+    lines = ["", ".control", "set num_threads=1", "set filetype=binary"]
     for index in range(0, len(saves), 8):
         lines.append("save " + " ".join(saves[index:index + 8]))
     lines.append(f"tran {STEP[name]} {stop:.6g} 0 {MAX_STEP[name]}")
     lines.append("linearize")
     lines.append(f"write {name}.raw")
     lines += [".endc", ".end", ""]
-    return "\n".join(lines)
+    return lines
 
 
 def gate_load(name, net, model, width, length):
@@ -213,13 +219,7 @@ def halfsel_deck(timeline, preset):
     saves = ["clk", "vdd", "vdda", "ws0", "ws1"]
     saves += [f"xc{column}.xr{row}.{node}" for column in (0, 1)
               for row in range(schedule.WORDS) for node in ("q", "qb")]
-    lines += ["", ".control", "set num_threads=1", "set filetype=binary"]
-    for index in range(0, len(saves), 8):
-        lines.append("save " + " ".join(saves[index:index + 8]))
-    lines.append(f"tran {STEP['halfsel']} {stop:.6g} 0 {MAX_STEP['halfsel']}")
-    lines.append("linearize")
-    lines.append("write halfsel.raw")
-    lines += [".endc", ".end", ""]
+    lines += control("halfsel", saves, stop)
     return "\n".join(lines)
 
 
