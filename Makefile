@@ -8,6 +8,12 @@ VPYTHON  := $(VENV)/bin/python
 PATTERN  ?= checker
 CORNER   ?= tt
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+TIMES    := build/times
+
+# A whole-macro run takes about 3 GB, so the runs in parallel are limited by
+# memory as well as by cores.
+JOBS     ?= $(shell awk -v cores=$$(nproc) '/MemAvailable/ { jobs = int($$2 / 3500000); \
+              if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs }' /proc/meminfo)
 
 corner_tt := tt
 corner_ss := ss_cold
@@ -16,7 +22,7 @@ corner_sf := sf_cold
 corner_fs := fs_hot
 corner_name = $(or $(corner_$(CORNER)),$(CORNER))
 
-.PHONY: sim block test pytest signoff benches venv clean
+.PHONY: sim block test pytest signoff benches venv clean times
 
 # ---------------------------------------------------------------------------
 # Python environment
@@ -48,19 +54,32 @@ block:
 # Tests and sign-off
 # ---------------------------------------------------------------------------
 
-test: pytest signoff
+test:
+	@rm -rf $(TIMES)
+	$(MAKE) pytest signoff
+	@$(MAKE) --no-print-directory times
 
 pytest: venv
-	$(VPYTHON) -m pytest -q tests
+	@mkdir -p $(TIMES)
+	/usr/bin/time -f "%e %U %S" -o $(TIMES)/pytest $(VPYTHON) -m pytest -q tests
 
 signoff: venv
+	@mkdir -p $(TIMES)
 	@for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  /usr/bin/time -f "cpu $$config: %U s user, %S s system, %e s elapsed" \
-	    signoff run $$config || exit 1; \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config on $(JOBS) cores"; \
+	  /usr/bin/time -f "%e %U %S" -o $(TIMES)/$$name signoff run $$config -j $(JOBS) || exit 1; \
 	done
 	@echo "== pending (signoff/pending)"
 	@cat signoff/pending
+
+# wall and CPU time of each step of the last make test
+times:
+	@test -n "$$(ls $(TIMES) 2>/dev/null)" || { echo "no times recorded in $(TIMES)"; exit 1; }
+	@awk '{ printf "time %-12s %7.1f min elapsed %7.1f CPU min\n", FILENAME, $$1 / 60, ($$2 + $$3) / 60; \
+	        wall += $$1; cpu += $$2 + $$3 } \
+	      END { printf "time whole        %7.1f min elapsed %7.1f CPU min\n", wall / 60, cpu / 60 }' \
+	  $$(ls -d $(TIMES)/*) | sed "s|$(TIMES)/||"
 
 clean:
 	rm -rf build $(VENV)

@@ -2,8 +2,8 @@
 # ---------------------------------------------------------------------------
 # gen_benches.py  Types out the stimulus decks of the macro benches
 # ---------------------------------------------------------------------------
-"""Writes benches/{checker,address,standby,retention,halfsel}.sp from the
-cycle sequences in benches/measure/schedule.py. Run from the project root:
+"""Writes the decks of benches/ from the cycle sequences in
+benches/measure/schedule.py. Run from the project root:
 python3 benches/gen_benches.py
 """
 
@@ -20,42 +20,51 @@ RULE = "* " + "-" * 75
 
 TITLES = {
     "checker": "Checkerboard write and read-back of all 16 words",
-    "address": "Address-unique write, read and read-all",
-    "standby": "Standby current, zeros and ones, clock low and high",
+    "address": "Masked address-unique writes and reads at the input limits",
+    "clocks": "Writes and reads at the least CLK high and low times",
+    "standby": "Standby current after a write and a read, clock high and low",
     "retention": "Read-back after the array supply held at vret",
     "halfsel": "Half-select slice of two columns and 16 rows",
+    "readcol": "One read column with its read sequence",
 }
 
-# Output step: the saved vectors are linearized to it, which keeps the raw
-# file small; 20 ps still resolves a 100 ps edge to a few per cent. The
-# largest internal step is set apart, because ngspice otherwise caps it at
-# the output step. The interp option is not used: it stops writing points
-# after the first long step in ngspice 45. The slice is integrated by Gear's
-# method with short steps: with the trapezoidal rule two mismatch samples at
-# ff_hot flipped every stored 0 of a column at once, in the clock-low phase
-# where nothing drives the cells, and Gear's method, a tenth of the step or a
-# tenth of reltol each removed the flip.
-STEP = {"checker": "20p", "address": "50p", "standby": "50p", "retention": "50p", "halfsel": "10p"}
-MAX_STEP = {"checker": "2n", "address": "2n", "standby": "2n", "retention": "2n", "halfsel": "0.25n"}
+# One step control for every macro and slice bench. Gear's method and KLU are
+# set in the sign-off configuration. The saved vectors are linearized to the
+# output step, which keeps the raw file small; 20 ps still resolves a 100 ps
+# edge to a few per cent. The largest internal step is set apart, because
+# ngspice otherwise caps it at the output step. The interp option is not used:
+# it stops writing points after the first long step in ngspice 45.
+STEP = "20p"
+MAX_STEP = "0.25n"
 
 # The run goes on a little past the last cycle
 TAIL = 2e-9
 
-# Gate loads of the 14 columns left out of the slice, per row line
-OTHER_COLUMNS = 14
+# Gate loads of the columns left out of a slice, per line
 WL_GATE = ("sky130_fd_pr__nfet_01v8_lvt", 0.7, 0.15)      # MNA of krill_bitcell
 RWL_GATE = ("sky130_fd_pr__nfet_01v8", 0.42, 0.15)        # MNW of krill_bitcell
-ROW_WIRE_FF = gen_core.ROW_PIECE_FF * gen_core.COLUMNS
 WSG_GATE_P = ("sky130_fd_pr__pfet_01v8_hvt", 1.84, 0.15)   # XMPA and XMPE of krill_wsgate
 WSG_GATE_N = ("sky130_fd_pr__nfet_01v8", 2.34, 0.15)       # XMNA and XMNE of krill_wsgate
 WBLE_GATE_P = ("sky130_fd_pr__pfet_01v8_hvt", 1.26, 0.15)  # XMPE of krill_wbldrv
 WBLE_GATE_N = ("sky130_fd_pr__nfet_01v8", 0.84, 0.15)      # XMNE of krill_wbldrv
+PCHN_GATE_P = ("sky130_fd_pr__pfet_01v8_hvt", 1.92, 0.15)  # XMPC and XMPB of krill_sense
+PCHN_GATE_N = ("sky130_fd_pr__nfet_01v8", 0.42, 0.18)      # XMNB of krill_sense
+LEN_GATE_P = ("sky130_fd_pr__pfet_01v8_hvt", 0.84, 0.15)   # XMPE and XMPK2 of krill_sense
+LEN_GATE_N = ("sky130_fd_pr__nfet_01v8", 0.84, 0.18)       # XMNE and XMNI2 of krill_sense
+
+# Estimated wire of the enables, as in macro/krill_macro.spice
+ENABLE_WIRE_FF = 30
 
 # Sense latch node that follows Q
 Q_LATCH = "ql"
-Q_LATCH_BAR = "qlb"
+
+# Cell presets per .ic line
+PRESETS_PER_LINE = 2
 
 
+# ===========================================================================
+# Deck pieces
+# ===========================================================================
 def pwl(events, stop):
     """PWL text of a 0/1 event list, with EDGE-long ramps at {vdd} scale."""
     points = []
@@ -85,20 +94,6 @@ def bus(name, count=schedule.BITS):
     return " ".join(f"{name}{bit}" for bit in range(count))
 
 
-def level(bit):
-    return "{vdda}" if bit else "0"
-
-
-def cell_presets(words, prefix, columns):
-    lines = []
-    for row in range(schedule.WORDS):
-        for column in columns:
-            bit = words[row] >> column & 1
-            lines.append(f".ic v({prefix}xc{column}.xr{row}.q)={level(bit)} "
-                         f"v({prefix}xc{column}.xr{row}.qb)={level(1 - bit)}")
-    return lines
-
-
 def header(name):
     return [
         f"krill-ledger {name} bench",
@@ -111,21 +106,68 @@ def header(name):
     ]
 
 
-def macro_deck(name, timeline, preset, q_preset, save_cells):
+def supplies(vdda="vvdda  vdda  0 {vdda}"):
+    return [RULE, "* Supplies", RULE, "vvdd   vdd   0 {vdd}", vdda, "vvddio vddio 0 {vdd}", ""]
+
+
+def cell_presets(words, prefix, columns, level=None):
+    """One .ic node per cell, on q; the cell's own inverter sets qb.
+
+    Every preset node adds a row search to each Newton step of the operating
+    point, so qb is left to the cell.
+    """
+    level = level or (lambda bit: "{vdda}" if bit else "0")
+    nodes = [f"v({prefix}xc{column}.xr{row}.q)={level(words[row] >> column & 1)}"
+             for row in range(schedule.WORDS) for column in columns]
+    return [".ic " + " ".join(nodes[index:index + PRESETS_PER_LINE])
+            for index in range(0, len(nodes), PRESETS_PER_LINE)]
+
+
+def q_presets(prefix, word, bits):
+    nodes = [f"v({prefix}xsa{bit}.{Q_LATCH})={'{vdd}' if word >> bit & 1 else '0'}" for bit in bits]
+    return [".ic " + " ".join(nodes[index:index + PRESETS_PER_LINE])
+            for index in range(0, len(nodes), PRESETS_PER_LINE)]
+
+
+def gate_load(name, net, count, model, width, length):
+    """A device whose gate stands for count gates, source and drain on its own rail."""
+    wide = width * count
+    rail = "vdd" if "pfet" in model else "0"
+    return (f"{name} {rail} {net} {rail} {rail} {model} w={wide:.3g} l={length} "
+            f"ad={wide * 0.29:.3g} as={wide * 0.29:.3g} pd={2 * (wide + 0.29):.3g} ps={2 * (wide + 0.29):.3g}")
+
+
+def row_line(net, far, other_columns, gate):
+    """A row line as a pi of its whole wire, the other columns' gates at the driver end."""
+    wire_ff = gen_core.ROW_PIECE_FF * gen_core.COLUMNS
+    ohms = gen_core.ROW_PIECE_OHM * (gen_core.COLUMNS - 1)
+    return [f"r{net} {net} {far} {ohms:.3g}",
+            f"c{net} {net} 0 {wire_ff / 2:.3g}f",
+            f"c{far} {far} 0 {wire_ff / 2:.3g}f",
+            gate_load(f"xg{net}", net, other_columns, *gate)]
+
+
+def control(raw, saves, stop):
+    """Control block: saves, the transient, linearized output to the raw file."""
+    lines = ["", ".control", "set num_threads=1", "set filetype=binary"]
+    for index in range(0, len(saves), 8):
+        lines.append("save " + " ".join(saves[index:index + 8]))
+    lines.append(f"tran {STEP} {stop:.6g} 0 {MAX_STEP}")
+    lines.append("linearize")
+    lines.append(f"write {raw}")
+    lines += [".endc", ".end", ""]
+    return lines
+
+
+# ===========================================================================
+# Whole macro
+# ===========================================================================
+def macro_deck(name, timeline, vdda=None, presets=(), saves=(), params=()):
     stop = timeline.time + TAIL
     lines = header(name)
     lines += [".include macro/krill_macro.spice", ""]
-    lines += [RULE, "* Supplies", RULE, "vvdd   vdd   0 {vdd}"]
-    if name == "retention":
-        window = timeline.windows[0]
-        ramp = schedule.RETENTION_RAMP
-        lines.append(".param vret=0.8")
-        lines.append(f"vvdda  vdda  0 pwl(0 {{vdda}} {window.start - ramp:.6g} {{vdda}} "
-                     f"{window.start:.6g} {{vret}} {window.stop:.6g} {{vret}} "
-                     f"{window.stop + ramp:.6g} {{vdda}} {stop:.6g} {{vdda}})")
-    else:
-        lines.append("vvdda  vdda  0 {vdda}")
-    lines += ["vvddio vddio 0 {vdd}", ""]
+    lines += list(params)
+    lines += supplies(vdda) if vdda else supplies()
 
     names = ["clk", "ce", "we"] + [f"a{bit}" for bit in range(4)]
     names += [f"d{bit}" for bit in range(schedule.BITS)] + [f"m{bit}" for bit in range(schedule.BITS)]
@@ -140,96 +182,151 @@ def macro_deck(name, timeline, preset, q_preset, save_cells):
         lines.append(f"xlq{bit} q{bit} 0 0 vddio vddio qn{bit} sky130_fd_sc_hd__inv_1")
 
     lines += ["", RULE, "* Presets", RULE]
-    lines += cell_presets(preset, "xdut.xcore.", range(schedule.BITS))
-    for bit in range(schedule.BITS):
-        value = q_preset >> bit & 1
-        lines.append(f".ic v(xdut.xsa{bit}.{Q_LATCH})={'{vdd}' if value else '0'} "
-                     f"v(xdut.xsa{bit}.{Q_LATCH_BAR})={'0' if value else '{vdd}'}")
+    lines += list(presets)
 
-    saves = ["clk", "vdd", "vdda", "i(vvdd)", "i(vvdda)"] + [f"q{bit}" for bit in range(schedule.BITS)]
-    if save_cells:
-        saves += [f"xdut.xcore.ws{column}" for column in range(schedule.BITS)]
-        saves += [f"xdut.xcore.xc{column}.xr{row}.q"
-                  for row in range(schedule.WORDS) for column in range(schedule.BITS)]
-    lines += control(name, saves, stop)
+    saves = ["clk", "vdd", "vdda", "i(vvdd)", "i(vvdda)"] + [f"q{bit}" for bit in range(schedule.BITS)] + list(saves)
+    lines += control(f"{name}.raw", saves, stop)
     return "\n".join(lines)
 
 
-def control(name, saves, stop):
-    """Control block: saves, the transient, linearized output to NAME.raw."""
-    lines = ["", ".control", "set num_threads=1", "set filetype=binary"]
-    for index in range(0, len(saves), 8):
-        lines.append("save " + " ".join(saves[index:index + 8]))
-    lines.append(f"tran {STEP[name]} {stop:.6g} 0 {MAX_STEP[name]}")
-    lines.append("linearize")
-    lines.append(f"write {name}.raw")
-    lines += [".endc", ".end", ""]
-    return lines
+def macro_benches():
+    decks = {}
+    macro_core = "xdut.xcore."
+    every_bit = range(schedule.BITS)
+
+    timeline, preset, q_preset = schedule.checker()
+    cells = [f"{macro_core}ws{column}" for column in every_bit]
+    cells += [f"{macro_core}xc{column}.xr{row}.q" for row in range(schedule.WORDS) for column in every_bit]
+    decks["checker"] = macro_deck("checker", timeline, saves=cells,
+                                  presets=cell_presets(preset, macro_core, every_bit)
+                                  + q_presets("xdut.", q_preset, every_bit))
+
+    timeline, preset, q_preset = schedule.address()
+    decks["address"] = macro_deck("address", timeline,
+                                  presets=cell_presets(preset, macro_core, every_bit)
+                                  + q_presets("xdut.", q_preset, every_bit))
+
+    timeline, _, q_preset = schedule.clocks()
+    decks["clocks"] = macro_deck("clocks", timeline, presets=q_presets("xdut.", q_preset, every_bit))
+
+    timeline, preset, q_preset = schedule.standby()
+    decks["standby"] = macro_deck("standby", timeline,
+                                  presets=cell_presets(preset, macro_core, every_bit)
+                                  + q_presets("xdut.", q_preset, every_bit))
+
+    timeline, preset, q_preset = schedule.retention()
+    window = timeline.windows[0]
+    ramp = schedule.RETENTION_RAMP
+    stop = timeline.time + TAIL
+    vdda = (f"vvdda  vdda  0 pwl(0 {{vdda}} {window.start - ramp:.6g} {{vdda}} "
+            f"{window.start:.6g} {{vret}} {window.stop:.6g} {{vret}} "
+            f"{window.stop + ramp:.6g} {{vdda}} {stop:.6g} {{vdda}})")
+    decks["retention"] = macro_deck("retention", timeline, vdda=vdda, params=[".param vret=0.8", ""],
+                                    presets=cell_presets(preset, macro_core, every_bit)
+                                    + q_presets("xdut.", q_preset, every_bit))
+    return decks
 
 
-def gate_load(name, net, model, width, length):
-    """A device whose gate stands for OTHER_COLUMNS gates, source and drain on its own rail."""
-    wide = width * OTHER_COLUMNS
-    rail = "vdd" if "pfet" in model else "0"
-    return (f"{name} {rail} {net} {rail} {rail} {model} w={wide:.3g} l={length} "
-            f"ad={wide * 0.29:.3g} as={wide * 0.29:.3g} pd={2 * (wide + 0.29):.3g} ps={2 * (wide + 0.29):.3g}")
-
-
+# ===========================================================================
+# Half-select slice
+# ===========================================================================
 def halfsel_deck(timeline, preset):
     stop = timeline.time + TAIL
     lines = header("halfsel")
-    lines += [RULE, "* Supplies", RULE,
-              "vvdd   vdd   0 {vdd}", "vvdda  vdda  0 {vdda}", "vvddio vddio 0 {vdd}", ""]
+    lines += supplies()
     names = ["clk", "we", "a0", "a1", "a2", "a3", "d0", "d1", "m0", "m1"]
     lines += stimulus(timeline, names, stop)
 
-    lines += ["", RULE, "* Slice: decoder, write timing, two columns", RULE]
+    lines += ["", RULE, "* Slice: decoder, write timing, two columns at the far end of the rows", RULE]
     lines.append("xdec a0 a1 a2 a3 wle 0")
     lines.append(f"+ {bus('wl')}")
     lines.append(f"+ {bus('rwl')}")
     lines.append("+ vdd 0 krill_rowdec")
-    lines.append("xwsgen clk we wle wsg wble vdd 0 krill_wsgen")
+    lines.append("xwsgen clk we wle wsg wble wbusy vdd 0 krill_wsgen")
     for column in (0, 1):
         lines.append(f"xw{column} wsg m{column} d{column} ws{column} wsdn{column} vdd 0 krill_wsgate")
         lines.append(f"xwb{column} wble m{column} d{column} wbl{column} vdd 0 krill_wbldrv")
-        lines.append(f"xc{column} {bus('wl')}")
-        lines.append(f"+ {bus('rwl')}")
+        lines.append(f"xc{column} {bus('wlf')}")
+        lines.append(f"+ {bus('rwlf')}")
         lines.append(f"+ ws{column} wsdn{column} wbl{column} rbl{column} vdda 0 krill_col")
         lines.append(f"xsa{column} rbl{column} 0 0 out{column} vdd 0 krill_sense")
 
-    lines += ["", RULE, "* Other 14 columns as gate loads", RULE]
-    lines.append("* one gate per line, as wide as the 14 gates it stands for")
-    for net, (model, width, length) in (("wsg", WSG_GATE_P), ("wsg", WSG_GATE_N),
-                                        ("wble", WBLE_GATE_P), ("wble", WBLE_GATE_N)):
-        lines.append(gate_load(f"xg{net}{model[-3:]}", net, model, width, length))
-    lines.append("* and the whole row's wire")
+    others = gen_core.COLUMNS - 2
+    lines += ["", RULE, f"* Other {others} columns as gate loads and the enables' wire", RULE]
+    lines.append("* one gate per line, as wide as the gates it stands for")
+    for net, gate in (("wsg", WSG_GATE_P), ("wsg", WSG_GATE_N), ("wble", WBLE_GATE_P), ("wble", WBLE_GATE_N)):
+        lines.append(gate_load(f"xg{net}{gate[0][-3:]}", net, others, *gate))
+    for net in ("wle", "wsg", "wble"):
+        lines.append(f"c{net} {net} 0 {ENABLE_WIRE_FF}f")
+    lines.append("cwbusy wbusy 0 5f")
+    lines.append("* each row line as a pi, the two columns at its far end")
     for row in range(schedule.WORDS):
-        lines.append(f"cwl{row} wl{row} 0 {ROW_WIRE_FF:.3g}f")
-        lines.append(f"crwl{row} rwl{row} 0 {ROW_WIRE_FF:.3g}f")
-        lines.append(gate_load(f"xgw{row}", f"wl{row}", *WL_GATE))
-        lines.append(gate_load(f"xgr{row}", f"rwl{row}", *RWL_GATE))
+        lines += row_line(f"wl{row}", f"wlf{row}", others, WL_GATE)
+        lines += row_line(f"rwl{row}", f"rwlf{row}", others, RWL_GATE)
 
     lines += ["", RULE, "* Presets", RULE]
     lines += cell_presets(preset, "", (0, 1))
-    for column in (0, 1):
-        lines.append(f".ic v(xsa{column}.{Q_LATCH})=0 v(xsa{column}.{Q_LATCH_BAR})={{vdd}}")
-
-    lines += ["", ".options method=gear"]
+    lines += q_presets("", 0, (0, 1))
 
     saves = ["clk", "vdd", "vdda", "ws0", "ws1"]
     saves += [f"xc{column}.xr{row}.{node}" for column in (0, 1)
               for row in range(schedule.WORDS) for node in ("q", "qb")]
-    lines += control("halfsel", saves, stop)
+    lines += control("halfsel.raw", saves, stop)
+    return "\n".join(lines)
+
+
+# ===========================================================================
+# One read column
+# ===========================================================================
+def readcol_deck(timeline, preset, q_preset):
+    stop = timeline.time + TAIL
+    lines = header("readcol")
+    lines += supplies()
+    lines += stimulus(timeline, ["clk", "ce", "we", "a0", "a1", "a2", "a3"], stop)
+
+    lines += ["", RULE, "* Read sequence, decoder and the column farthest from it", RULE]
+    lines.append("* The bench drives the latched CE and WE straight, settled before each edge.")
+    lines.append("xrd clk ce we rbusy rle pchn len vdd 0 krill_rdseq")
+    lines.append("xdec a0 a1 a2 a3 0 rle")
+    lines.append(f"+ {bus('wl')}")
+    lines.append(f"+ {bus('rwl')}")
+    lines.append("+ vdd 0 krill_rowdec")
+    lines.append("* write side at rest: WSG and WBLE low, the column's mask high")
+    lines.append("xw 0 vdd 0 ws wsdn vdd 0 krill_wsgate")
+    lines.append("xwb 0 vdd 0 wbl vdd 0 krill_wbldrv")
+    lines.append(f"xc0 {bus('wl')}")
+    lines.append(f"+ {bus('rwlf')}")
+    lines.append("+ ws wsdn wbl rbl vdda 0 krill_col")
+    lines.append("xsa0 rbl pchn len q vdd 0 krill_sense")
+    lines.append("xlq q 0 0 vddio vddio qn sky130_fd_sc_hd__inv_1")
+    lines.append("cq q 0 10f")
+
+    others = gen_core.COLUMNS - 1
+    lines += ["", RULE, f"* Other {others} columns as gate loads and the enables' wire", RULE]
+    for net, gate in (("pchn", PCHN_GATE_P), ("pchn", PCHN_GATE_N), ("len", LEN_GATE_P), ("len", LEN_GATE_N)):
+        lines.append(gate_load(f"xg{net}{gate[0][-3:]}", net, others, *gate))
+    for net in ("rle", "len", "pchn"):
+        lines.append(f"c{net} {net} 0 {ENABLE_WIRE_FF}f")
+    lines.append("crbusy rbusy 0 5f")
+    for row in range(schedule.WORDS):
+        lines.append(gate_load(f"xgw{row}", f"wl{row}", others + 1, *WL_GATE))
+        lines += row_line(f"rwl{row}", f"rwlf{row}", others, RWL_GATE)
+
+    lines += ["", RULE, "* Presets", RULE]
+    lines += cell_presets(preset, "", (0,))
+    lines.append(f".ic v(xsa0.{Q_LATCH})={'{vdd}' if q_preset & 1 else '0'}")
+
+    saves = ["clk", "vdd", "vdda", "q", "rbl", "len", "i(vvdd)", "i(vvdda)"]
+    lines += control("readcol.raw", saves, stop)
     return "\n".join(lines)
 
 
 def main():
-    for name in ("checker", "address", "standby", "retention"):
-        timeline, preset, q_preset = schedule.BENCHES[name]()
-        deck = macro_deck(name, timeline, preset, q_preset, save_cells=(name == "checker"))
+    for name, deck in macro_benches().items():
         (ROOT / "benches" / f"{name}.sp").write_text(deck)
     timeline, preset, _ = schedule.halfsel()
     (ROOT / "benches" / "halfsel.sp").write_text(halfsel_deck(timeline, preset))
+    (ROOT / "benches" / "readcol.sp").write_text(readcol_deck(*schedule.readcol()))
 
 
 if __name__ == "__main__":

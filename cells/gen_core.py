@@ -8,13 +8,16 @@ from pathlib import Path
 ROWS = 16
 COLUMNS = 16
 
-# Assumed cell pitch and wire capacitance
+# Assumed cell pitch and wire of minimum-width metal
 CELL_HEIGHT_UM = 2.7
 CELL_WIDTH_UM = 4.6
 WIRE_FF_PER_UM = 0.2
+WIRE_OHM_PER_UM = 0.125 / 0.14
 
 COLUMN_PIECE_FF = CELL_HEIGHT_UM * WIRE_FF_PER_UM
 ROW_PIECE_FF = CELL_WIDTH_UM * WIRE_FF_PER_UM
+COLUMN_PIECE_OHM = CELL_HEIGHT_UM * WIRE_OHM_PER_UM
+ROW_PIECE_OHM = CELL_WIDTH_UM * WIRE_OHM_PER_UM
 
 HERE = Path(__file__).resolve().parent
 
@@ -46,6 +49,32 @@ def generated_note():
 
 
 # ===========================================================================
+# Wire estimates
+# ===========================================================================
+COLUMN_LINES = ("WS", "WSDN", "WBL", "RBL")
+
+
+def tap(name, index):
+    """Node of a line at a cell, the port itself at the first cell."""
+    return name if index == 0 else f"{name.lower()}_{index}"
+
+
+def row_tap(name, column):
+    return name if column == 0 else f"{name.lower()}_{column}"
+
+
+def ladder(name, pieces, ohms, farads_f, node):
+    """RC line, one capacitor at each cell and a resistor between neighbours."""
+    lines = []
+    for index in range(pieces):
+        here = node(name, index)
+        if index:
+            lines.append(f"R{name}_{index:<3d} {node(name, index - 1):<8s} {here:<8s} {ohms:.2f}")
+        lines.append(f"C{name}_{index:<3d} {here:<8s} VSS      {farads_f:.2f}f")
+    return lines
+
+
+# ===========================================================================
 # Column
 # ===========================================================================
 def column():
@@ -55,15 +84,15 @@ def column():
     lines += wrapped(".subckt krill_col", ports) + [""]
 
     lines += ruled_title("Cells")
+    lines.append("* Row 0 sits next to the WS gate, the WBL driver and the sense column.")
     for row in range(ROWS):
-        nets = f"WL{row} RWL{row} WS WSDN WBL RBL VDDA VSS"
-        lines.append(f"XR{row:<3d} {nets:<40s} krill_bitcell")
+        nets = " ".join([f"WL{row}", f"RWL{row}"] + [tap(name, row) for name in COLUMN_LINES])
+        lines.append(f"XR{row:<3d} {nets + ' VDDA VSS':<48s} krill_bitcell")
     lines.append("")
 
     lines += ruled_title(f"Column wire, one piece per {CELL_HEIGHT_UM} um cell pitch")
-    for line_name in ("WS", "WSDN", "WBL", "RBL"):
-        for row in range(ROWS):
-            lines.append(f"C{line_name}_{row:<3d} {line_name:<5s} VSS  {COLUMN_PIECE_FF:.2f}f")
+    for name in COLUMN_LINES:
+        lines += ladder(name, ROWS, COLUMN_PIECE_OHM, COLUMN_PIECE_FF, tap)
         lines.append("")
 
     lines += [".ends krill_col", ""]
@@ -81,8 +110,10 @@ def core():
     lines += wrapped(".subckt krill_core", ports) + [""]
 
     lines += ruled_title("Columns")
+    lines.append("* Column 0 sits next to the row decoder.")
     for col in range(COLUMNS):
-        nets = [bus("WL", ROWS), bus("RWL", ROWS), [f"ws{col}", f"wsdn{col}", f"WBL{col}", f"RBL{col}", "VDDA", "VSS", "krill_col"]]
+        rows = [[row_tap(f"WL{row}", col) for row in range(ROWS)], [row_tap(f"RWL{row}", col) for row in range(ROWS)]]
+        nets = rows + [[f"ws{col}", f"wsdn{col}", f"WBL{col}", f"RBL{col}", "VDDA", "VSS", "krill_col"]]
         lines += wrapped(f"XC{col}", nets)
     lines.append("")
 
@@ -95,9 +126,7 @@ def core():
     lines += ruled_title(f"Row wire, one piece per {CELL_WIDTH_UM} um cell pitch")
     for line_name in ("WL", "RWL"):
         for row in range(ROWS):
-            for col in range(COLUMNS):
-                node = f"{line_name}{row}"
-                lines.append(f"C{node}_{col:<3d} {node:<6s} VSS  {ROW_PIECE_FF:.2f}f")
+            lines += ladder(f"{line_name}{row}", COLUMNS, ROW_PIECE_OHM, ROW_PIECE_FF, row_tap)
             lines.append("")
 
     lines += [".ends krill_core", ""]

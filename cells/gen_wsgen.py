@@ -5,7 +5,7 @@
 
 from pathlib import Path
 
-from gen_rowdec import NMOS, PMOS, banner, device, label
+from netlist import banner, inverter, label, nand, sequence_start
 
 HERE = Path(__file__).resolve().parent
 
@@ -23,19 +23,6 @@ WSG_PAIRS = 5
 WSG_LENGTH = 0.25
 
 WSG_FINGERS = 3
-
-
-def inverter(lines, name, out, inp, width_p, width_n, length_p, length_n, note_p="", note_n=""):
-    lines.append(device(f"XMP{name}", out, inp, "VDD", PMOS, width_p, length_p, note_p))
-    lines.append(device(f"XMN{name}", out, inp, "VSS", NMOS, width_n, length_n, note_n))
-
-
-def nand2(lines, name, out, a, b, width_p, width_n, length_p, length_n, note_p="", note_n=""):
-    stack = f"{name.lower()}n"
-    lines.append(device(f"XMP{name}A", out, a, "VDD", PMOS, width_p, length_p, note_p))
-    lines.append(device(f"XMP{name}B", out, b, "VDD", PMOS, width_p, length_p))
-    lines.append(device(f"XMN{name}A", out, a, stack, NMOS, width_n, length_n, note_n))
-    lines.append(device(f"XMN{name}B", stack, b, "VSS", NMOS, width_n, length_n))
 
 
 def chain(lines, prefix, source, pairs, length, last=None):
@@ -59,13 +46,18 @@ def chain(lines, prefix, source, pairs, length, last=None):
 
 def wsgen():
     lines = banner("krill_wsgen.spice", "Self-timed write sequence generator", "cells/gen_wsgen.py")
-    lines.append(".subckt krill_wsgen CLK WEN_L WLE WSG WBLE VDD VSS")
+    lines.append(".subckt krill_wsgen CLK WEN_L WLE WSG WBLE WBUSY VDD VSS")
 
-    label(lines, "clock gate")
-    nand2(lines, "CG", "xb", "CLK", "WEN_L", 1.0, 1.0, 0.15, 0.15,
-          "drives the x inverter", "stack of two, as wide as the PMOS")
-    inverter(lines, "X", "x", "xb", 2.0, 1.0, 0.15, 0.15,
+    sequence_start(lines, "WEN_L", "wsg_offb", "wrun", "wrunb")
+    label(lines, "sequence head")
+    inverter(lines, "X", "x", "wrunb", 2.0, 1.0, 0.15, 0.15,
              "drives two NAND2 inputs and the chain", "half the PMOS width")
+
+    label(lines, "busy flag, holds the input latches of krill_ctrl closed")
+    lines.append("* Taken from wrun, which a CLK edge sets even while the end of the last write still")
+    lines.append("* holds the reset, so the latches stay shut until the delayed write has run.")
+    inverter(lines, "BSY1", "busyb", "wrun", 0.42, 0.42, 0.15, 0.15, "minimum", "minimum")
+    inverter(lines, "BSY", "WBUSY", "busyb", 0.84, 0.42, 0.15, 0.15, "one NOR3 input plus wire", "minimum")
 
     label(lines, "WSG start delay")
     lines.append("* Chain stages use l=0.25 and l=1.0 only. The l=0.5 devices are slower at tt than at")
@@ -87,21 +79,21 @@ def wsgen():
     chain(lines, "dg", "wbl_offb", WSG_PAIRS, WSG_LENGTH, last="wsg_offb")
 
     label(lines, "WLE output")
-    nand2(lines, "WLEG", "wleb", "x", "wle_offb", 2.0, 3.0, 0.15, 0.15,
+    nand(lines, "WLEG", "wleb", ["x", "wle_offb"], 2.0, 3.0, 0.15, 0.15,
           "drives 18 fF of driver gate", "wide stack for a sharp WLE rise")
     for finger in range(2):
         inverter(lines, f"WLE{finger}", "WLE", "wleb", 4.0, 2.0, 0.15, 0.15,
                  "two fingers: 16 rowdec NAND2 inputs and 30 fF" if finger == 0 else "")
 
     label(lines, "WBLE output")
-    nand2(lines, "WBLG", "wbleb", "x", "wbl_offb", 2.0, 3.0, 0.15, 0.15,
+    nand(lines, "WBLG", "wbleb", ["x", "wbl_offb"], 2.0, 3.0, 0.15, 0.15,
           "drives 18 fF of driver gate", "wide stack for a sharp WBLE rise")
     for finger in range(2):
         inverter(lines, f"WBLE{finger}", "WBLE", "wbleb", 4.0, 2.0, 0.15, 0.15,
                  "two fingers: 16 wbldrv inputs and 30 fF" if finger == 0 else "")
 
     label(lines, "WSG output")
-    nand2(lines, "WSGG", "wsgb", "wsg_on", "wsg_offb", 2.0, 3.0, 0.15, 0.15,
+    nand(lines, "WSGG", "wsgb", ["wsg_on", "wsg_offb"], 2.0, 3.0, 0.15, 0.15,
           "drives 27 fF of driver gate", "wide stack for a sharp WSG rise")
     for finger in range(WSG_FINGERS):
         inverter(lines, f"WSG{finger}", "WSG", "wsgb", 4.0, 2.0, 0.15, 0.15,

@@ -15,10 +15,10 @@ XCTRL CLK CE WE A0 A1 A2 A3
 + al0 al1 al2 al3
 + dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dl8 dl9 dl10 dl11 dl12 dl13 dl14 dl15
 + ml0 ml1 ml2 ml3 ml4 ml5 ml6 ml7 ml8 ml9 ml10 ml11 ml12 ml13 ml14 ml15
-+ wen_l rle pchn len VDD VSS krill_ctrl
++ wen_l wbusy rle pchn len VDD VSS krill_ctrl
 
 * write timing
-XWSGEN CLK wen_l wle wsg wble VDD VSS krill_wsgen
+XWSGEN CLK wen_l wle wsg wble wbusy VDD VSS krill_wsgen
 
 * row decoder
 XDEC al0 al1 al2 al3 wle rle
@@ -71,5 +71,78 @@ XSA12 rbl12 pchn len Q12 VDD VSS krill_sense
 XSA13 rbl13 pchn len Q13 VDD VSS krill_sense
 XSA14 rbl14 pchn len Q14 VDD VSS krill_sense
 XSA15 rbl15 pchn len Q15 VDD VSS krill_sense
+
+* ===========================================================================
+* Wire estimates
+* ===========================================================================
+* The enables run across the 16 columns (75 um) or along the 16 rows (45 um),
+* at about 0.2 fF/um with their vias and crossings. They stand until the
+* periphery is drawn and extracted.
+CWLE   wle   VSS 30f
+CWBLE  wble  VSS 30f
+CWSG   wsg   VSS 30f
+CRLE   rle   VSS 30f
+CLEN   len   VSS 30f
+CPCHN  pchn  VSS 30f
+CWENL  wen_l VSS 5f
+CWBSY  wbusy VSS 5f
+
+* address to the decoder
+CAL0  al0 VSS 5f
+CAL1  al1 VSS 5f
+CAL2  al2 VSS 5f
+CAL3  al3 VSS 5f
+
+* latched data and mask to their columns, 40 um on average
+CDL0  dl0  VSS 8f
+CDL1  dl1  VSS 8f
+CDL2  dl2  VSS 8f
+CDL3  dl3  VSS 8f
+CDL4  dl4  VSS 8f
+CDL5  dl5  VSS 8f
+CDL6  dl6  VSS 8f
+CDL7  dl7  VSS 8f
+CDL8  dl8  VSS 8f
+CDL9  dl9  VSS 8f
+CDL10 dl10 VSS 8f
+CDL11 dl11 VSS 8f
+CDL12 dl12 VSS 8f
+CDL13 dl13 VSS 8f
+CDL14 dl14 VSS 8f
+CDL15 dl15 VSS 8f
+CML0  ml0  VSS 8f
+CML1  ml1  VSS 8f
+CML2  ml2  VSS 8f
+CML3  ml3  VSS 8f
+CML4  ml4  VSS 8f
+CML5  ml5  VSS 8f
+CML6  ml6  VSS 8f
+CML7  ml7  VSS 8f
+CML8  ml8  VSS 8f
+CML9  ml9  VSS 8f
+CML10 ml10 VSS 8f
+CML11 ml11 VSS 8f
+CML12 ml12 VSS 8f
+CML13 ml13 VSS 8f
+CML14 ml14 VSS 8f
+CML15 ml15 VSS 8f
+
+* outputs to the pins
+CQ0  Q0  VSS 10f
+CQ1  Q1  VSS 10f
+CQ2  Q2  VSS 10f
+CQ3  Q3  VSS 10f
+CQ4  Q4  VSS 10f
+CQ5  Q5  VSS 10f
+CQ6  Q6  VSS 10f
+CQ7  Q7  VSS 10f
+CQ8  Q8  VSS 10f
+CQ9  Q9  VSS 10f
+CQ10 Q10 VSS 10f
+CQ11 Q11 VSS 10f
+CQ12 Q12 VSS 10f
+CQ13 Q13 VSS 10f
+CQ14 Q14 VSS 10f
+CQ15 Q15 VSS 10f
 
 .ends krill_macro

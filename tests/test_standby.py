@@ -20,7 +20,7 @@ def standby_figures(tmp_path, currents):
 
 
 def test_known_currents(tmp_path):
-    currents = {"zeros_low": 1.1e-6, "zeros_high": 1.2e-6, "ones_low": 1.3e-6, "ones_high": 1.25e-6}
+    currents = {"zeros_write_low": 1.1e-6, "zeros_read_high": 1.2e-6, "ones_write_high": 1.3e-6, "ones_read_low": 1.25e-6}
     result = standby_figures(tmp_path, currents)
     for label, value in currents.items():
         assert result[f"i_{label}_ua"] == pytest.approx(value * 1e6, rel=1e-3)
@@ -30,15 +30,22 @@ def test_known_currents(tmp_path):
     assert result["read_errors"] == 0
 
 
-@pytest.mark.parametrize("order", [("zeros_low", "ones_high"), ("ones_high", "zeros_low")])
+@pytest.mark.parametrize("order", [("zeros_write_low", "ones_read_high"), ("ones_read_high", "zeros_write_low")])
 def test_worst_window_in_either_order(tmp_path, order):
     currents = {order[0]: 1.9e-6, order[1]: 0.7e-6}
     assert standby_figures(tmp_path, currents)["i_standby_ua"] == pytest.approx(1.9, rel=1e-3)
 
 
+def test_every_window_is_printed(tmp_path):
+    result = standby_figures(tmp_path, {})
+    for label in ("zeros_write", "zeros_read", "ones_write", "ones_read"):
+        for level in ("high", "low"):
+            assert f"i_{label}_{level}_ua" in result
+
+
 def test_current_into_the_supply_fails(tmp_path):
     with pytest.raises(Exception):
-        standby_figures(tmp_path, {"zeros_low": -1e-6})
+        standby_figures(tmp_path, {"zeros_write_low": -1e-6})
 
 
 def test_truncated_standby_fails(tmp_path):

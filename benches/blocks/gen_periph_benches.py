@@ -92,7 +92,7 @@ def common(lines, leak=False):
     lines.append("+     " + " ".join(f"wl{row}" for row in range(ROWS)))
     lines.append("+     " + " ".join(f"rwl{row}" for row in range(ROWS)))
     lines.append("+     vdd_dec 0  krill_rowdec")
-    lines.append("XGEN  clk wen_l wle wsg wble vdd_wsg 0  krill_wsgen")
+    lines.append("XGEN  clk wen_l wle wsg wble wbusy vdd_wsg 0  krill_wsgen")
     for column in range(COLUMNS):
         lines.append(f"XDRV{column:<2} wble m{column} d{column} wbl{column} vdd_wbl 0  krill_wbldrv")
 

@@ -101,7 +101,7 @@ def read():
     ports = (["clk", "ce", "we", "a0", "alow", "alow", "alow"]
              + [("deven" if i % 2 == 0 else "dodd") for i in range(16)]
              + ["mask"] * 16 + [f"al{i}" for i in range(4)] + [f"dl{i}" for i in range(16)]
-             + [f"ml{i}" for i in range(16)] + ["wen", "rle", "pchn", "len", "vdd", "0"])
+             + [f"ml{i}" for i in range(16)] + ["wen", "0", "rle", "pchn", "len", "vdd", "0"])
     lines += wrapped("XCTRL", ports)
     lines[-1] += " krill_ctrl"
     w("")
@@ -297,7 +297,7 @@ def leak():
              + [("dhigh" if i % 2 == 0 else "alow") for i in range(16)]
              + [("dhigh" if i % 2 == 1 else "alow") for i in range(16)]
              + [f"al{i}" for i in range(4)] + [f"dl{i}" for i in range(16)]
-             + [f"ml{i}" for i in range(16)] + ["wen", "rle", "pchn", "len", "vddc", "0"])
+             + [f"ml{i}" for i in range(16)] + ["wen", "0", "rle", "pchn", "len", "vddc", "0"])
     lines += wrapped("XCTRL", ports)
     lines[-1] += " krill_ctrl"
     w("")

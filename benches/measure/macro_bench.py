@@ -7,7 +7,7 @@ import numpy as np
 import schedule
 from waves import MeasureError, first_crossing, settled_at, supply_energy, value_at, average
 
-# Q is sampled this long before the next rising edge
+# Q is sampled this long before a rising edge
 SAMPLE_AHEAD = 1e-9
 
 
@@ -41,6 +41,14 @@ def bit_count(word):
     return bin(word).count("1")
 
 
+def sample_time(plot, timeline, cycle):
+    """Q is read SAMPLE_AHEAD before the next rising edge, or before the run ends."""
+    index = timeline.cycles.index(cycle)
+    if index + 1 < len(timeline.cycles):
+        return timeline.cycles[index + 1].rise - SAMPLE_AHEAD
+    return plot.time[-1] - SAMPLE_AHEAD
+
+
 def read_checks(plot, timeline, preset, q_preset):
     """Bit errors and access time of every read.
 
@@ -51,7 +59,7 @@ def read_checks(plot, timeline, preset, q_preset):
     access = []
     previous = q_preset
     for cycle, expected in schedule.expected_reads(timeline, preset):
-        sample = cycle.stop - SAMPLE_AHEAD
+        sample = sample_time(plot, timeline, cycle)
         got = word_at(plot, sample)
         errors += bit_count(got ^ expected)
         edge = clock_rise(plot, cycle)
@@ -101,15 +109,29 @@ def write_times(plot, timeline, preset, cell, ws):
 
 
 def read_energy(plot, timeline):
-    """Energy from VDD and VDDA over each read cycle, centred on its rising edge."""
+    """Energy from VDD and VDDA over each read, from its rising edge to the next."""
     energies = []
     for cycle in timeline.reads():
-        start = cycle.rise - cycle.period / 2
-        stop = cycle.rise + cycle.period / 2
+        start = cycle.rise
+        stop = cycle.rise + cycle.period
         energy = supply_energy(plot.time, plot["vdd"], plot["vvdd#branch"], start, stop)
         energy += supply_energy(plot.time, plot["vdda"], plot["vvdda#branch"], start, stop)
         energies.append(energy)
     return energies
+
+
+def hold_errors(plot, timeline, preset, q_preset):
+    """Bits of Q, sampled before every rising edge and at the end of the run,
+    that differ from the data of the last read."""
+    errors = 0
+    held = q_preset
+    reads = dict((id(cycle), data) for cycle, data in schedule.expected_reads(timeline, preset))
+    for cycle in timeline.cycles:
+        errors += bit_count(word_at(plot, cycle.rise - SAMPLE_AHEAD) ^ held)
+        if id(cycle) in reads:
+            held = reads[id(cycle)]
+    final = word_at(plot, plot.time[-1] - SAMPLE_AHEAD)
+    return errors + bit_count(final ^ held)
 
 
 def supply_currents(plot, window):

@@ -14,6 +14,12 @@ ALL = (1 << BITS) - 1
 EDGE = 100e-12          # source edge before the kit input buffers
 INPUT_DELAY = 2e-9      # inputs move this long after the cycle starts (clock low)
 
+# Clock and input timing of the interface
+T_SETUP = 1.5e-9        # inputs valid before CLK rising
+T_HOLD = 0.5e-9         # inputs held after CLK rising
+T_HIGH_MIN = 2.0e-9     # least CLK high time
+T_LOW_MIN = 14.0e-9     # least CLK low time
+
 
 def checkerboard(row):
     """Word of cell values (row + column) mod 2, bit c is column c."""
@@ -38,10 +44,11 @@ class Cycle:
     address: int = 0
     data: int = 0
     mask: int = 0
+    high: float = None  # CLK high time, half the period unless given
 
     @property
     def rise(self):
-        return self.start + self.period / 2
+        return self.start + self.period - (self.period / 2 if self.high is None else self.high)
 
     @property
     def stop(self):
@@ -80,34 +87,52 @@ class Timeline:
             self.set(f"d{bit}", when, data >> bit & 1)
             self.set(f"m{bit}", when, mask >> bit & 1)
 
-    def cycle(self, period, kind, address=0, data=0, mask=ALL):
-        cycle = Cycle(kind, self.time, period, address, data, mask)
-        when = self.time + INPUT_DELAY
+    @staticmethod
+    def values(kind, address, data, mask):
+        """CE, WE, address, data and mask of one cycle."""
         if kind == "write":
-            self.inputs(when, 1, 1, address, data, mask)
-        elif kind == "read":
-            self.inputs(when, 1, 0, address, 0, 0)
+            return 1, 1, address, data, mask
+        if kind == "read":
+            return 1, 0, address, 0, 0
+        return 0, 0, 0, 0, 0
+
+    def cycle(self, period, kind, address=0, data=0, mask=ALL, high=None, at_limits=False, fall=True):
+        """One cycle from CLK falling to CLK falling, the rising edge inside it.
+
+        Inputs normally move INPUT_DELAY after the cycle starts. With at_limits
+        they are valid only from T_SETUP before the rising edge to T_HOLD after
+        it, and are the complement of those values the rest of the cycle, so
+        every input moves as late and as early as the interface allows.
+        """
+        cycle = Cycle(kind, self.time, period, address, data, mask, high)
+        ce, we, address, data, mask = self.values(kind, address, data, mask)
+        if at_limits:
+            self.inputs(cycle.rise - T_SETUP, ce, we, address, data, mask)
+            self.inputs(cycle.rise + T_HOLD, 1 - ce, 1 - we, ~address & 0xF, ~data & ALL, ~mask & ALL)
         else:
-            self.inputs(when, 0, 0, 0, 0, 0)
+            self.inputs(self.time + INPUT_DELAY, ce, we, address, data, mask)
         self.set("clk", cycle.rise, 1)
-        self.set("clk", cycle.stop, 0)
+        if fall:
+            self.set("clk", cycle.stop, 0)
         self.cycles.append(cycle)
         self.time = cycle.stop
         return cycle
 
-    def stop_clock(self, label, level, settle, span):
-        """Clock stopped at level with every input idle; the window is its last span."""
-        start = self.time
-        self.inputs(start + INPUT_DELAY, 0, 0, 0, 0, 0)
-        rise = start + 2 * INPUT_DELAY
-        if level:
-            self.set("clk", rise, 1)
-        stop = rise + settle + span
-        self.windows.append(Window(label, stop - span, stop, level))
-        if level:
-            self.set("clk", stop, 0)
-        self.time = stop + 2 * INPUT_DELAY
-        return self.windows[-1]
+    def stop_after(self, label, period, kind, address=0, data=0, mask=ALL, settle=0.0, span=0.0):
+        """A real access whose clock stops high, then low, with a window at each level.
+
+        Each window is the last span of its level. The inputs go idle once the
+        access has taken them.
+        """
+        cycle = self.cycle(period, kind, address, data, mask, fall=False)
+        self.inputs(cycle.rise + INPUT_DELAY, 0, 0, 0, 0, 0)
+        fall = cycle.rise + settle + span
+        self.windows.append(Window(f"{label}_high", fall - span, fall, 1))
+        self.set("clk", fall, 0)
+        stop = fall + settle + span
+        self.windows.append(Window(f"{label}_low", stop - span, stop, 0))
+        self.time = stop
+        return self.windows[-2:]
 
     def wait(self, duration):
         self.time += duration
@@ -146,43 +171,82 @@ def checker():
         timeline.cycle(CHECKER_PERIOD, "write", row, checkerboard(row))
     for row in range(WORDS):
         timeline.cycle(CHECKER_PERIOD, "read", row)
+    # the energy of the last read runs to where the next edge would be
+    timeline.wait(CHECKER_PERIOD / 2)
     preset = [inverse(checkerboard(row)) for row in range(WORDS)]
     # Q starts opposite to the first read, so every read moves every bit
     q_preset = inverse(checkerboard(0))
     return timeline, preset, q_preset
 
 
-ADDRESS_PERIOD = 25e-9
+ADDRESS_PERIOD = 20e-9
+
+
+def address_mask(word):
+    """Walking zero: bit `word` of each word keeps its preset value."""
+    return ALL & ~(1 << word)
+
+
+ALTERNATING_MASKS = ((0, 0x5555), (1, 0xAAAA))
 
 
 def address():
-    """Write and read back each word with address-unique data, then read all."""
+    """Address-unique words written under walking and alternating masks, read back.
+
+    Every input moves at the setup and hold limits. Each word is written with
+    one bit masked and read at once; two words are then written again, inverted,
+    under alternating masks, and all 16 words are read.
+    """
     timeline = Timeline()
     for word in range(WORDS):
-        timeline.cycle(ADDRESS_PERIOD, "write", word, address_unique(word))
-        timeline.cycle(ADDRESS_PERIOD, "read", word)
+        timeline.cycle(ADDRESS_PERIOD, "write", word, address_unique(word), address_mask(word), at_limits=True)
+        timeline.cycle(ADDRESS_PERIOD, "read", word, at_limits=True)
+    for word, mask in ALTERNATING_MASKS:
+        timeline.cycle(ADDRESS_PERIOD, "write", word, inverse(address_unique(word)), mask, at_limits=True)
     for word in range(WORDS):
-        timeline.cycle(ADDRESS_PERIOD, "read", word)
+        timeline.cycle(ADDRESS_PERIOD, "read", word, at_limits=True)
     preset = [inverse(address_unique(word)) for word in range(WORDS)]
     return timeline, preset, 0
 
 
+def clocks():
+    """Writes and reads back to back at the least CLK high and low times.
+
+    Every pair of access kinds follows each other once, and every input moves
+    at the setup and hold limits. Each word read has been written whole first.
+    """
+    timeline = Timeline()
+    period = T_HIGH_MIN + T_LOW_MIN
+    for kind, word, data, mask in (("write", 3, 0xA5A5, ALL), ("write", 12, 0x5A5A, ALL), ("read", 3, 0, 0),
+                                   ("write", 5, 0x0FF0, ALL), ("read", 12, 0, 0), ("read", 5, 0, 0),
+                                   ("write", 3, 0x5A5A, 0x00FF), ("read", 3, 0, 0)):
+        timeline.cycle(period, kind, word, data, mask, high=T_HIGH_MIN, at_limits=True)
+    # the last read settles in a low phase of its own
+    timeline.wait(T_LOW_MIN)
+    return timeline, [0] * WORDS, 0
+
+
 STANDBY_PERIOD = 25e-9
-STANDBY_SETTLE = 300e-9
+STANDBY_SETTLE = 200e-9
 STANDBY_SPAN = 200e-9
 
 
 def standby():
-    """All zeros and then all ones written, each held with the clock stopped low and high."""
+    """All zeros and then all ones, each held after a write and after a read,
+    with the clock stopped high and then low.
+
+    The zeros are preset and the ones written through the macro. The write
+    before each pair of windows has its mask low, so it runs the whole write
+    sequence on word 0 and leaves the pattern as it is.
+    """
     timeline = Timeline()
     for label, word in (("zeros", 0), ("ones", ALL)):
-        for row in range(WORDS):
-            timeline.cycle(STANDBY_PERIOD, "write", row, word)
-        timeline.cycle(STANDBY_PERIOD, "read", 0)
-        timeline.stop_clock(f"{label}_low", 0, STANDBY_SETTLE, STANDBY_SPAN)
-        timeline.stop_clock(f"{label}_high", 1, STANDBY_SETTLE, STANDBY_SPAN)
-    preset = [checkerboard(row) for row in range(WORDS)]
-    return timeline, preset, 0
+        if word:
+            for row in range(WORDS):
+                timeline.cycle(STANDBY_PERIOD, "write", row, word)
+        timeline.stop_after(f"{label}_write", STANDBY_PERIOD, "write", 0, 0, 0, STANDBY_SETTLE, STANDBY_SPAN)
+        timeline.stop_after(f"{label}_read", STANDBY_PERIOD, "read", 0, settle=STANDBY_SETTLE, span=STANDBY_SPAN)
+    return timeline, [0] * WORDS, 0
 
 
 RETENTION_PERIOD = 25e-9
@@ -191,10 +255,8 @@ RETENTION_HOLD = 1e-6
 
 
 def retention():
-    """Checkerboard written, array supply lowered to vret and raised, then read back."""
+    """Checkerboard preset, array supply lowered to vret and raised, then read back."""
     timeline = Timeline()
-    for row in range(WORDS):
-        timeline.cycle(RETENTION_PERIOD, "write", row, checkerboard(row))
     timeline.wait(2 * INPUT_DELAY)
     lower = timeline.time
     timeline.wait(2 * RETENTION_RAMP + RETENTION_HOLD)
@@ -202,7 +264,7 @@ def retention():
     timeline.wait(RETENTION_RAMP)
     for row in range(WORDS):
         timeline.cycle(RETENTION_PERIOD, "read", row)
-    preset = [inverse(checkerboard(row)) for row in range(WORDS)]
+    preset = [checkerboard(row) for row in range(WORDS)]
     return timeline, preset, inverse(checkerboard(0))
 
 
@@ -232,10 +294,35 @@ def halfsel():
     return timeline, preset, 0
 
 
+# ---------------------------------------------------------------------------
+# One read column
+# ---------------------------------------------------------------------------
+
+READCOL_PERIOD = 20e-9
+READCOL_ONE = 15            # far row, holds 1
+READCOL_ZERO = 14           # holds 0 under 14 rows of 1, which leak its bitline down
+
+
+def readcol():
+    """A 1 read after Q has held 0, then a 0 read after the 1.
+
+    Bit 0 of each word is the column. The first cycle is idle, so the read
+    sequence starts from rest.
+    """
+    timeline = Timeline()
+    timeline.cycle(READCOL_PERIOD, "idle")
+    timeline.cycle(READCOL_PERIOD, "read", READCOL_ONE)
+    timeline.cycle(READCOL_PERIOD, "read", READCOL_ZERO)
+    preset = [0 if row == READCOL_ZERO else 1 for row in range(WORDS)]
+    return timeline, preset, 0
+
+
 BENCHES = {
     "checker": checker,
     "address": address,
+    "clocks": clocks,
     "standby": standby,
     "retention": retention,
     "halfsel": halfsel,
+    "readcol": readcol,
 }

@@ -54,4 +54,4 @@ def measure(plot):
 
 
 if __name__ == "__main__":
-    sys.exit(main(measure, "snm.raw", "DC"))
+    sys.exit(main(measure, "snm.raw", analysis="DC"))

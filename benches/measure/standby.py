@@ -23,7 +23,7 @@ def measure(plot):
             raise MeasureError(f"standby current in {window.label} is {total:.3g} A, not drawn from the supplies")
         figures[f"i_{window.label}_ua"] = total * 1e6
         if worst is None or total > worst[0]:
-            worst = (total, i_vdd, i_vdda, window.label)
+            worst = (total, i_vdd, i_vdda)
     if worst is None:
         raise MeasureError("the schedule has no standby window")
     figures["i_standby_ua"] = worst[0] * 1e6

@@ -56,8 +56,10 @@ class MacroCase:
     """
 
     def __init__(self, bench, tau=0.2e-9, access=None, write=None, read_charge=None,
-                 standby=None, leak=1e-9, flip_read=None, q_glitch=None):
+                 standby=None, leak=1e-9, flip_read=None, q_glitch=None, preset=None):
         self.timeline, self.preset, self.q_preset = schedule.BENCHES[bench]()
+        if preset is not None:
+            self.preset = preset
         self.tau = tau
         self.access = access or (lambda index, bit: 1.0e-9)
         self.write = write or (lambda row, column: 0.3e-9)
