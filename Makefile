@@ -22,7 +22,7 @@ corner_sf := sf_cold
 corner_fs := fs_hot
 corner_name = $(or $(corner_$(CORNER)),$(CORNER))
 
-.PHONY: sim block test pytest signoff benches venv clean times
+.PHONY: sim block test pytest signoff benches layout gds venv clean times
 
 # ---------------------------------------------------------------------------
 # Python environment
@@ -51,6 +51,23 @@ block:
 	signoff sim benches/blocks/blocks.toml $(BENCH) --corner $(corner_name)
 
 # ---------------------------------------------------------------------------
+# Drawn core
+# ---------------------------------------------------------------------------
+
+GDS := build/layout/krill_core.gds
+
+gds: $(GDS)
+
+$(GDS): layout/krill_core.py $(VENV)/.done
+	$(VPYTHON) layout/krill_core.py
+
+# draws the core, checks it (Magic and KLayout DRC, netgen LVS, Magic
+# extraction) and reads the checkerboard back with it inside the periphery
+layout: venv $(GDS)
+	signoff run signoff/krill_core.toml --only drc,lvs,pex
+	signoff sim signoff/krill.toml checker --corner $(corner_name)
+
+# ---------------------------------------------------------------------------
 # Tests and sign-off
 # ---------------------------------------------------------------------------
 
@@ -63,7 +80,7 @@ pytest: venv
 	@mkdir -p $(TIMES)
 	/usr/bin/time -f "%e %U %S" -o $(TIMES)/pytest $(VPYTHON) -m pytest -q tests
 
-signoff: venv
+signoff: venv $(GDS)
 	@mkdir -p $(TIMES)
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \

@@ -26,6 +26,7 @@ TITLES = {
     "retention": "Read-back after the array supply held at vret",
     "halfsel": "Half-select slice of two columns and 16 rows",
     "readcol": "One read column with its read sequence",
+    "core": "Writes and reads of the core's far and near cells",
 }
 
 # One step control for every macro and slice bench. Gear's method and KLU are
@@ -54,6 +55,9 @@ LEN_GATE_N = ("sky130_fd_pr__nfet_01v8", 0.84, 0.18)       # XMNE and XMNI2 of k
 
 # Estimated wire of the enables, as in macro/krill_macro.spice
 ENABLE_WIRE_FF = 30
+
+# A column taken out of the drawn core, typed out with its wire estimate
+WIRED_COLUMN = "krill_col_wired"
 
 # Sense latch node that follows Q
 Q_LATCH = "ql"
@@ -237,6 +241,8 @@ def halfsel_deck(timeline, preset):
     names = ["clk", "we", "a0", "a1", "a2", "a3", "d0", "d1", "m0", "m1"]
     lines += stimulus(timeline, names, stop)
 
+    lines += ["", RULE, "* Column of the core with its estimated wire", RULE]
+    lines += gen_core.wired_column(WIRED_COLUMN)
     lines += ["", RULE, "* Slice: decoder, write timing, two columns at the far end of the rows", RULE]
     lines.append("xdec a0 a1 a2 a3 wle 0")
     lines.append(f"+ {bus('wl')}")
@@ -248,7 +254,7 @@ def halfsel_deck(timeline, preset):
         lines.append(f"xwb{column} wble m{column} d{column} wbl{column} vdd 0 krill_wbldrv")
         lines.append(f"xc{column} {bus('wlf')}")
         lines.append(f"+ {bus('rwlf')}")
-        lines.append(f"+ ws{column} wsdn{column} wbl{column} rbl{column} vdda 0 krill_col")
+        lines.append(f"+ ws{column} wsdn{column} wbl{column} rbl{column} vdda 0 {WIRED_COLUMN}")
         lines.append(f"xsa{column} rbl{column} 0 0 out{column} vdd 0 krill_sense")
 
     others = gen_core.COLUMNS - 2
@@ -284,6 +290,8 @@ def readcol_deck(timeline, preset, q_preset):
     lines += supplies()
     lines += stimulus(timeline, ["clk", "ce", "we", "a0", "a1", "a2", "a3"], stop)
 
+    lines += ["", RULE, "* Column of the core with its estimated wire", RULE]
+    lines += gen_core.wired_column(WIRED_COLUMN)
     lines += ["", RULE, "* Read sequence, decoder and the column farthest from it", RULE]
     lines.append("* The bench drives the latched CE and WE straight, settled before each edge.")
     lines.append("xrd clk ce we rbusy rle pchn len vdd 0 krill_rdseq")
@@ -296,7 +304,7 @@ def readcol_deck(timeline, preset, q_preset):
     lines.append("xwb 0 vdd 0 wbl vdd 0 krill_wbldrv")
     lines.append(f"xc0 {bus('wl')}")
     lines.append(f"+ {bus('rwlf')}")
-    lines.append("+ ws wsdn wbl rbl vdda 0 krill_col")
+    lines.append(f"+ ws wsdn wbl rbl vdda 0 {WIRED_COLUMN}")
     lines.append("xsa0 rbl pchn len q vdd 0 krill_sense")
     lines.append("xlq q 0 0 vddio vddio qn sky130_fd_sc_hd__inv_1")
     lines.append("cq q 0 10f")
@@ -321,12 +329,65 @@ def readcol_deck(timeline, preset, q_preset):
     return "\n".join(lines)
 
 
+# ===========================================================================
+# Core alone
+# ===========================================================================
+def core_deck():
+    accesses, events, preset, end = schedule.core()
+    stop = end + TAIL
+    lines = header("core")
+    lines += supplies()
+
+    lines += [RULE, "* Line drivers: kit buffers sized as the periphery's drivers", RULE]
+    drivers = {"wsg": "buf_8", "pchn": "buf_2"}
+    for net in sorted(events):
+        cell = drivers.get(net, "buf_4" if net.startswith(("wl", "rwl", "wbl")) else "buf_2")
+        lines.append(f"vs{net} s{net} 0 {pwl(events[net], stop)}")
+        lines.append(f"xb{net} s{net} 0 0 vdd vdd {net} sky130_fd_sc_hd__{cell}")
+
+    used = set(schedule.CORE_COLUMNS)
+    lines += ["", RULE, "* Core, its far and near columns written and read", RULE]
+    rows = [f"wl{row}" if f"wl{row}" in events else "0" for row in range(schedule.WORDS)]
+    read_rows = [f"rwl{row}" if f"rwl{row}" in events else "0" for row in range(schedule.WORDS)]
+    lines.append("xcore " + " ".join(rows))
+    lines.append("+ " + " ".join(read_rows))
+    lines.append("+ wsg")
+    lines.append("+ " + " ".join("vdd" if column in used else "0" for column in range(schedule.BITS)))
+    lines.append("+ " + " ".join(f"d{column}" if column in used else "0" for column in range(schedule.BITS)))
+    lines.append("+ " + " ".join(f"wbl{column}" if column in used else "vdd" for column in range(schedule.BITS)))
+    lines.append("+ " + " ".join(f"rbl{column}" if column in used else "vdd" for column in range(schedule.BITS)))
+    lines.append("+ vdd vdda 0 krill_core")
+    lines.append("* The masked columns' bitlines are held at their standby level, high. A kit")
+    lines.append("* three-state buffer precharges each bitline used, and a kit inverter loads it")
+    lines.append("* as the sense inverter would.")
+    for column in sorted(used):
+        lines.append(f"xpc{column} vdd pchn 0 0 vdd vdd rbl{column} sky130_fd_sc_hd__ebufn_2")
+        lines.append(f"xsi{column} rbl{column} 0 0 vdd vdd so{column} sky130_fd_sc_hd__inv_1")
+    lines.append(f"cwsg wsg 0 {ENABLE_WIRE_FF}f")
+
+    lines += ["", RULE, "* Presets", RULE]
+    words = [0] * schedule.WORDS
+    for row, word in preset.items():
+        for index, column in enumerate(schedule.CORE_COLUMNS):
+            words[row] |= (word >> index & 1) << column
+    nodes = [f"v(xcore.xc{column}.xr{row}.q)={'{vdda}' if words[row] >> column & 1 else '0'}"
+             for row in preset for column in schedule.CORE_COLUMNS]
+    lines += [".ic " + " ".join(nodes[index:index + PRESETS_PER_LINE]) for index in range(0, len(nodes), PRESETS_PER_LINE)]
+
+    saves = ["vdd", "vdda", "wsg"] + [f"rbl{column}" for column in sorted(used)]
+    saves += [f"xcore.ws{column}" for column in sorted(used)]
+    saves += [f"xcore.xc{column}.xr{row}.q" for row in preset for column in sorted(used)]
+    lines += control("core.raw", saves, stop)
+    return "\n".join(lines)
+
+
 def main():
     for name, deck in macro_benches().items():
         (ROOT / "benches" / f"{name}.sp").write_text(deck)
     timeline, preset, _ = schedule.halfsel()
     (ROOT / "benches" / "halfsel.sp").write_text(halfsel_deck(timeline, preset))
     (ROOT / "benches" / "readcol.sp").write_text(readcol_deck(*schedule.readcol()))
+    (ROOT / "benches" / "core.sp").write_text(core_deck())
 
 
 if __name__ == "__main__":

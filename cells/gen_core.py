@@ -8,9 +8,11 @@ from pathlib import Path
 ROWS = 16
 COLUMNS = 16
 
-# Assumed cell pitch and wire of minimum-width metal
-CELL_HEIGHT_UM = 2.7
-CELL_WIDTH_UM = 4.6
+# Cell pitch as drawn by layout/krill_core.py, and wire of minimum-width metal.
+# The drawn core carries its own extracted wiring, so these estimates serve only
+# the slice benches, which type out their columns from wired_column().
+CELL_HEIGHT_UM = 2.73
+CELL_WIDTH_UM = 4.47
 WIRE_FF_PER_UM = 0.2
 WIRE_OHM_PER_UM = 0.125 / 0.14
 
@@ -59,10 +61,6 @@ def tap(name, index):
     return name if index == 0 else f"{name.lower()}_{index}"
 
 
-def row_tap(name, column):
-    return name if column == 0 else f"{name.lower()}_{column}"
-
-
 def ladder(name, pieces, ohms, farads_f, node):
     """RC line, one capacitor at each cell and a resistor between neighbours."""
     lines = []
@@ -77,26 +75,35 @@ def ladder(name, pieces, ohms, farads_f, node):
 # ===========================================================================
 # Column
 # ===========================================================================
+def column_cells(lines, node=lambda name, row: name):
+    for row in range(ROWS):
+        nets = " ".join([f"WL{row}", f"RWL{row}"] + [node(name, row) for name in COLUMN_LINES])
+        lines.append(f"XR{row:<3d} {nets + ' VDDA VSS':<48s} krill_bitcell")
+
+
 def column():
     ports = [bus("WL", ROWS), bus("RWL", ROWS), ["WS", "WSDN", "WBL", "RBL", "VDDA", "VSS"]]
-    lines = banner("krill_col.spice", "One column of sixteen cells with line loads")
+    lines = banner("krill_col.spice", "One column of sixteen cells")
     lines += generated_note()
     lines += wrapped(".subckt krill_col", ports) + [""]
-
     lines += ruled_title("Cells")
     lines.append("* Row 0 sits next to the WS gate, the WBL driver and the sense column.")
-    for row in range(ROWS):
-        nets = " ".join([f"WL{row}", f"RWL{row}"] + [tap(name, row) for name in COLUMN_LINES])
-        lines.append(f"XR{row:<3d} {nets + ' VDDA VSS':<48s} krill_bitcell")
-    lines.append("")
-
-    lines += ruled_title(f"Column wire, one piece per {CELL_HEIGHT_UM} um cell pitch")
-    for name in COLUMN_LINES:
-        lines += ladder(name, ROWS, COLUMN_PIECE_OHM, COLUMN_PIECE_FF, tap)
-        lines.append("")
-
-    lines += [".ends krill_col", ""]
+    column_cells(lines)
+    lines += ["", ".ends krill_col", ""]
     return "\n".join(lines)
+
+
+def wired_column(name):
+    """A column with the estimated RC of its lines, for benches that take a
+    column out of the drawn core. Ports as krill_col."""
+    ports = [bus("WL", ROWS), bus("RWL", ROWS), ["WS", "WSDN", "WBL", "RBL", "VDDA", "VSS"]]
+    lines = wrapped(f".subckt {name}", ports)
+    lines.append(f"* krill_col with its column wire, one piece per {CELL_HEIGHT_UM} um cell pitch")
+    column_cells(lines, tap)
+    for line_name in COLUMN_LINES:
+        lines += ladder(line_name, ROWS, COLUMN_PIECE_OHM, COLUMN_PIECE_FF, tap)
+    lines.append(f".ends {name}")
+    return lines
 
 
 # ===========================================================================
@@ -105,15 +112,14 @@ def column():
 def core():
     ports = [bus("WL", ROWS), bus("RWL", ROWS), ["WSG"], bus("M", COLUMNS), bus("D", COLUMNS),
              bus("WBL", COLUMNS), bus("RBL", COLUMNS), ["VDD", "VDDA", "VSS"]]
-    lines = banner("krill_core.spice", "Sixteen columns, write select gates and row loads")
+    lines = banner("krill_core.spice", "Sixteen columns and their write select gates")
     lines += generated_note()
     lines += wrapped(".subckt krill_core", ports) + [""]
 
     lines += ruled_title("Columns")
     lines.append("* Column 0 sits next to the row decoder.")
     for col in range(COLUMNS):
-        rows = [[row_tap(f"WL{row}", col) for row in range(ROWS)], [row_tap(f"RWL{row}", col) for row in range(ROWS)]]
-        nets = rows + [[f"ws{col}", f"wsdn{col}", f"WBL{col}", f"RBL{col}", "VDDA", "VSS", "krill_col"]]
+        nets = [bus("WL", ROWS), bus("RWL", ROWS), [f"ws{col}", f"wsdn{col}", f"WBL{col}", f"RBL{col}", "VDDA", "VSS", "krill_col"]]
         lines += wrapped(f"XC{col}", nets)
     lines.append("")
 
@@ -122,12 +128,6 @@ def core():
         nets = f"WSG M{col} D{col} ws{col} wsdn{col} VDD VSS"
         lines.append(f"XW{col:<3d} {nets:<36s} krill_wsgate")
     lines.append("")
-
-    lines += ruled_title(f"Row wire, one piece per {CELL_WIDTH_UM} um cell pitch")
-    for line_name in ("WL", "RWL"):
-        for row in range(ROWS):
-            lines += ladder(f"{line_name}{row}", COLUMNS, ROW_PIECE_OHM, ROW_PIECE_FF, row_tap)
-            lines.append("")
 
     lines += [".ends krill_core", ""]
     return "\n".join(lines)

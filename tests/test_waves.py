@@ -91,3 +91,13 @@ def test_garbled_header_fails(tmp_path):
     path.write_bytes(b"Title: x\nPlotname: Transient Analysis\nNo. Variables: two\nBinary:\n")
     with pytest.raises(rawfile.RawError):
         rawfile.read_plot(path)
+
+
+def test_inner_net_of_a_flattened_block(tmp_path):
+    time = np.linspace(0, 1e-9, 11)
+    vectors = {"time": time, "v(xdut.xcore.xc3_xr7_q)": time, "v(xdut.xcore.ws3)": 2 * time}
+    plot = rawfile.read_plot(write_raw(tmp_path / "f.raw", vectors))
+    assert np.allclose(plot["xdut.xcore.xc3.xr7.q"], time)
+    assert np.allclose(plot["xdut.xcore.ws3"], 2 * time)
+    with pytest.raises(rawfile.RawError):
+        plot["xdut.xcore.xc3.xr6.q"]

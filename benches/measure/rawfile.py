@@ -21,13 +21,25 @@ class Plot:
         self.data = data
 
     def __contains__(self, key):
-        return normalise(key) in self.data
+        return self._find(key) is not None
 
     def __getitem__(self, key):
-        name = normalise(key)
-        if name not in self.data:
+        name = self._find(key)
+        if name is None:
             raise RawError(f"vector {key} is not in plot '{self.name}'")
         return self.data[name]
+
+    def _find(self, key):
+        """The vector's name as saved. An inner net of an extracted, flattened
+        block is saved with the levels below the block joined by '_'
+        (xcore.xc0.xr1.q as xcore.xc0_xr1_q), so those forms are tried in turn."""
+        name = normalise(key)
+        parts = name.split(".")
+        for split in range(len(parts), 0, -1):
+            candidate = ".".join(parts[:split - 1] + ["_".join(parts[split - 1:])])
+            if candidate in self.data:
+                return candidate
+        return None
 
     @property
     def time(self):

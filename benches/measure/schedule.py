@@ -179,7 +179,7 @@ def checker():
     return timeline, preset, q_preset
 
 
-ADDRESS_PERIOD = 20e-9
+ADDRESS_PERIOD = T_HIGH_MIN + T_LOW_MIN
 
 
 def address_mask(word):
@@ -188,23 +188,26 @@ def address_mask(word):
 
 
 ALTERNATING_MASKS = ((0, 0x5555), (1, 0xAAAA))
+LIMITS = {"high": T_HIGH_MIN, "at_limits": True}
 
 
 def address():
     """Address-unique words written under walking and alternating masks, read back.
 
-    Every input moves at the setup and hold limits. Each word is written with
+    The clock runs at its least high and low times, and every input moves at
+    the setup and hold limits. Each word is written with
     one bit masked and read at once; two words are then written again, inverted,
     under alternating masks, and all 16 words are read.
     """
     timeline = Timeline()
     for word in range(WORDS):
-        timeline.cycle(ADDRESS_PERIOD, "write", word, address_unique(word), address_mask(word), at_limits=True)
-        timeline.cycle(ADDRESS_PERIOD, "read", word, at_limits=True)
+        timeline.cycle(ADDRESS_PERIOD, "write", word, address_unique(word), address_mask(word), **LIMITS)
+        timeline.cycle(ADDRESS_PERIOD, "read", word, **LIMITS)
     for word, mask in ALTERNATING_MASKS:
-        timeline.cycle(ADDRESS_PERIOD, "write", word, inverse(address_unique(word)), mask, at_limits=True)
+        timeline.cycle(ADDRESS_PERIOD, "write", word, inverse(address_unique(word)), mask, **LIMITS)
     for word in range(WORDS):
-        timeline.cycle(ADDRESS_PERIOD, "read", word, at_limits=True)
+        timeline.cycle(ADDRESS_PERIOD, "read", word, **LIMITS)
+    timeline.wait(T_LOW_MIN)
     preset = [inverse(address_unique(word)) for word in range(WORDS)]
     return timeline, preset, 0
 
@@ -220,15 +223,15 @@ def clocks():
     for kind, word, data, mask in (("write", 3, 0xA5A5, ALL), ("write", 12, 0x5A5A, ALL), ("read", 3, 0, 0),
                                    ("write", 5, 0x0FF0, ALL), ("read", 12, 0, 0), ("read", 5, 0, 0),
                                    ("write", 3, 0x5A5A, 0x00FF), ("read", 3, 0, 0)):
-        timeline.cycle(period, kind, word, data, mask, high=T_HIGH_MIN, at_limits=True)
+        timeline.cycle(period, kind, word, data, mask, **LIMITS)
     # the last read settles in a low phase of its own
     timeline.wait(T_LOW_MIN)
     return timeline, [0] * WORDS, 0
 
 
 STANDBY_PERIOD = 25e-9
-STANDBY_SETTLE = 200e-9
-STANDBY_SPAN = 200e-9
+STANDBY_SETTLE = 100e-9
+STANDBY_SPAN = 100e-9
 
 
 def standby():
@@ -250,8 +253,8 @@ def standby():
 
 
 RETENTION_PERIOD = 25e-9
-RETENTION_RAMP = 100e-9
-RETENTION_HOLD = 1e-6
+RETENTION_RAMP = 50e-9
+RETENTION_HOLD = 200e-9
 
 
 def retention():
@@ -272,7 +275,7 @@ def retention():
 # Two-column half-select slice
 # ---------------------------------------------------------------------------
 
-HALFSEL_PERIOD = 24e-9
+HALFSEL_PERIOD = T_HIGH_MIN + T_LOW_MIN
 WRITTEN = 0                 # slice column written 16 times
 MASKED = 1                  # slice column masked in those writes
 
@@ -315,6 +318,84 @@ def readcol():
     timeline.cycle(READCOL_PERIOD, "read", READCOL_ZERO)
     preset = [0 if row == READCOL_ZERO else 1 for row in range(WORDS)]
     return timeline, preset, 0
+
+
+# ---------------------------------------------------------------------------
+# Core alone, its lines driven by the bench
+# ---------------------------------------------------------------------------
+
+CORE_PERIOD = 10e-9
+CORE_COLUMNS = (0, 15)      # the columns nearest to and farthest from the row decoder
+CORE_ROWS = (15, 0)         # the rows farthest from and nearest to the column gates
+
+# Line events of one access, in ns from the cycle start, in the order of
+# krill_wsgen and krill_rdseq
+CORE_WRITE = (("wl", 2.0, 1), ("wsg", 2.8, 1), ("wl", 4.3, 0), ("wsg", 5.3, 0))
+CORE_WBL = (2.0, 4.8)       # a write of 0 holds WBL low over this span, as WBLE does
+CORE_READ = (("pchn", 2.0, 1), ("rwl", 2.0, 1), ("rwl", 5.0, 0), ("pchn", 5.5, 0))
+CORE_SAMPLE = 4.5           # the bitline is read here, as LEN closes
+
+
+@dataclass
+class CoreAccess:
+    kind: str
+    row: int
+    data: int           # bit k for CORE_COLUMNS[k]
+    start: float
+
+    @property
+    def stop(self):
+        return self.start + CORE_PERIOD
+
+    @property
+    def ws_rise(self):
+        return self.start + CORE_WRITE[1][1] * 1e-9
+
+    @property
+    def sample(self):
+        return self.start + CORE_SAMPLE * 1e-9
+
+
+def core():
+    """Each far and near row written, one cell to 1 and one to 0, then read back.
+
+    The lines follow the order of the write and read sequences, from kit
+    buffers. A read is judged on the bitline itself, so the bench needs no
+    undrawn block.
+
+    Returns the accesses, the line events by net name and the preset words
+    (bit k for CORE_COLUMNS[k]), so every write flips both of its cells.
+    """
+    words = {15: 0b10, 0: 0b01}
+    preset = dict(words)
+    accesses = []
+    time = 0.0
+    for kind, row in (("write", 15), ("write", 0), ("read", 15), ("read", 0)):
+        data = ~words[row] & 0b11 if kind == "write" else 0
+        accesses.append(CoreAccess(kind, row, data, time))
+        if kind == "write":
+            words[row] = data
+        time += CORE_PERIOD
+    events = {}
+    for access in accesses:
+        steps = CORE_WRITE if access.kind == "write" else CORE_READ
+        if access.kind == "write":
+            for index, column in enumerate(CORE_COLUMNS):
+                events.setdefault(f"d{column}", [(0.0, 0)]).append((access.start + 0.5e-9, access.data >> index & 1))
+                wbl = events.setdefault(f"wbl{column}", [(0.0, 1)])
+                if not access.data >> index & 1:
+                    wbl += [(access.start + CORE_WBL[0] * 1e-9, 0), (access.start + CORE_WBL[1] * 1e-9, 1)]
+        for name, when, level in steps:
+            net = f"{name}{access.row}" if name in ("wl", "rwl") else name
+            events.setdefault(net, [(0.0, 0)]).append((access.start + when * 1e-9, level))
+    for net, changes in events.items():
+        merged = [changes[0]]
+        changes = [changes[0]] + sorted(changes[1:])
+        for when, level in changes[1:]:
+            if level != merged[-1][1]:
+                merged.append((when, level))
+        events[net] = merged
+    return accesses, events, preset, time
 
 
 BENCHES = {

@@ -86,3 +86,42 @@ with a tenth of reltol, so it was taken as a fault of the trapezoidal integratio
 The slice is now integrated by Gear's method with steps of at most 0.25 ns, and 20 samples at ff_hot give
 no flip, no write error and at most 61.6 mV. The measure was also changed to watch each write cycle from its
 start, so a cell that moves with the clock low is counted in that cycle.
+
+## 11. Latch enable shorted to a stack node
+
+The first netlist of the self-timed read start never opened the sense latches at tt (a read sequence on a
+copy of the checker, schematic). LEN rose to 0.66 V at most. The generator had named the inner node of the
+NAND2 stack that drives LEN "len", and SPICE names are not case-sensitive, so the stack was shorted to its
+own output. Inner stack nodes are now named NAME_nK and NAME_pK, which no port can take.
+
+## 12. Input latches opened under a delayed start
+
+At the least clock first tried (2 ns high, 8 ns low), the least-clock bench at ss_cold read 32 bits wrong
+(clocks at ss_cold, schematic). A write and its restore take 12.9 ns there (6.6 ns of sequence, 6.3 ns of
+chain restore), so the next edge set the start latch while the end of the last write still held it reset.
+The busy flag was taken from the reset side of the latch, which read idle in that state, so the input latches
+opened when CLK fell and took the next inputs. The busy flag is now taken from the set side, which an edge
+sets at once, and the least low time is 14 ns.
+
+## 13. Mask latched after the hold time
+
+With the 14 ns low time the same bench still read 28 bits wrong at ss_cold. The data and mask latches closed
+0.64 ns after CLK rising, through a NOR3, a NAND3 and two inverters, and the bench moves every input 0.5 ns
+after the edge, so every mask bit was latched low and no write took place. The NAND3 now drives the 32 latch
+gates in one stage, and the NOR3 that closes both latch groups has 0.84 um NMOS. The bench then read every
+bit at ss_cold, sf_cold and ff_hot.
+
+## 14. Quiet cells flipped by long time steps
+
+Under Gear's method two cells of the half-select slice at tt flipped with nothing driving them, one in
+sample 1 with a 1 ns step cap and one in sample 12 with a 0.5 ns cap and device bypass, each in a single
+step 1 to 2 ns after a write had ended (halfsel at tt, schematic). Each run was repeated with only the step
+control changed: sample 1 was clean at 0.5 ns and 0.25 ns, and sample 12 was clean at 0.25 ns or without
+bypass. Both are taken as faults of the integration, as in section 10, and every macro and slice bench now
+runs at a 0.25 ns cap.
+
+## 15. Standby run ended for memory
+
+The standby bench first ran both stored patterns in one deck, presetting the second by a parameter and
+ngspice's reset. The run at ff_hot grew to 15.7 GB and was ended by the kernel. The ones are now written
+through the macro after the zeros' windows, in one transient.
