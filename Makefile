@@ -54,16 +54,25 @@ block:
 # Drawn core
 # ---------------------------------------------------------------------------
 
-GDS := build/layout/krill_core.gds
+GDS       := build/layout/krill_core.gds
+EXTRACTED := build/extracted/krill_core.spice
+LUMPED    := build/extracted/krill_core_lumped.spice
 
 gds: $(GDS)
 
 $(GDS): layout/krill_core.py $(VENV)/.done
 	$(VPYTHON) layout/krill_core.py
 
+# Magic's extraction, then the netlist that the macro benches simulate
+$(EXTRACTED): $(GDS) cells/krill_core.spice cells/krill_col.spice cells/krill_bitcell.spice cells/krill_wsgate.spice
+	signoff extract signoff/krill_core.toml krill_core
+
+$(LUMPED): $(EXTRACTED) layout/lump_couplings.py
+	$(VPYTHON) layout/lump_couplings.py $(EXTRACTED) $(LUMPED)
+
 # draws the core, checks it (Magic and KLayout DRC, netgen LVS, Magic
 # extraction) and reads the checkerboard back with it inside the periphery
-layout: venv $(GDS)
+layout: venv $(LUMPED)
 	signoff run signoff/krill_core.toml --only drc,lvs,pex
 	signoff sim signoff/krill.toml checker --corner $(corner_name)
 
@@ -80,7 +89,7 @@ pytest: venv
 	@mkdir -p $(TIMES)
 	/usr/bin/time -f "%e %U %S" -o $(TIMES)/pytest $(VPYTHON) -m pytest -q tests
 
-signoff: venv $(GDS)
+signoff: venv $(LUMPED)
 	@mkdir -p $(TIMES)
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \

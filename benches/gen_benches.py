@@ -166,22 +166,35 @@ def control(raw, saves, stop):
 # ===========================================================================
 # Whole macro
 # ===========================================================================
+def macro_body():
+    """The lines inside krill_macro, its ports named as the bench's nets.
+
+    signoff renames the inner nets of an extracted block only below an instance
+    that the deck itself holds, so the macro's top level is typed into each
+    deck rather than included: XCORE is then an instance of the deck.
+    """
+    text = (ROOT / "macro" / "krill_macro.spice").read_text()
+    body = text[text.index(".subckt krill_macro"):text.index(".ends krill_macro")].split("\n")
+    start = next(index for index, line in enumerate(body) if index and not line.startswith("+"))
+    lines = []
+    for line in body[start:]:
+        words = ["0" if word.upper() == "VSS" else word for word in line.split()]
+        lines.append(" ".join(words) if words else "")
+    return lines
+
+
 def macro_deck(name, timeline, vdda=None, presets=(), saves=(), params=()):
     stop = timeline.time + TAIL
     lines = header(name)
-    lines += [".include macro/krill_macro.spice", ""]
     lines += list(params)
     lines += supplies(vdda) if vdda else supplies()
 
     names = ["clk", "ce", "we"] + [f"a{bit}" for bit in range(4)]
     names += [f"d{bit}" for bit in range(schedule.BITS)] + [f"m{bit}" for bit in range(schedule.BITS)]
     lines += stimulus(timeline, names, stop)
-    lines += ["", RULE, "* Macro and output loads", RULE]
-    lines.append(f"xdut clk ce we {bus('a', 4)}")
-    lines.append(f"+ {bus('d')}")
-    lines.append(f"+ {bus('m')}")
-    lines.append(f"+ {bus('q')}")
-    lines.append("+ vdd vdda 0 krill_macro")
+    lines += ["", RULE, "* Macro, its top level typed in from macro/krill_macro.spice", RULE]
+    lines += macro_body()
+    lines += ["", RULE, "* Output loads", RULE]
     for bit in range(schedule.BITS):
         lines.append(f"xlq{bit} q{bit} 0 0 vddio vddio qn{bit} sky130_fd_sc_hd__inv_1")
 
@@ -195,7 +208,7 @@ def macro_deck(name, timeline, vdda=None, presets=(), saves=(), params=()):
 
 def macro_benches():
     decks = {}
-    macro_core = "xdut.xcore."
+    macro_core = "xcore."
     every_bit = range(schedule.BITS)
 
     timeline, preset, q_preset = schedule.checker()
@@ -203,20 +216,20 @@ def macro_benches():
     cells += [f"{macro_core}xc{column}.xr{row}.q" for row in range(schedule.WORDS) for column in every_bit]
     decks["checker"] = macro_deck("checker", timeline, saves=cells,
                                   presets=cell_presets(preset, macro_core, every_bit)
-                                  + q_presets("xdut.", q_preset, every_bit))
+                                  + q_presets("", q_preset, every_bit))
 
     timeline, preset, q_preset = schedule.address()
     decks["address"] = macro_deck("address", timeline,
                                   presets=cell_presets(preset, macro_core, every_bit)
-                                  + q_presets("xdut.", q_preset, every_bit))
+                                  + q_presets("", q_preset, every_bit))
 
     timeline, _, q_preset = schedule.clocks()
-    decks["clocks"] = macro_deck("clocks", timeline, presets=q_presets("xdut.", q_preset, every_bit))
+    decks["clocks"] = macro_deck("clocks", timeline, presets=q_presets("", q_preset, every_bit))
 
     timeline, preset, q_preset = schedule.standby()
     decks["standby"] = macro_deck("standby", timeline,
                                   presets=cell_presets(preset, macro_core, every_bit)
-                                  + q_presets("xdut.", q_preset, every_bit))
+                                  + q_presets("", q_preset, every_bit))
 
     timeline, preset, q_preset = schedule.retention()
     window = timeline.windows[0]
@@ -227,7 +240,7 @@ def macro_benches():
             f"{window.stop + ramp:.6g} {{vdda}} {stop:.6g} {{vdda}})")
     decks["retention"] = macro_deck("retention", timeline, vdda=vdda, params=[".param vret=0.8", ""],
                                     presets=cell_presets(preset, macro_core, every_bit)
-                                    + q_presets("xdut.", q_preset, every_bit))
+                                    + q_presets("", q_preset, every_bit))
     return decks
 
 
@@ -381,13 +394,19 @@ def core_deck():
     return "\n".join(lines)
 
 
-def main():
-    for name, deck in macro_benches().items():
-        (ROOT / "benches" / f"{name}.sp").write_text(deck)
+def decks():
+    """Every deck that this script types out, by bench name."""
+    result = macro_benches()
     timeline, preset, _ = schedule.halfsel()
-    (ROOT / "benches" / "halfsel.sp").write_text(halfsel_deck(timeline, preset))
-    (ROOT / "benches" / "readcol.sp").write_text(readcol_deck(*schedule.readcol()))
-    (ROOT / "benches" / "core.sp").write_text(core_deck())
+    result["halfsel"] = halfsel_deck(timeline, preset)
+    result["readcol"] = readcol_deck(*schedule.readcol())
+    result["core"] = core_deck()
+    return result
+
+
+def main():
+    for name, deck in decks().items():
+        (ROOT / "benches" / f"{name}.sp").write_text(deck)
 
 
 if __name__ == "__main__":

@@ -19,7 +19,7 @@ def measure(plot):
     writes, incomplete = macro_bench.write_times(
         plot, timeline, preset,
         lambda row, column: macro_bench.cell_vector(plot, row, column),
-        lambda column: plot[f"xdut.xcore.ws{column}"])
+        lambda column: plot[f"xcore.ws{column}"])
     if len(writes) != schedule.WORDS * schedule.BITS:
         raise MeasureError(f"{len(writes)} of {schedule.WORDS * schedule.BITS} cells were written")
     energies = macro_bench.read_energy(plot, timeline)

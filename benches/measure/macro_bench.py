@@ -16,7 +16,7 @@ def q_vector(plot, bit):
 
 
 def cell_vector(plot, row, column):
-    return plot[f"xdut.xcore.xc{column}.xr{row}.q"]
+    return plot[f"xcore.xc{column}.xr{row}.q"]
 
 
 def clock_rise(plot, cycle):

@@ -126,11 +126,11 @@ class MacroCase:
                 cell_steps.setdefault((cycle.address, column), []).append((start, VDD * new))
             words[cycle.address] = (words[cycle.address] & ~cycle.mask | cycle.data & cycle.mask) & schedule.ALL
         for column in range(schedule.BITS):
-            vectors[f"xdut.xcore.ws{column}"] = ramp(ws_events[column], time)
+            vectors[f"xcore.ws{column}"] = ramp(ws_events[column], time)
         for row in range(schedule.WORDS):
             for column in range(schedule.BITS):
                 initial = VDD * (self.preset[row] >> column & 1)
-                vectors[f"xdut.xcore.xc{column}.xr{row}.q"] = rc_steps(
+                vectors[f"xcore.xc{column}.xr{row}.q"] = rc_steps(
                     time, initial, cell_steps.get((row, column), []), self.tau)
 
 
