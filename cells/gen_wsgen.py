@@ -5,43 +5,46 @@
 
 from pathlib import Path
 
-from netlist import banner, inverter, label, nand, sequence_start
+from netlist import NMOS, PMOS, banner, device, inverter, label, nand, sequence_start
 
 HERE = Path(__file__).resolve().parent
 
-# Chain lengths in inverter pairs, and channel length of their devices
-START_PAIRS = 6
-START_LENGTH = 0.25
-COARSE_PAIRS = 1
-COARSE_LENGTH = 1.0
-TWS_PAIRS = 5
-TWS_SPARE_PAIRS = 2
-TWS_LENGTH = 0.25
-WBLE_PAIRS = 5
-WBLE_LENGTH = 0.25
-WSG_PAIRS = 5
-WSG_LENGTH = 0.25
+# Delay stage devices
+DELAY_WIDTH   = 0.84
+DELAY_LENGTH  = 1.0
+CLEAR_WIDTH   = 0.84
+CLEAR_LENGTH  = 0.18
 
-WSG_FINGERS = 3
+# Load capacitor widths at l=1.0
+LOAD_LENGTH   = 1.0
+START_LOAD    = 0.5
+TWS_LOAD      = 2.5
+WBLE_LOAD     = 0.42
+WSG_LOAD      = 0.6
+
+# Short stage after each delay
+# The NMOS is split into fingers of 0.84 um because the ss and ff models report
+# a negative Eta0 for an l=0.18 NMOS of 1 um or wider.
+SHARP_P       = 1.68
+SHARP_N       = 0.84
+SHARP_FINGERS = 2
+
+WSG_FINGERS   = 3
 
 
-def chain(lines, prefix, source, pairs, length, last=None):
-    previous = source
-    for stage in range(1, pairs + 1):
-        middle = f"{prefix}{stage}b"
-        out = last if last and stage == pairs else f"{prefix}{stage}"
-        tag = f"{prefix.upper()}{stage}"
-        first = stage == 1
-        inverter(lines, f"{tag}A", middle, previous, 0.42, 0.42, length, length,
-                 f"hvt, l={length}: cheap delay, low leakage" if first else "",
-                 f"l={length}: cheap delay, low leakage" if first else "")
-        if last and stage == pairs:
-            inverter(lines, f"{tag}B", out, middle, 2.0, 1.0, 0.15, 0.15,
-                     "sharp edge into the output gate", "half the PMOS width")
-        else:
-            inverter(lines, f"{tag}B", out, middle, 0.42, 0.42, length, length)
-        previous = out
-    return previous
+def delay_stage(lines, name, out, inp, load, load_note):
+    lines.append(device(f"XMP{name}", out, inp, "VDD", PMOS, DELAY_WIDTH, DELAY_LENGTH,
+                        "hvt, l=1.0: slow rise that sets the delay"))
+    lines.append(device(f"XMN{name}", out, inp, "VSS", NMOS, CLEAR_WIDTH, CLEAR_LENGTH,
+                        "clears in a gate delay, l=0.18 for standby"))
+    lines.append(device(f"XMC{name}", "VDD", out, "VDD", PMOS, load, LOAD_LENGTH, load_note))
+
+
+def sharp_stage(lines, name, out, inp, note):
+    lines.append(device(f"XMP{name}", out, inp, "VDD", PMOS, SHARP_P, 0.15, note))
+    for finger in range(SHARP_FINGERS):
+        lines.append(device(f"XMN{name}{finger}", out, inp, "VSS", NMOS, SHARP_N, CLEAR_LENGTH,
+                            "two fingers: trips low on the slow rise" if finger == 0 else ""))
 
 
 def wsgen():
@@ -50,8 +53,13 @@ def wsgen():
 
     sequence_start(lines, "WEN_L", "wsg_offb", "wrun", "wrunb")
     label(lines, "sequence head")
-    inverter(lines, "X", "x", "wrunb", 2.0, 1.0, 0.15, 0.15,
-             "drives two NAND2 inputs and the chain", "half the PMOS width")
+    lines.append("* The stacked NMOS sets the trip of x 35 to 120 mV above the metastable point of")
+    lines.append("* the start latch, so a latch left halfway at the operating point reads as a running")
+    lines.append("* sequence, which resets it. With the trips close, a metastable latch could be an")
+    lines.append("* operating point and set itself during the first cycle.")
+    lines.append(device("XMPX", "x", "wrunb", "VDD", PMOS, 2.0, 0.15, "drives two NAND2 inputs and the chain"))
+    lines.append(device("XMNX0", "x", "wrunb", "x_n1", NMOS, 0.84, CLEAR_LENGTH, "stack: trips above the latch"))
+    lines.append(device("XMNX1", "x_n1", "wrunb", "VSS", NMOS, 0.84, CLEAR_LENGTH))
 
     label(lines, "busy flag, holds the input latches of krill_ctrl closed")
     lines.append("* Taken from wrun, which a CLK edge sets even while the end of the last write still")
@@ -59,42 +67,56 @@ def wsgen():
     inverter(lines, "BSY1", "busyb", "wrun", 0.42, 0.42, 0.15, 0.15, "minimum", "minimum")
     inverter(lines, "BSY", "WBUSY", "busyb", 0.84, 0.42, 0.15, 0.15, "one NOR3 input plus wire", "minimum")
 
-    label(lines, "WSG start delay")
-    lines.append("* Chain stages use l=0.25 and l=1.0 only. The l=0.5 devices are slower at tt than at")
-    lines.append("* ss_cold, so a chain of them would not track the decoder.")
-    chain(lines, "ds", "x", START_PAIRS, START_LENGTH, last="wsg_on")
+    label(lines, "delay stages")
+    lines.append("* Each delay is one slow rise of a capacitor through a long hvt PMOS, read by a short")
+    lines.append("* inverter. A rising input clears the node within a gate delay, so the generator")
+    lines.append("* restores in about 1 ns at ss_cold. A delay set by an NMOS grows only 1.3 to 1.4")
+    lines.append("* times from tt to ss_cold against 1.6 for the decoder, so every timed edge is a")
+    lines.append("* PMOS rise, which grows 1.7 to 1.8 times. Delay devices use l=1.0 because the")
+    lines.append("* l=0.5 devices do not track the decoder, and an hvt PMOS of w=0.42 at l=0.5 or")
+    lines.append("* l=0.6 is outside the ss model.")
 
-    label(lines, "tWS delay with taps")
-    lines.append("* To retune tWS, move the gates of XMPSTOP and XMNSTOP to another tap twsN. Each tap")
-    lines.append("* moves tWS by about 0.11 ns at tt, and tws6 and tws7 are spare stages for a longer tWS.")
-    coarse = chain(lines, "twc", "wsg_on", COARSE_PAIRS, COARSE_LENGTH)
-    chain(lines, "tws", coarse, TWS_PAIRS + TWS_SPARE_PAIRS, TWS_LENGTH)
-    inverter(lines, "STOP", "wle_offb", f"tws{TWS_PAIRS}", 1.68, 0.84, 0.15, 0.15,
-             "picks the tWS tap, drives two gates")
+    label(lines, "WSG start delay")
+    lines.append("* Timed from xb, because a delay stage times a falling input.")
+    inverter(lines, "XB", "xb", "x", 1.68, 0.84, 0.15, CLEAR_LENGTH,
+             "fast clear of the start delay", "l=0.18 for standby")
+    delay_stage(lines, "DS", "ds", "xb", START_LOAD, "sets WSG after the far WL")
+    inverter(lines, "DSB", "wsg_onb", "ds", 1.26, 0.84, 0.15, CLEAR_LENGTH,
+             "restores wsg_onb fast", "trips low on the slow rise")
+    inverter(lines, "DSO", "wsg_on", "wsg_onb", SHARP_P, SHARP_N, 0.15, CLEAR_LENGTH,
+             "sharp edge into the output gate", "half the PMOS width")
+
+    label(lines, "tWS delay")
+    lines.append("* To retune tWS, change the width of XMCTW. Each 0.1 um moves tWS by about 38 ps")
+    lines.append("* at tt and 65 ps at ss_cold.")
+    delay_stage(lines, "TW", "tw", "wsg_onb", TWS_LOAD, "sets tWS against the slowest write of 1")
+    sharp_stage(lines, "STOP", "wle_offb", "tw", "sharp edge, drives two gates and a stage")
 
     label(lines, "WBLE stop delay")
-    chain(lines, "dw", "wle_offb", WBLE_PAIRS, WBLE_LENGTH, last="wbl_offb")
+    delay_stage(lines, "DW", "dw", "wle_offb", WBLE_LOAD, "minimum: sets WBLE after the far WL falls")
+    sharp_stage(lines, "DWO", "wbl_offb", "dw", "sharp edge into the output gate")
 
     label(lines, "WSG stop delay")
-    chain(lines, "dg", "wbl_offb", WSG_PAIRS, WSG_LENGTH, last="wsg_offb")
+    delay_stage(lines, "DG", "dg", "wbl_offb", WSG_LOAD, "sets WSG after WBL is high, also at ff_hot")
+    sharp_stage(lines, "DGO", "wsg_offb", "dg", "sharp edge into the output gate and the latch")
 
     label(lines, "WLE output")
     nand(lines, "WLEG", "wleb", ["x", "wle_offb"], 2.0, 3.0, 0.15, 0.15,
-          "drives 18 fF of driver gate", "wide stack for a sharp WLE rise")
+         "drives 18 fF of driver gate", "wide stack for a sharp WLE rise")
     for finger in range(2):
         inverter(lines, f"WLE{finger}", "WLE", "wleb", 4.0, 2.0, 0.15, 0.15,
                  "two fingers: 16 rowdec NAND2 inputs and 30 fF" if finger == 0 else "")
 
     label(lines, "WBLE output")
     nand(lines, "WBLG", "wbleb", ["x", "wbl_offb"], 2.0, 3.0, 0.15, 0.15,
-          "drives 18 fF of driver gate", "wide stack for a sharp WBLE rise")
+         "drives 18 fF of driver gate", "wide stack for a sharp WBLE rise")
     for finger in range(2):
         inverter(lines, f"WBLE{finger}", "WBLE", "wbleb", 4.0, 2.0, 0.15, 0.15,
                  "two fingers: 16 wbldrv inputs and 30 fF" if finger == 0 else "")
 
     label(lines, "WSG output")
     nand(lines, "WSGG", "wsgb", ["wsg_on", "wsg_offb"], 2.0, 3.0, 0.15, 0.15,
-          "drives 27 fF of driver gate", "wide stack for a sharp WSG rise")
+         "drives 27 fF of driver gate", "wide stack for a sharp WSG rise")
     for finger in range(WSG_FINGERS):
         inverter(lines, f"WSG{finger}", "WSG", "wsgb", 4.0, 2.0, 0.15, 0.15,
                  "three fingers: 16 wsgate inputs and 30 fF" if finger == 0 else "")

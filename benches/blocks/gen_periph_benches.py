@@ -140,7 +140,7 @@ def sequence():
     saved = (["clk", "wle", "wsg", "wble", "rle", "vdd_dec"] + [f"wlf{row}" for row in range(ROWS)]
              + [f"rwlf{row}" for row in range(ROWS)] + [f"wbl{column}" for column in range(COLUMNS)])
     lines.append(".save " + " ".join(f"v({node})" for node in saved))
-    lines.append(".tran 100p 200n")
+    lines.append(".tran 10p 200n")
     lines.append("")
     lines.append(".control")
     lines.append("set num_threads=1")
