@@ -104,7 +104,8 @@ times:
 	@test -n "$$(ls $(TIMES) 2>/dev/null)" || { echo "no times recorded in $(TIMES)"; exit 1; }
 	@awk '{ printf "time %-12s %7.1f min elapsed %7.1f CPU min\n", FILENAME, $$1 / 60, ($$2 + $$3) / 60; \
 	        wall += $$1; cpu += $$2 + $$3 } \
-	      END { printf "time whole        %7.1f min elapsed %7.1f CPU min\n", wall / 60, cpu / 60 }' \
+	      END { printf "time whole        %7.1f min elapsed %7.1f CPU min\n", wall / 60, cpu / 60; \
+	            printf "time aim            30.0 min elapsed on 8 cores, 150.0 CPU min\n" }' \
 	  $$(ls -d $(TIMES)/*) | sed "s|$(TIMES)/||"
 
 clean:

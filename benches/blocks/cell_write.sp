@@ -46,15 +46,16 @@ XMPCH  rbl pchn vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15 ad=0.29 as=0.29
 * ===========================================================================
 * Loads outside the column
 * ===========================================================================
+* every estimate is scaled by the corner's kwr or kwc (wires.py)
 * row lines carry 15 more cells and wire in the core
-CWL15  wl15   0  25f
-CWL2   wl2    0  25f
-CWL3   wl3    0  25f
-CRWL   rwl15  0  25f
+CWL15  wl15   0  {25e-15*kwc}
+CWL2   wl2    0  {25e-15*kwc}
+CWL3   wl3    0  {25e-15*kwc}
+CRWL   rwl15  0  {25e-15*kwc}
 * WSG fans out to 15 more gates
-CWSG   wsg    0  45f
+CWSG   wsg    0  {45e-15*kwc}
 * sense input
-CRBL   rbl    0  4f
+CRBL   rbl    0  {4e-15*kwc}
 
 * ===========================================================================
 * Column under test

@@ -5,6 +5,8 @@
 
 from pathlib import Path
 
+from wires import scale_wires
+
 HERE = Path(__file__).resolve().parent
 
 ROWS = 16
@@ -289,5 +291,5 @@ def leakage():
 
 
 if __name__ == "__main__":
-    (HERE / "periph_seq.sp").write_text(sequence())
-    (HERE / "periph_leak.sp").write_text(leakage())
+    (HERE / "periph_seq.sp").write_text(scale_wires(sequence()))
+    (HERE / "periph_leak.sp").write_text(scale_wires(leakage()))

@@ -5,6 +5,8 @@
 
 from pathlib import Path
 
+from wires import scale_wires
+
 HERE = Path(__file__).resolve().parent
 
 COLUMNS = 16
@@ -353,5 +355,5 @@ def leak():
 
 
 if __name__ == "__main__":
-    (HERE / "sense_read.sp").write_text(read())
-    (HERE / "sense_leak.sp").write_text(leak())
+    (HERE / "sense_read.sp").write_text(scale_wires(read()))
+    (HERE / "sense_leak.sp").write_text(scale_wires(leak()))

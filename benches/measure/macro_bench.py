@@ -49,6 +49,14 @@ def sample_time(plot, timeline, cycle):
     return plot.time[-1] - SAMPLE_AHEAD
 
 
+def next_rise(timeline, cycle):
+    """The next cycle's rising edge, or the end of the run."""
+    index = timeline.cycles.index(cycle)
+    if index + 1 < len(timeline.cycles):
+        return timeline.cycles[index + 1].rise
+    return timeline.time
+
+
 def read_checks(plot, timeline, preset, q_preset):
     """Bit errors and access time of every read.
 
@@ -78,8 +86,8 @@ def read_checks(plot, timeline, preset, q_preset):
 def write_times(plot, timeline, preset, cell, ws):
     """Write time of every written cell, WS rising 50% to q past 90% of its swing.
 
-    A write whose node never crosses within its cycle is counted and timed to
-    the end of the cycle, so the figure can only be too small by being absent.
+    A write whose node never crosses before the next rising edge is counted and
+    timed to that edge, so the figure can only be too small by being absent.
     """
     words = list(preset)
     times = []
@@ -94,15 +102,16 @@ def write_times(plot, timeline, preset, cell, ws):
             old = words[cycle.address] >> column & 1
             if new == old:
                 continue
-            start = first_crossing(plot.time, ws(column), edge_vdd / 2, cycle.rise, cycle.stop, +1)
+            end = next_rise(timeline, cycle)
+            start = first_crossing(plot.time, ws(column), edge_vdd / 2, cycle.rise, end, +1)
             if start is None:
                 raise MeasureError(f"WS of column {column} never rises in the write at {cycle.rise:.4g} s")
             level = 0.9 * vdda if new else 0.1 * vdda
             node = cell(cycle.address, column)
-            done = first_crossing(plot.time, node, level, start, cycle.stop, +1 if new else -1)
+            done = first_crossing(plot.time, node, level, start, end, +1 if new else -1)
             if done is None:
                 incomplete += 1
-                done = cycle.stop
+                done = end
             times.append(done - start)
         words[cycle.address] = (words[cycle.address] & ~cycle.mask | cycle.data & cycle.mask) & schedule.ALL
     return times, incomplete

@@ -19,6 +19,7 @@ T_SETUP = 1.5e-9        # inputs valid before CLK rising
 T_HOLD = 0.5e-9         # inputs held after CLK rising
 T_HIGH_MIN = 2.0e-9     # least CLK high time
 T_LOW_MIN = 14.0e-9     # least CLK low time
+LEAST_PERIOD = T_HIGH_MIN + T_LOW_MIN
 
 
 def checkerboard(row):
@@ -165,10 +166,14 @@ CHECKER_PERIOD = 50e-9      # 20 MHz
 
 
 def checker():
-    """Inverse checkerboard preset, checkerboard written to all words, read back."""
+    """Inverse checkerboard preset, checkerboard written to all words, read back.
+
+    The writes run at the least clock period and the reads at 20 MHz, where
+    the read energy is taken.
+    """
     timeline = Timeline()
     for row in range(WORDS):
-        timeline.cycle(CHECKER_PERIOD, "write", row, checkerboard(row))
+        timeline.cycle(LEAST_PERIOD, "write", row, checkerboard(row), high=T_HIGH_MIN)
     for row in range(WORDS):
         timeline.cycle(CHECKER_PERIOD, "read", row)
     # the energy of the last read runs to where the next edge would be
@@ -179,7 +184,7 @@ def checker():
     return timeline, preset, q_preset
 
 
-ADDRESS_PERIOD = T_HIGH_MIN + T_LOW_MIN
+ADDRESS_PERIOD = LEAST_PERIOD
 
 
 def address_mask(word):
@@ -219,7 +224,7 @@ def clocks():
     at the setup and hold limits. Each word read has been written whole first.
     """
     timeline = Timeline()
-    period = T_HIGH_MIN + T_LOW_MIN
+    period = LEAST_PERIOD
     for kind, word, data, mask in (("write", 3, 0xA5A5, ALL), ("write", 12, 0x5A5A, ALL), ("read", 3, 0, 0),
                                    ("write", 5, 0x0FF0, ALL), ("read", 12, 0, 0), ("read", 5, 0, 0),
                                    ("write", 3, 0x5A5A, 0x00FF), ("read", 3, 0, 0)):
@@ -252,7 +257,7 @@ def standby():
     return timeline, [0] * WORDS, 0
 
 
-RETENTION_PERIOD = 25e-9
+RETENTION_PERIOD = LEAST_PERIOD
 RETENTION_RAMP = 50e-9
 RETENTION_HOLD = 200e-9
 
@@ -266,7 +271,9 @@ def retention():
     timeline.windows.append(Window("vret", lower + RETENTION_RAMP, lower + RETENTION_RAMP + RETENTION_HOLD, 0))
     timeline.wait(RETENTION_RAMP)
     for row in range(WORDS):
-        timeline.cycle(RETENTION_PERIOD, "read", row)
+        timeline.cycle(RETENTION_PERIOD, "read", row, high=T_HIGH_MIN)
+    # the last read settles in a low phase of its own
+    timeline.wait(T_LOW_MIN)
     preset = [checkerboard(row) for row in range(WORDS)]
     return timeline, preset, inverse(checkerboard(0))
 
@@ -275,7 +282,7 @@ def retention():
 # Two-column half-select slice
 # ---------------------------------------------------------------------------
 
-HALFSEL_PERIOD = T_HIGH_MIN + T_LOW_MIN
+HALFSEL_PERIOD = LEAST_PERIOD
 WRITTEN = 0                 # slice column written 16 times
 MASKED = 1                  # slice column masked in those writes
 

@@ -9,83 +9,209 @@ Efficient, High Performance SRAM array in 90nm CMOS Process" (Singh and Seong, s
 both the row's WL and the column's WS, so a half-selected cell never meets a write bitline. Reads use a
 separate single-ended port (RWL, RBL), and the array has its own supply pin VDDA. Every block is
 hand-written SPICE on the kit's devices, apart from the kit's input latches; regular netlists are typed
-out by the scripts beside them.
+out by the scripts beside them. The core (the array with its 16 WS gates) is drawn, and the macro
+benches simulate its extraction inside the schematic periphery.
 
 ## 1. Block diagram
 
-The control block captures the inputs in transparent-low latches and times the read. The write sequence
-is timed by its own generator, and the core holds the array with the per-column WS gates.
+The control block captures the inputs in transparent-low latches. A pulse at the rising edge of CLK sets
+the start latch of the read sequence (krill_rdseq) or of the write sequence (krill_wsgen), and each
+sequence resets its own latch when it ends. While either sequence runs (RBUSY, WBUSY) the input latches
+stay shut, so the falling edge of CLK cuts no pulse.
 
 ```
- CLK,CE,WE,A,D,M --> krill_ctrl --AL--> krill_rowdec --WL[15:0],RWL[15:0]--------------------+
-                      |  |   ^RLE          ^WLE                                               v
-                      |  +--WEN_L--> krill_wsgen --WSG----------------------> +------------------------+
-                      |                   +--WBLE--> krill_wbldrv x16 -WBL--> | krill_core             |
-                      +--DL,ML ---------------------------------------->      |  krill_wsgate x16      |
-                      +--PCHN,LEN--> krill_sense x16 <--RBL[c]--------------  |  krill_col x16         |
-                                           +--> Q[15:0]                       +------------------------+
+ CLK, CE, WE, A, D, M
+        |
+        v
+   krill_ctrl ------AL[3:0]-------------------> krill_rowdec ---WL[15:0], RWL[15:0]---+
+   input latches                                  ^ RLE    ^ WLE                      |
+   krill_rdseq ------RLE--------------------------+        |                          v
+        |                                                  |                 +----------------+
+        +---WEN_L--> krill_wsgen ---WLE--------------------+                 | krill_core     |
+        |<--WBUSY-----+   |                                                  | (drawn)        |
+        |                 +---WSG-------------------------------------->     | krill_wsgate   |
+        |                 +---WBLE--> krill_wbldrv x16 ---WBL[15:0]---->     |   x16          |
+        +---DL[15:0], ML[15:0] ---> krill_wbldrv, krill_wsgate -------->     | krill_col x16  |
+        +---PCHN, LEN ------------> krill_sense x16 <---RBL[15:0]-------     +----------------+
+                                         +---> Q[15:0]
 ```
 
 ## 2. Results
 
-The table gives each figure of the specification as it stands, from the schematic with estimated wire
-loads (no block is drawn yet). Each figure names its bench. Unless the notes below say otherwise, the
-figures come from one whole `signoff run signoff/krill.toml` of `make test` on this tree, and the limits
-are the specification's.
+Each figure names its run, with the limits of the specification. Three kinds of run are named. The whole
+run is the `make test` of 25 December 2026 on four jobs, on this tree but for two decks: its checker wrote
+at 50 ns a cycle and its retention bench read at 25 ns. The checker runs are `signoff sim
+signoff/krill.toml checker --corner C` at each of the five corners, and the retention run the same at tt,
+each on the committed deck, which writes or reads at the least clock period. In every macro bench
+(checker, address, clocks, standby, retention) the extracted core (Magic, capacitance only, couplings under
+50 aF grounded) sits inside the schematic periphery with its wire estimates. The half-select and
+read-column slices and the hold-margin bench are schematic with the wire estimates of section 5.
 
-| Row | Limit | Figure | Where | Run |
-|---|---|---|---|---|
-| function_tt | 0 bit errors | 0 | tt | checker |
-| checkerboard | 0 bit errors at every corner | 0 at tt, ss_cold, ff_hot and fs_hot; 56 at sf_cold, missed and pending | all | checker |
-| read_access | at most 5 ns | 2.96 ns (tt 1.88, ff_hot 1.55, fs_hot 2.46); 5.30 ns at sf_cold, missed and pending | ss_cold | checker |
-| write_time | at most 2 ns | 0.67 ns (tt 0.31, ff_hot 0.25, sf_cold 0.45) | ss_cold, fs_hot | checker |
-| read_energy | at most 5 pJ a word | 3.81 pJ, the largest of the 16 reads (mean 2.26 pJ) | tt | checker |
-| standby_leakage | at most 2 uA | 0.111 uA (VDD 0.061, VDDA 0.050), all zeros with the clock stopped high | ff_hot | standby |
-| half_select | at most 150 mV over 20 samples | 61.6 mV, the largest of 20 samples (tt 55.7, ss_cold 53.2, sf_cold 56.5, fs_hot 60.4) | ff_hot | halfsel, 20 samples a corner |
-| hold_snm | at least 200 mV over 40 samples | 546.8 mV, least of 80 samples | ss_cold, 85 C | snm |
-| retention_0v8 (stretch) | 0 bit errors | 0 | tt, VDDA 0.8 V | retention |
-| address_bits (own) | 0 bit errors | 0 | tt | address |
-| address_q_hold (own) | 0 bit errors | 0 | tt | address |
-| halfsel_write_errors (own) | 0 cells over 20 samples | 0 at the five corners | all | halfsel, 20 samples a corner |
-| halfsel_write_time (own) | at most 2 ns over 20 samples | 1.08 ns, the largest of 20 samples (tt 0.34, ff_hot 0.24, sf_cold 0.49, fs_hot 0.73) | ss_cold | halfsel, 20 samples a corner |
-| model_agreement | at most 15% | not built | | |
-| bist_bench, bist_reset | 0 failures, 0 unknown outputs | not built | | |
-| flow rows | routed, no negative slack | not built | | |
+| Row | Limit | Figure | Where | Netlist | Run |
+|---|---|---|---|---|---|
+| function_tt | 0 bit errors | 0 | tt | extracted core | checker runs |
+| checkerboard | 0 bit errors at every corner | 0 at each of the five corners | all | extracted core | checker runs |
+| read_access | at most 5 ns | 3.55 ns (tt 2.16, ff_hot 1.71, sf_cold 3.28, fs_hot 2.69) | ss_cold | extracted core | checker runs |
+| write_time | at most 2 ns | 1.14 ns (tt 0.42, ff_hot 0.28, sf_cold 0.59, fs_hot 0.78) | ss_cold | extracted core | checker runs |
+| read_energy | at most 5 pJ a word | 3.12 pJ, the largest of the 16 reads (mean 2.98 pJ) | tt | extracted core | checker run at tt |
+| standby_leakage | at most 2 uA | 0.081 uA (VDD 0.032, VDDA 0.050), all zeros with the clock stopped high after a write | ff_hot | extracted core | whole run |
+| half_select | at most 150 mV over 20 samples | 59.7 mV, the largest of 20 samples (tt 59.6, ss_cold 52.4, ff_hot 58.3, sf_cold 58.2) | fs_hot | schematic | whole run |
+| hold_snm | at least 200 mV over 40 samples | 546.8 mV, the least of 40 samples at 85 C (549.5 mV at -40 C) | ss_cold | schematic | whole run |
+| retention_0v8 (stretch) | 0 bit errors | 0 | tt, VDDA 0.8 V | extracted core | retention run at tt |
+| address_bits, address_q_hold (own) | 0 bit errors | 0 and 0 | tt, ss_cold | extracted core | whole run |
+| clocks_bits, clocks_q_hold (own) | 0 bit errors | 0 and 0 | ss_cold, ff_hot | extracted core | whole run |
+| readcol_errors (own) | 0 over 20 samples | 0 in every sample | sf_cold, ss_cold | schematic | whole run |
+| readcol_access (own) | at most 5 ns over 20 samples | 3.63 ns, the largest of 20 samples (3.34 ns at sf_cold) | ss_cold | schematic | whole run |
+| halfsel_write_errors (own) | 0 cells over 20 samples | 0 at the five corners | all | schematic | whole run |
+| halfsel_write_time (own) | at most 2 ns over 20 samples | 1.16 ns, the largest of 20 samples (tt 0.36, ff_hot 0.25, sf_cold 0.51, fs_hot 0.71) | ss_cold | schematic | whole run |
+| core_bits, core_write_errors (core's own) | 0 | 0 and 0 | tt, ss_cold, ff_hot | extracted core alone | whole run, krill_core.toml |
+| core_write_time (core's own) | at most 2 ns | 0.97 ns (tt 0.43, ff_hot 0.28) | ss_cold | extracted core alone | whole run, krill_core.toml |
+| model_agreement | at most 15% | not built | | | |
+| bist_bench, bist_reset | 0 failures, 0 unknown outputs | not built | | | |
+| flow rows | routed, no negative slack | not built | | | |
 
-The half-select slice is integrated by Gear's method (Design failures, section 10). Under the trapezoidal
-rule the same slice had shown up to 99.8 mV, with nothing changed but the integration. The miss at sf_cold is a read 1 or 0 lost as the sense latch closes under the trapezoidal
-rule; the same design read a preset checkerboard at sf_cold with no error and 2.67 ns of access under
-Gear's method (Design failures, section 9), and the checker has yet to be run that way at every corner.
-The rows marked "(extracted)" in the specification are met on the schematic only until the core is
-drawn, which the pending list says.
+signoff's table of values names the netlist of every row of `krill.toml` "schematic", since the periphery
+is not drawn. Its notes list each cell that a bench simulated from its netlist, and krill_core is not among
+them: the macro benches take it from `build/extracted/krill_core_lumped.spice`, as the `[[cell]]` entry of
+`signoff/krill.toml` sets. In the whole run the checker read and wrote the same bits as in the checker runs,
+with access times within 0.2% and write times within 3.5% of theirs.
 
-The figures that the plan's budgets rest on were taken early, from block benches and single runs of `signoff sim`.
-
-| Figure | Value | Run |
-|---|---|---|
-| One cell's leakage at ff_hot, holding 0 and holding 1 | 0.229 nA and 0.075 nA, of which VDDA 0.195 and 0.057 nA | `make block BENCH=cell_leak CORNER=ff` |
-| Control and 16 sense columns at ff_hot, clock low and high | 15.9 nA and 15.8 nA | `make block BENCH=sense_leak CORNER=ff` |
-| Decoder, WS generator and 16 WBL drivers at ff_hot, clock low and high | 5.05 nA and 4.99 nA | `make block BENCH=periph_leak CORNER=ff` |
-| Whole macro's standby current at ff_hot, largest of four windows | 0.111 uA | standby at ff_hot |
-| Read access at ss_cold | 2.96 ns | checker at ss_cold |
-| CPU time of one whole-macro run | 19 to 20 minutes (checker at each corner but tt), 25 minutes (checker at tt, address, retention, each with a 0.5 ns step cap), 41 minutes (standby, 0.5 ns cap, 1 us windows) | the runs above |
-| CPU time of the whole `signoff run` | 321 minutes, 74 minutes on 8 cores | `make test` |
-| CPU time of one half-select sample | 0.9 to 1 minute | halfsel at tt |
-
-About a fifth of each whole-macro run is spent before the transient starts, because ngspice 45 sets up
-the kit's device subcircuits in a time that grows with the square of their count (20 s for 1,000
-transistors, 300 s for 4,000).
-
-The plots below are drawn by `doc/plots/make_plots.py` from the snm runs at ss_cold and the checker at
-ss_cold (schematic). The hold butterfly shows the 40 mismatch samples at 85 C. The read waveforms show Q
-settling 2.96 ns after the clock at the slow corner; the ringing on Q and CLK after each edge is that of
-the trapezoidal rule, which the macro benches still use (Design failures, section 9).
+The plots below are drawn by `doc/plots/make_plots.py` from the snm runs of the whole run and from the
+checker run at ss_cold. The hold butterfly shows the 40 mismatch samples at 85 C (schematic). The read
+waveforms show Q settling 3.5 ns after the clock at the slow corner (extracted core).
 
 ![Hold butterfly at ss_cold, 85 C](doc/plots/butterfly.png)
 
 ![First read of the checkerboard at ss_cold](doc/plots/read_ss_cold.png)
 
-## 3. Set-up and use
+## 3. Timing
+
+Every input is captured on the rising edge of CLK by a latch that is transparent while CLK is low. The
+read and write sequences are self-timed from that edge, so the clock needs only the times below. The
+clocks bench (ss_cold and ff_hot) and the address bench (tt and ss_cold) move every input at the setup and
+hold limits.
+
+| Parameter | Value |
+|---|---|
+| Setup of CE, WE, A, D and M before CLK rising | 1.5 ns |
+| Hold after CLK rising | 0.5 ns |
+| CLK high, least | 2 ns |
+| CLK low, least | 14 ns |
+| Clock period, least | 16 ns |
+
+The least low time covers the slower sequence with the restore of its delay chain at ss_cold: about
+11 ns for a read (5.6 ns of sequence and 5.4 ns of restore) and 8.5 ns for a write (7.4 and 1.05 ns), from
+short runs of the schematic outside CI. The clocks bench and the address bench run at exactly these times.
+
+## 4. The drawn core
+
+`layout/krill_core.py` draws krill_core with gdstk under the kit's logic rules: the 9T cell once, the
+array by repetition with every cell of a row in one orientation and the rows mirrored in pairs to share
+their rails, a strap of substrate and n-well taps after every four columns, and the 16 WS gates in a row
+below the columns. The array supply VDDA has its own pin apart from VDD. The array has no dummy edge
+cells. The core is checked by `signoff run signoff/krill_core.toml`: Magic DRC, KLayout DRC, netgen LVS
+against `cells/krill_core.spice`, Magic extraction of capacitance, a bench of the core alone that writes
+and reads the nearest and farthest cells through their lines at tt, ss_cold and ff_hot, and a planted
+fault (a patch that takes a contact out of the cell in a copy of the script, which LVS must catch).
+
+The drawn core measures 76.52 by 49.25 um, 3,768 um2 or 14.7 um2 a bit, from the script's own report
+and signoff's area figure. The kit's OpenRAM 1 kB macro takes 190,712 um2 for 8,192 bits, 23.3 um2 a bit
+from its LEF, but that figure holds its decoders, sense amplifiers and control, which krill-ledger has not
+drawn. The 9T cell itself is 4.47 by 2.73 um, 12.2 um2.
+
+![The drawn core](doc/plots/core_layout.png)
+
+![The drawn cell](doc/plots/cell_layout.png)
+
+## 5. Wire estimates and crossings
+
+Until a block is drawn, its lines carry an estimate in the netlists that every bench uses: 30 fF on each
+enable line (LEN, PCHN, RLE, WLE, WBLE, WSG), 5 fF on each address line, 8 fF on each data and mask line,
+10 fF on each Q, and in the slices' columns the row and column lines as RC ladders. The macro benches take
+the extraction of the drawn core in place of its estimates.
+
+The block benches were run once outside CI at the crossings of the ranges, to see that no block stops
+working there (`make block BENCH=... CORNER=...`, schematic). The passive crossings scale every wire
+estimate of the block benches by the kit's OpenRCX spread of metal 1 (resistance 0.82 and 1.33,
+capacitance 0.82 and 1.28 of nominal), since the blocks use none of the kit's resistors and capacitors.
+
+The table below gives each crossing with the typical corner and the slow-cold corner beside it. Every
+block worked at every crossing, and no case was added to the project's rows.
+
+| Bench and figure | tt | ss, -40 C, 1.62 V (ss_cold) | ff, 85 C, 1.62 V | ff, 85 C, 1.98 V, wires high | ss, -40 C, 1.62 V, wires low |
+|---|---|---|---|---|---|
+| cell_write: write of 0 and of 1 (ns) | 0.14, 0.30 | 0.16, 0.90 | 0.18, 0.31 | 0.12, 0.19 | 0.14, 0.88 |
+| cell_write: half-select move under WS alone and WL alone (mV) | 55.5, 79.2 | 50.7, 51.1 | 54.9, 72.5 | 63.1, 82.1 | 53.8, 55.9 |
+| cell_leak: VDDA current of a cell holding 0 and 1 (nA) | 0.0077, 0.0075 | 0.0039, 0.0054 | 0.139, 0.040 | 0.195, 0.057 | 0.0039, 0.0054 |
+| sense_read: bit errors, access (ns) | 0, 2.16 | 0, 3.56 | 0, 2.44 | 0, 1.77 | 0, 3.46 |
+| sense_read: sense margin, precharge margin (ns) | 1.25, 0.47 | 1.72, 1.00 | 1.53, 0.56 | 0.90, 0.28 | 1.85, 1.02 |
+| periph_seq: write window, least margin of the write order (ns) | 1.57, 0.41 | 2.67, 0.74 | 1.78, 0.44 | 1.11, 0.18 | 2.67, 0.79 |
+| periph_leak: decoder, WS generator and WBL drivers, clock low and high (nA) | 0.52, 0.65 | 0.38, 0.49 | 3.28, 3.30 | 4.67, 4.68 | 0.38, 0.49 |
+
+The write window runs from WSG rising to WLE falling. The least margin of the write order is the smallest
+of three gaps: WSG starting to rise after WL is up, WBLE starting to fall after WL is down, and WSG starting
+to fall after WBL is back up. It is least at the fast crossing with high wires, 0.18 ns. The cell_leak
+and periph_leak runs at the passive crossings were taken before the wire estimates were scaled, which
+changes no DC current.
+
+## 6. Integration and step control
+
+Every macro and slice bench is integrated by Gear's method and solved by KLU with device bypass, with a
+0.25 ns cap on the time step (the [spice] options of `signoff/krill.toml`). The trapezoidal rule flipped
+latches and quiet cells that nothing drove, and longer steps flipped quiet cells under Gear's method too
+(Design failures, sections 9, 10 and 14). The checker was run again at ss_cold and sf_cold with the cap
+halved to 0.125 ns, outside CI:
+
+| Figure | ss_cold, 0.25 ns | ss_cold, 0.125 ns | Change | sf_cold, 0.25 ns | sf_cold, 0.125 ns | Change |
+|---|---|---|---|---|---|---|
+| bit_errors | 0 | 0 | none | 0 | 0 | none |
+| t_access_ns | 3.5465 | 3.5668 | +0.57% | 3.2751 | 3.2811 | +0.18% |
+| t_write_ns | 1.1425 | 1.0958 | -4.1% | 0.5902 | 0.5728 | -3.0% |
+| e_read_pj | 2.4230 | 2.4365 | +0.56% | 2.4100 | 2.4128 | +0.12% |
+| e_read_mean_pj | 2.3090 | 2.3258 | +0.73% | 2.2807 | 2.2885 | +0.34% |
+
+No bit moved, and every figure but the write time moved by less than 1%. The write time moved by 4.1% at
+ss_cold and 3.0% at sf_cold, over the 2% aim. Two more runs at ss_cold (outside CI) show that it does not
+settle as the step shrinks: a 0.0625 ns cap gave 1.1772 ns, and the 0.25 ns cap with trtol tightened from
+7 to 3 gave 1.1973 ns, with access and read energy within 0.6% of the CI run in both. The
+slowest write is a 1 whose storage node sits near 0.75 V, where the write path and the cell's feedback
+balance, for about 0.35 ns before the cell flips. When it leaves that plateau depends on small errors of
+any integration, so the write time at ss_cold lies between 1.10 and 1.20 ns in these four runs, well inside
+its 2 ns limit. The step control is not shown converged for this figure, which stays on the pending list
+as step_convergence. A write of 1 that spends less time at the balance point would remove the plateau.
+
+## 7. Stability and start-up
+
+The macro has no feedback amplifier and no self-biased block: no bias current, reference, oscillator or
+regulator. Its only loops are bistable ones (the cells, the sense latches, the input latches and the two
+start latches), and the sense latch is clocked by LEN. Each start latch is reset by the end of its own
+sequence, so one that powers up set runs its sequence once and clears itself, and the write start latch
+reads a halfway state as set (Design failures, section 16). The array's contents are undefined after
+power-up in any case. This rests on the circuit and on the operating points of the benches, which all
+start from rest; no bench ramps the supplies from zero.
+
+## 8. CI time
+
+`make test` prints the elapsed and CPU time of each step and of the whole at its end. The whole run took
+213.6 CPU minutes and 60.5 minutes, against an aim of 150 CPU minutes and 30 minutes on 8 cores, so the
+overrun stands on the pending list as ci_time (Design failures, section 17). That run had four jobs, as
+the free memory at its start allowed only four whole-macro runs of about 3.4 GB each beside the block
+benches then running, and `make test` starts one job for each 3.5 GB of free memory up to the core count.
+
+| Step | Elapsed | CPU |
+|---|---|---|
+| pytest | 0.5 minutes | 0.5 minutes |
+| `signoff run signoff/krill.toml` | 58.9 minutes | 210.5 minutes |
+| `signoff run signoff/krill_core.toml` | 1.1 minutes | 2.6 minutes |
+| Whole | 60.5 minutes | 213.6 minutes |
+
+Since that run the checker writes and the retention bench reads at the least clock period, and a checker
+run takes 766 to 798 CPU seconds a corner and the retention run 298 s (the checker and retention runs,
+seven ngspice runs sharing eight cores). One sample of the half-select slice takes about 50 CPU seconds
+(halfsel at tt, sample 1, ngspice's own count), so its 100 samples take some 84 CPU minutes. By division,
+a two-core machine would need over 100 minutes for the whole run, close to CI's cut-off at 120 minutes.
+
+## 9. Set-up and use
 
 Two commands do all the set-up on a fresh machine. Each builds the Python environment from
 `requirements.txt` when it is missing.
@@ -93,20 +219,21 @@ Two commands do all the set-up on a fresh machine. Each builds the Python enviro
 | Command | What it does |
 |---|---|
 | `make sim` | Runs one bench at one corner through `signoff sim`, by default the checkerboard at tt (`make sim PATTERN=checker CORNER=ss`; CORNER takes tt, ss, ff, sf, fs) |
-| `make test` | The test command: the pytest tests of the measurement scripts, then `signoff run` whole on every configuration in `signoff/`, then the pending list |
+| `make test` | The test command: the pytest tests, then `signoff run` whole on every configuration in `signoff/`, then the pending list and the time of each step |
 
-`make block BENCH=cell_write CORNER=ss` runs one block bench of `benches/blocks/`, and `make benches`
-types the macro benches out again from their schedules.
+`make layout` draws the core, checks and extracts it, and reads the checkerboard back with it inside the
+periphery; `make gds` only draws it. `make block BENCH=cell_write CORNER=ss` runs one block bench of
+`benches/blocks/`, `make benches` types the macro benches out again from their schedules, and `make times`
+prints the times of the last `make test`.
 
-The project needs the tool `signoff`, which judges the benches, the corners and the locked limits.
-The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
-that everything that failed stands on the pending list `signoff/pending`, which `make test` prints.
-ngspice 45, Python 3.11 and GNU make must be on PATH; `.ci/run` installs the rest.
+The project needs the tool `signoff`, which judges the benches, the corners, the layout and the locked
+limits. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that everything that failed stands on the pending list `signoff/pending`, which `make test` prints.
+ngspice 45, Magic, netgen, KLayout, Python 3.11 and GNU make must be on PATH; `.ci/run` installs the rest.
 
-## 4. Interface
+## 10. Interface
 
-The macro `krill_macro` in `macro/krill_macro.spice` has the ports below. Every input is captured on the
-rising edge of CLK by a latch that is transparent while CLK is low.
+The macro `krill_macro` in `macro/krill_macro.spice` has the ports below.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -124,14 +251,15 @@ rising edge of CLK by a latch that is transparent while CLK is low.
 Every wordline and write pulse is self-timed from the rising edge of CLK and ends by itself, so a clock
 stopped at either level is standby: every WL, RWL and WS is low and every RBL is precharged.
 
-## 5. Tree
+## 11. Tree
 
 | Folder | Contents |
 |---|---|
 | `cells/` | One block a file, with the scripts that type out the regular ones |
 | `macro/` | The top level, included by the benches |
-| `benches/` | The macro benches (typed out by `gen_benches.py`), the hold-margin bench and `measure/`, the scripts that read ngspice's raw files |
+| `layout/` | The script that draws the core, and the one that grounds its small couplings for the macro benches |
+| `benches/` | The macro and slice benches (typed out by `gen_benches.py`), the core's bench, the hold-margin bench and `measure/`, the scripts that read ngspice's raw files |
 | `benches/blocks/` | Block benches used while designing, with their configuration `blocks.toml` |
-| `signoff/` | The configuration `krill.toml`, the locked limits and the pending list |
-| `tests/` | pytest tests of the measurement scripts, with their inputs in `tests/cases/` |
-| `doc/` | The design review table and the design failures met |
+| `signoff/` | The configurations `krill.toml` and `krill_core.toml`, the locked limits and the pending list |
+| `tests/` | pytest tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `doc/` | The design review table, the design failures met and the plots |

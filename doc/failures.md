@@ -76,6 +76,11 @@ does. The benches of the whole macro still use the trapezoidal rule, because the
 one case only; the checker must be run at the five corners under Gear's method before the checkerboard and
 read-access rows leave the pending list.
 
+Every macro bench is now integrated by Gear's method. The checker read the checkerboard at sf_cold with no
+error and 3.28 ns of access (checker run at sf_cold, extracted core), and the read column with its
+sequence and sense latch read with no error in 20 mismatch samples at sf_cold and at ss_cold (readcol in
+the whole run, schematic). The sense latch is as it was before the two attempts above.
+
 ## 10. Stored zeros of a column flipped with nothing driving them
 
 In two of the 20 mismatch samples of the half-select slice at ff_hot (samples 4 and 15), every stored 0 of
@@ -125,3 +130,35 @@ runs at a 0.25 ns cap.
 The standby bench first ran both stored patterns in one deck, presetting the second by a parameter and
 ngspice's reset. The run at ff_hot grew to 15.7 GB and was ended by the kernel. The ones are now written
 through the macro after the zeros' windows, in one transient.
+
+## 16. Write start latch left halfway by the operating point
+
+With the first cut of the shorter write chains, the half-select slice at sf_cold (sample 2) found no WS
+rise in its first write (halfsel at sf_cold, schematic). The start delay was fed from the latch's own
+reset-side node, whose skewed stage read a half-set latch as idle, so the operating point held the latch at
+its metastable point (both nodes at 0.59 V). The latch then set itself about 6 ns into the run and ran
+into the first write. The chains are now fed from the sequence head through an inverter, and the head's
+stacked NMOS puts its trip 36 to 120 mV above the latch's metastable point, so a halfway latch reads as a
+running sequence and resets itself.
+
+## 17. Sign-off over its time
+
+The whole `make test` must fit 30 minutes on 8 cores and 150 CPU minutes. The first three attempts below
+were whole runs, and none met the CPU aim. The fourth was measured on the benches that it changed.
+
+| Attempt | Change | CPU minutes | Elapsed |
+|---|---|---|---|
+| 1 | First cut, trapezoidal rule, default solver | 321 | 74 minutes on 8 cores |
+| 2 | Gear's method with KLU and device bypass, one preset node a cell, 100 ns standby windows, 0.5 ns step cap | 227 | 48 minutes on 6 jobs |
+| 3 | 0.25 ns step cap (section 14), shorter WS chains, couplings under 50 aF grounded in the extracted core, the new clocks, address and read-column benches | 213.6 | 60.5 minutes on 4 jobs |
+| 4 | Checker writes and retention reads at the least clock period | 766 to 798 CPU seconds a checker corner and 298 s for retention (checker and retention runs) | |
+
+The 100 samples of the half-select slice take some 84 CPU minutes and the checker at five corners about
+66, so these two alone reach the aim. A sample of the slice spends 50 s in 3,521 accepted steps of 4,858
+equations, of which two thirds is the evaluation of the devices (halfsel at tt, sample 1, ngspice's
+rusage). A looser reltol or chgtol moved the
+figures, and a longer step cap flipped quiet cells (section 14), so neither was taken. The standby windows
+cannot be shortened either: the current after a write with the clock high still falls from 0.0886 uA in
+the second 50 ns to 0.0815 uA over the last 100 ns of its window (standby in the whole run). Six ngspice runs
+of the whole macro fill 23 GB, so the runs in parallel are limited by memory as well as by cores. The
+overrun stays on the pending list.
