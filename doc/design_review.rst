@@ -12,11 +12,9 @@ krill-ledger design review
 The plan was read against the specification by reviewers who took no part in it, each working concrete
 cases through it. The table below holds every fault they could show, with its severity, the fix taken into
 the plan and the test or run that covers it. Status names the run of this tree that was last seen to pass
-or fail the test. Two runs are named. The whole run is the `make test` of 25 December 2026 on four jobs,
-on this tree but for two decks: its checker wrote at 50 ns a cycle and its retention bench read at 25 ns.
-The checker runs are `signoff sim signoff/krill.toml checker` at each of the five corners on the committed
-deck, which writes at the least clock period. The macro benches of both simulate the extracted core inside
-the schematic periphery, and the slices are schematic with the wire estimates.
+or fail the test. The whole run is the `make test` of `.ci/run` on a clean clone of this tree on
+25 December 2026. Its macro benches simulate the extracted core inside the schematic periphery, and the
+slices are schematic with the wire estimates.
 
 .. list-table::
    :header-rows: 1
@@ -58,14 +56,14 @@ the schematic periphery, and the slices are schematic with the wire estimates.
      - Breaks a read, spends energy, loses standby with the clock high
      - Self-timed read: LEN closes, then RWL falls, then precharge resumes, all from the rising edge
      - checker reads every bit in both directions; standby takes the clock stopped low and high
-     - Met (checker runs, 0 bit errors at the five corners)
+     - Met (whole run, checker, 0 bit errors at the five corners)
    * - 5
      - From the operating point every cell starts in one state, so a checkerboard flips half of them in one
        direction and a write polarity that never works still reads back clean.
      - Function and write-time rows pass on a broken circuit
      - Every cell is preset by .ic to the inverse checkerboard, so every cell flips
      - checker bit_errors and t_write_ns on all 256 cells, both directions
-     - Met (checker runs: every cell flips and is timed at the five corners, 1.14 ns at most at ss_cold)
+     - Met (whole run, checker: every cell flips and is timed at the five corners, 1.14 ns at most at ss_cold)
    * - 6
      - Thirty-eight flip-flops and some 90 line-holding stages of the periphery leaked about 0.75 uA at
        ff_hot, taking the macro to about 1.9 uA.
@@ -79,14 +77,14 @@ the schematic periphery, and the slices are schematic with the wire estimates.
      - Margin on read energy
      - Latches, with the D and M latches clocked only in write cycles
      - checker e_read_pj at tt
-     - Met (checker run at tt, 3.12 pJ)
+     - Met (whole run, checker at tt, 3.12 pJ)
    * - 8
      - Capture through a flip-flop and clock buffer took 1.2 ns at ss_cold, and the read path reached
        4.1 ns against a 3.5 ns target.
      - Margin on read access
      - Transparent-low latches move the decode into setup, and access starts at the RWL enable
      - checker t_access_ns at every corner
-     - Met (checker runs, 3.55 ns at ss_cold and 3.28 ns at sf_cold)
+     - Met (whole run, checker, 3.55 ns at ss_cold and 3.28 ns at sf_cold)
    * - 9
      - A whole-macro transient of about 4,300 devices costs near 19 CPU minutes a corner, and 100
        half-select runs at 2 minutes came to about 50 minutes of CI on 8 cores.
@@ -94,7 +92,7 @@ the schematic periphery, and the slices are schematic with the wire estimates.
      - Runs budgeted in CPU minutes, the slice preset by .ic with node n set by real writes, a short slice
        clock, latches in place of flip-flops
      - .ci/run prints the CPU time of each configuration
-     - Open: the whole run took 213.6 CPU minutes and 60.5 minutes on four jobs, over both aims (finding 18)
+     - Open: the whole run took 175.4 CPU minutes and 37.8 minutes on six jobs, over both aims (finding 18)
 
 2. Second reading
 =================
@@ -167,7 +165,7 @@ sense latch needed.
      - Optimistic figures
      - Estimates in the macro top level and the slices' columns, and the drawn core's own extraction
      - Every macro bench and slice
-     - Fixed (whole run and checker runs)
+     - Fixed (whole run)
    * - 15
      - RLE, PCHN, WLE and WBLE were gated by CLK and LEN and WSG were not, so CLK high for 2 ns at sf_cold
        lost a read 1, and under about 4.4 ns high ended WL and WBL together at ss_cold.
@@ -195,11 +193,11 @@ sense latch needed.
      - KLU, bypass, one preset node a cell, standby windows of 100 ns, couplings under 50 aF grounded in
        the extracted core, parallel runs limited by memory
      - make test prints the time of each step and the whole
-     - Open: 213.6 CPU minutes and 60.5 minutes on four jobs in the whole run (Design failures, section 17); on the pending list as ci_time
+     - Open: 175.4 CPU minutes and 37.8 minutes on six jobs in the whole run (Design failures, section 17); on the pending list as ci_time
    * - 19
      - Standby with the clock stopped high followed an idle edge, not an access, and the read energy was
        taken over a window that held the tail of the write before it.
      - Standby and energy taken in easier states
      - Each stop follows a real write or read, and the energy runs from a read's edge to the next edge
      - standby at ff_hot, checker at tt
-     - Met (whole run, standby at ff_hot, 0.081 uA at most; checker run at tt, 3.12 pJ at most)
+     - Met (whole run, standby at ff_hot, 0.081 uA at most; checker at tt, 3.12 pJ at most)

@@ -38,26 +38,23 @@ stay shut, so the falling edge of CLK cuts no pulse.
 
 ## 2. Results
 
-Each figure names its run, with the limits of the specification. Three kinds of run are named. The whole
-run is the `make test` of 25 December 2026 on four jobs, on this tree but for two decks: its checker wrote
-at 50 ns a cycle and its retention bench read at 25 ns. The checker runs are `signoff sim
-signoff/krill.toml checker --corner C` at each of the five corners, and the retention run the same at tt,
-each on the committed deck, which writes or reads at the least clock period. In every macro bench
-(checker, address, clocks, standby, retention) the extracted core (Magic, capacitance only, couplings under
-50 aF grounded) sits inside the schematic periphery with its wire estimates. The half-select and
-read-column slices and the hold-margin bench are schematic with the wire estimates of section 5.
+Each figure names its run, with the limits of the specification. The whole run is the `make test` of
+`.ci/run` on a clean clone of this tree, on 25 December 2026 with six jobs. In every macro bench (checker,
+address, clocks, standby, retention) the extracted core (Magic, capacitance only, couplings under 50 aF
+grounded) sits inside the schematic periphery with its wire estimates. The half-select and read-column
+slices and the hold-margin bench are schematic with the wire estimates of section 5.
 
 | Row | Limit | Figure | Where | Netlist | Run |
 |---|---|---|---|---|---|
-| function_tt | 0 bit errors | 0 | tt | extracted core | checker runs |
-| checkerboard | 0 bit errors at every corner | 0 at each of the five corners | all | extracted core | checker runs |
-| read_access | at most 5 ns | 3.55 ns (tt 2.16, ff_hot 1.71, sf_cold 3.28, fs_hot 2.69) | ss_cold | extracted core | checker runs |
-| write_time | at most 2 ns | 1.14 ns (tt 0.42, ff_hot 0.28, sf_cold 0.59, fs_hot 0.78) | ss_cold | extracted core | checker runs |
-| read_energy | at most 5 pJ a word | 3.12 pJ, the largest of the 16 reads (mean 2.98 pJ) | tt | extracted core | checker run at tt |
+| function_tt | 0 bit errors | 0 | tt | extracted core | whole run |
+| checkerboard | 0 bit errors at every corner | 0 at each of the five corners | all | extracted core | whole run |
+| read_access | at most 5 ns | 3.55 ns (tt 2.16, ff_hot 1.71, sf_cold 3.28, fs_hot 2.69) | ss_cold | extracted core | whole run |
+| write_time | at most 2 ns | 1.14 ns (tt 0.42, ff_hot 0.28, sf_cold 0.59, fs_hot 0.78) | ss_cold | extracted core | whole run |
+| read_energy | at most 5 pJ a word | 3.12 pJ, the largest of the 16 reads (mean 2.98 pJ) | tt | extracted core | whole run |
 | standby_leakage | at most 2 uA | 0.081 uA (VDD 0.032, VDDA 0.050), all zeros with the clock stopped high after a write | ff_hot | extracted core | whole run |
 | half_select | at most 150 mV over 20 samples | 59.7 mV, the largest of 20 samples (tt 59.6, ss_cold 52.4, ff_hot 58.3, sf_cold 58.2) | fs_hot | schematic | whole run |
 | hold_snm | at least 200 mV over 40 samples | 546.8 mV, the least of 40 samples at 85 C (549.5 mV at -40 C) | ss_cold | schematic | whole run |
-| retention_0v8 (stretch) | 0 bit errors | 0 | tt, VDDA 0.8 V | extracted core | retention run at tt |
+| retention_0v8 (stretch) | 0 bit errors | 0 | tt, VDDA 0.8 V | extracted core | whole run |
 | address_bits, address_q_hold (own) | 0 bit errors | 0 and 0 | tt, ss_cold | extracted core | whole run |
 | clocks_bits, clocks_q_hold (own) | 0 bit errors | 0 and 0 | ss_cold, ff_hot | extracted core | whole run |
 | readcol_errors (own) | 0 over 20 samples | 0 in every sample | sf_cold, ss_cold | schematic | whole run |
@@ -73,11 +70,10 @@ read-column slices and the hold-margin bench are schematic with the wire estimat
 signoff's table of values names the netlist of every row of `krill.toml` "schematic", since the periphery
 is not drawn. Its notes list each cell that a bench simulated from its netlist, and krill_core is not among
 them: the macro benches take it from `build/extracted/krill_core_lumped.spice`, as the `[[cell]]` entry of
-`signoff/krill.toml` sets. In the whole run the checker read and wrote the same bits as in the checker runs,
-with access times within 0.2% and write times within 3.5% of theirs.
+`signoff/krill.toml` sets.
 
-The plots below are drawn by `doc/plots/make_plots.py` from the snm runs of the whole run and from the
-checker run at ss_cold. The hold butterfly shows the 40 mismatch samples at 85 C (schematic). The read
+The plots below are drawn by `doc/plots/make_plots.py` from the snm runs and from the checker at ss_cold,
+each a `signoff sim` of the committed deck with the figures of the whole run. The hold butterfly shows the 40 mismatch samples at 85 C (schematic). The read
 waveforms show Q settling 3.5 ns after the clock at the slow corner (extracted core).
 
 ![Hold butterfly at ss_cold, 85 C](doc/plots/butterfly.png)
@@ -160,7 +156,7 @@ Every macro and slice bench is integrated by Gear's method and solved by KLU wit
 0.25 ns cap on the time step (the [spice] options of `signoff/krill.toml`). The trapezoidal rule flipped
 latches and quiet cells that nothing drove, and longer steps flipped quiet cells under Gear's method too
 (Design failures, sections 9, 10 and 14). The checker was run again at ss_cold and sf_cold with the cap
-halved to 0.125 ns, outside CI:
+halved to 0.125 ns, outside CI, and the table sets those runs beside the whole run:
 
 | Figure | ss_cold, 0.25 ns | ss_cold, 0.125 ns | Change | sf_cold, 0.25 ns | sf_cold, 0.125 ns | Change |
 |---|---|---|---|---|---|---|
@@ -193,23 +189,22 @@ start from rest; no bench ramps the supplies from zero.
 ## 8. CI time
 
 `make test` prints the elapsed and CPU time of each step and of the whole at its end. The whole run took
-213.6 CPU minutes and 60.5 minutes, against an aim of 150 CPU minutes and 30 minutes on 8 cores, so the
-overrun stands on the pending list as ci_time (Design failures, section 17). That run had four jobs, as
-the free memory at its start allowed only four whole-macro runs of about 3.4 GB each beside the block
-benches then running, and `make test` starts one job for each 3.5 GB of free memory up to the core count.
+175.4 CPU minutes and 37.8 minutes on six jobs, against an aim of 150 CPU minutes and 30 minutes on 8
+cores, so the overrun stands on the pending list as ci_time (Design failures, section 17). `make test`
+starts one job for each 3.5 GB of free memory up to the core count, as one whole-macro run holds about
+3.4 GB, so this machine of 8 cores and 23 GB runs six.
 
 | Step | Elapsed | CPU |
 |---|---|---|
-| pytest | 0.5 minutes | 0.5 minutes |
-| `signoff run signoff/krill.toml` | 58.9 minutes | 210.5 minutes |
-| `signoff run signoff/krill_core.toml` | 1.1 minutes | 2.6 minutes |
-| Whole | 60.5 minutes | 213.6 minutes |
+| pytest | 0.3 minutes | 0.5 minutes |
+| `signoff run signoff/krill.toml` | 36.7 minutes | 173.0 minutes |
+| `signoff run signoff/krill_core.toml` | 0.8 minutes | 2.0 minutes |
+| Whole | 37.8 minutes | 175.4 minutes |
 
-Since that run the checker writes and the retention bench reads at the least clock period, and a checker
-run takes 766 to 798 CPU seconds a corner and the retention run 298 s (the checker and retention runs,
-seven ngspice runs sharing eight cores). One sample of the half-select slice takes about 50 CPU seconds
-(halfsel at tt, sample 1, ngspice's own count), so its 100 samples take some 84 CPU minutes. By division,
-a two-core machine would need over 100 minutes for the whole run, close to CI's cut-off at 120 minutes.
+One sample of the half-select slice takes about 50 CPU seconds (halfsel at tt, sample 1, ngspice's own
+count), so its 100 samples take some 84 CPU minutes, and a checker run takes 766 to 798 CPU seconds a
+corner (`signoff sim` at each corner beside six other runs). By division, a two-core machine would need
+about 90 minutes for the whole run, inside CI's cut-off at 120 minutes with little to spare.
 
 ## 9. Set-up and use
 

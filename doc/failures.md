@@ -77,7 +77,7 @@ one case only; the checker must be run at the five corners under Gear's method b
 read-access rows leave the pending list.
 
 Every macro bench is now integrated by Gear's method. The checker read the checkerboard at sf_cold with no
-error and 3.28 ns of access (checker run at sf_cold, extracted core), and the read column with its
+error and 3.28 ns of access (checker at sf_cold in the whole run of `.ci/run`, extracted core), and the read column with its
 sequence and sense latch read with no error in 20 mismatch samples at sf_cold and at ss_cold (readcol in
 the whole run, schematic). The sense latch is as it was before the two attempts above.
 
@@ -143,15 +143,18 @@ running sequence and resets itself.
 
 ## 17. Sign-off over its time
 
-The whole `make test` must fit 30 minutes on 8 cores and 150 CPU minutes. The first three attempts below
-were whole runs, and none met the CPU aim. The fourth was measured on the benches that it changed.
+The whole `make test` must fit 30 minutes on 8 cores and 150 CPU minutes. Each attempt below was a whole
+run, and none met the CPU aim.
 
 | Attempt | Change | CPU minutes | Elapsed |
 |---|---|---|---|
 | 1 | First cut, trapezoidal rule, default solver | 321 | 74 minutes on 8 cores |
 | 2 | Gear's method with KLU and device bypass, one preset node a cell, 100 ns standby windows, 0.5 ns step cap | 227 | 48 minutes on 6 jobs |
 | 3 | 0.25 ns step cap (section 14), shorter WS chains, couplings under 50 aF grounded in the extracted core, the new clocks, address and read-column benches | 213.6 | 60.5 minutes on 4 jobs |
-| 4 | Checker writes and retention reads at the least clock period | 766 to 798 CPU seconds a checker corner and 298 s for retention (checker and retention runs) | |
+| 4 | Checker writes and retention reads at the least clock period | 175.4 | 37.8 minutes on 6 jobs |
+
+Attempt 3 shared the machine with runs of the block benches over its first ten minutes, which limited it
+to four jobs and may have added to its CPU time, so not all of the fall to attempt 4 is the shorter decks.
 
 The 100 samples of the half-select slice take some 84 CPU minutes and the checker at five corners about
 66, so these two alone reach the aim. A sample of the slice spends 50 s in 3,521 accepted steps of 4,858
