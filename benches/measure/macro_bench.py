@@ -41,20 +41,19 @@ def bit_count(word):
     return bin(word).count("1")
 
 
-def sample_time(plot, timeline, cycle):
-    """Q is read SAMPLE_AHEAD before the next rising edge, or before the run ends."""
-    index = timeline.cycles.index(cycle)
-    if index + 1 < len(timeline.cycles):
-        return timeline.cycles[index + 1].rise - SAMPLE_AHEAD
-    return plot.time[-1] - SAMPLE_AHEAD
-
-
 def next_rise(timeline, cycle):
-    """The next cycle's rising edge, or the end of the run."""
+    """The next cycle's rising edge, or the end of the schedule."""
     index = timeline.cycles.index(cycle)
     if index + 1 < len(timeline.cycles):
         return timeline.cycles[index + 1].rise
     return timeline.time
+
+
+def sample_time(plot, timeline, cycle):
+    """Q is read SAMPLE_AHEAD before the next rising edge, or before the run ends."""
+    if cycle is timeline.cycles[-1]:
+        return plot.time[-1] - SAMPLE_AHEAD
+    return next_rise(timeline, cycle) - SAMPLE_AHEAD
 
 
 def read_checks(plot, timeline, preset, q_preset):
