@@ -22,7 +22,7 @@ corner_sf := sf_cold
 corner_fs := fs_hot
 corner_name = $(or $(corner_$(CORNER)),$(CORNER))
 
-.PHONY: sim block test pytest signoff benches layout gds venv clean times
+.PHONY: sim block test pytest signoff benches layout gds venv clean times model bist datasheet leakage
 
 # ---------------------------------------------------------------------------
 # Python environment
@@ -75,6 +75,29 @@ $(LUMPED): $(EXTRACTED) layout/lump_couplings.py
 layout: venv $(LUMPED)
 	signoff run signoff/krill_core.toml --only drc,lvs,pex
 	signoff sim signoff/krill.toml checker --corner $(corner_name)
+
+# ---------------------------------------------------------------------------
+# Model, self-test controller and datasheet
+# ---------------------------------------------------------------------------
+
+# characterises the blocks at the corner, writes build/model/CORNER and
+# compares the model's read access with the whole macro's on transistors
+model: venv $(LUMPED)
+	signoff sim signoff/krill.toml model --corner $(corner_name)
+
+# March C- benches around the model, then the controller's stock flow
+bist: venv
+	signoff sim signoff/krill.toml bist
+	signoff sim signoff/krill.toml flow
+
+# the model's standby leakage over temperature and supply, recorded in
+# doc/leakage_sweep.csv; outside CI
+leakage: venv
+	$(VPYTHON) model/leakage_sweep.py
+
+# tables and plots from the last signoff run under build/signoff
+datasheet: venv
+	$(VPYTHON) doc/make_datasheet.py
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off

@@ -27,6 +27,9 @@ TITLES = {
     "halfsel": "Half-select slice of two columns and 16 rows",
     "readcol": "One read column with its read sequence",
     "core": "Writes and reads of the core's far and near cells",
+    "model_slice": "One column of the macro written and read, then stopped",
+    "model_cells": "Leakage of a column holding 0 and one holding 1",
+    "model_read": "Two words written and read back for the model",
 }
 
 # One step control for every macro and slice bench. Gear's method and KLU are
@@ -394,6 +397,95 @@ def core_deck():
     return "\n".join(lines)
 
 
+# ===========================================================================
+# Model characterisation
+# ===========================================================================
+def model_slice_deck(timeline, preset, q_preset):
+    """The macro cut to its far column: control, write timing and decoder on
+    VDD, the column's gate, driver and sense on VDDC, its cells on VDDA."""
+    stop = timeline.time + TAIL
+    lines = header("model_slice")
+    lines += supplies() + ["vvddc  vddc  0 {vdd}", ""]
+    names = ["clk", "ce", "we"] + [f"a{bit}" for bit in range(4)] + ["d0", "m0"]
+    lines += stimulus(timeline, names, stop)
+
+    lines += ["", RULE, "* Column of the core with its estimated wire", RULE]
+    lines += gen_core.wired_column(WIRED_COLUMN)
+    lines += ["", RULE, "* Control, write timing and decoder, as in the macro", RULE]
+    lines.append(f"xctrl clk ce we a0 a1 a2 a3 d0 {' '.join(['0'] * (schedule.BITS - 1))}")
+    lines.append(f"+ m0 {' '.join(['0'] * (schedule.BITS - 1))}")
+    lines.append("+ al0 al1 al2 al3")
+    lines.append(f"+ {bus('dl')}")
+    lines.append(f"+ {bus('ml')}")
+    lines.append("+ wen_l wbusy rle pchn len vdd 0 krill_ctrl")
+    lines.append("xwsgen clk wen_l wle wsg wble wbusy vdd 0 krill_wsgen")
+    lines.append("xdec al0 al1 al2 al3 wle rle")
+    lines.append(f"+ {bus('wl')}")
+    lines.append(f"+ {bus('rwl')}")
+    lines.append("+ vdd 0 krill_rowdec")
+
+    lines += ["", RULE, "* The far column", RULE]
+    lines.append("xw0 wsg ml0 dl0 ws wsdn vddc 0 krill_wsgate")
+    lines.append("xwb0 wble ml0 dl0 wbl vddc 0 krill_wbldrv")
+    lines.append(f"xc0 {bus('wlf')}")
+    lines.append(f"+ {bus('rwlf')}")
+    lines.append(f"+ ws wsdn wbl rbl vdda 0 {WIRED_COLUMN}")
+    lines.append("xsa0 rbl pchn len q0 vddc 0 krill_sense")
+    lines.append("xlq0 q0 0 0 vddio vddio qn0 sky130_fd_sc_hd__inv_1")
+    lines.append("cq0 q0 0 10f")
+
+    others = gen_core.COLUMNS - 1
+    lines += ["", RULE, f"* Other {others} columns as gate loads, and the macro's wire estimates", RULE]
+    lines.append("* one gate per line, as wide as the gates it stands for")
+    for net, gate in (("wsg", WSG_GATE_P), ("wsg", WSG_GATE_N), ("wble", WBLE_GATE_P), ("wble", WBLE_GATE_N),
+                      ("pchn", PCHN_GATE_P), ("pchn", PCHN_GATE_N), ("len", LEN_GATE_P), ("len", LEN_GATE_N)):
+        lines.append(gate_load(f"xg{net}{gate[0][-3:]}", net, others, *gate))
+    for net in ("wle", "wsg", "wble", "rle", "len", "pchn"):
+        lines.append(f"c{net} {net} 0 {ENABLE_WIRE_FF}f")
+    lines += ["cwen_l wen_l 0 5f", "cwbusy wbusy 0 5f"]
+    lines += [f"cal{bit} al{bit} 0 5f" for bit in range(4)]
+    lines += [f"c{name}{bit} {name}{bit} 0 8f" for name in ("dl", "ml") for bit in range(schedule.BITS)]
+    lines.append("* each row line as a pi, the column at its far end")
+    for row in range(schedule.WORDS):
+        lines += row_line(f"wl{row}", f"wlf{row}", others, WL_GATE)
+        lines += row_line(f"rwl{row}", f"rwlf{row}", others, RWL_GATE)
+
+    lines += ["", RULE, "* Presets", RULE]
+    lines += cell_presets(preset, "", (0,))
+    lines += q_presets("", q_preset, (0,))
+
+    saves = ["clk", "vdd", "vddc", "vdda", "q0", "ws", f"xc0.xr{schedule.MODEL_ROW}.q",
+             "i(vvdd)", "i(vvddc)", "i(vvdda)"]
+    lines += control("model_slice.raw", saves, stop)
+    return "\n".join(lines)
+
+
+def model_cells_deck():
+    """Two columns at standby levels, one holding 0 and one holding 1, each
+    with its own array supply, write bitline and read bitline."""
+    lines = header("model_cells")
+    lines += [RULE, "* Supplies and standby levels", RULE, "vvdd   vdd   0 {vdd}"]
+    for column in (0, 1):
+        lines.append(f"vvdda{column} vdda{column} 0 {{vdda}}")
+        lines.append(f"vwbl{column}  wbl{column}  0 {{vdd}}")
+        lines.append(f"vrbl{column}  rbl{column}  0 {{vdd}}")
+    lines.append("* WSDN is high in standby, so every footer is on")
+    lines += ["", RULE, "* Columns", RULE]
+    for column in (0, 1):
+        lines.append(f"xc{column} {' '.join(['0'] * schedule.WORDS)}")
+        lines.append(f"+ {' '.join(['0'] * schedule.WORDS)}")
+        lines.append(f"+ 0 vdd wbl{column} rbl{column} vdda{column} 0 krill_col")
+    lines += ["", RULE, "* Presets", RULE]
+    nodes = [f"v(xc{column}.xr{row}.q)={'{vdda}' if column else '0'}"
+             for column in (0, 1) for row in range(schedule.WORDS)]
+    lines += [".ic " + " ".join(nodes[index:index + PRESETS_PER_LINE])
+              for index in range(0, len(nodes), PRESETS_PER_LINE)]
+    saves = ["vdd"] + [f"i(v{name}{column})" for column in (0, 1) for name in ("vdda", "wbl", "rbl")]
+    saves += [f"xc{column}.xr0.q" for column in (0, 1)]
+    lines += control("model_cells.raw", saves, schedule.MODEL_CELLS_TIME)
+    return "\n".join(lines)
+
+
 def decks():
     """Every deck that this script types out, by bench name."""
     result = macro_benches()
@@ -401,6 +493,10 @@ def decks():
     result["halfsel"] = halfsel_deck(timeline, preset)
     result["readcol"] = readcol_deck(*schedule.readcol())
     result["core"] = core_deck()
+    result["model_slice"] = model_slice_deck(*schedule.model_slice())
+    result["model_cells"] = model_cells_deck()
+    timeline, _, q_preset = schedule.model_read()
+    result["model_read"] = macro_deck("model_read", timeline, presets=q_presets("", q_preset, range(schedule.BITS)))
     return result
 
 

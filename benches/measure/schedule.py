@@ -414,3 +414,56 @@ BENCHES = {
     "halfsel": halfsel,
     "readcol": readcol,
 }
+
+
+# ---------------------------------------------------------------------------
+# Model characterisation
+# ---------------------------------------------------------------------------
+
+MODEL_PERIOD = CHECKER_PERIOD
+MODEL_ROW = 15              # far row of the slice column
+MODEL_ONE_ROW = 13          # holds 1, read last so that every read moves Q
+MODEL_SETTLE = 100e-9
+MODEL_SPAN = 100e-9
+
+
+def model_slice():
+    """Writes of 1 and 0 to the far cell of one column, each read back, a
+    masked write and a read of a 1, then the clock stopped high and low.
+
+    Bit 0 of each word is the slice column. Every cycle runs at 20 MHz, where
+    the read energy is taken.
+    """
+    timeline = Timeline()
+    timeline.cycle(MODEL_PERIOD, "idle")
+    timeline.cycle(MODEL_PERIOD, "write", MODEL_ROW, 1, 1)
+    timeline.cycle(MODEL_PERIOD, "read", MODEL_ROW)
+    timeline.cycle(MODEL_PERIOD, "write", MODEL_ROW, 0, 1)
+    timeline.cycle(MODEL_PERIOD, "read", MODEL_ROW)
+    timeline.cycle(MODEL_PERIOD, "write", MODEL_ROW, 1, 0)
+    timeline.stop_after("standby", MODEL_PERIOD, "read", MODEL_ONE_ROW, settle=MODEL_SETTLE, span=MODEL_SPAN)
+    preset = [checkerboard(row) & 1 for row in range(WORDS)]
+    preset[MODEL_ROW] = 0
+    return timeline, preset, 0
+
+
+MODEL_READ_WORDS = (5, 10)
+
+
+def model_read():
+    """Two words written and read back on the whole macro, each read moving every bit of Q.
+
+    The checkerboard and its inverse are written at the least period, then
+    read at 20 MHz after Q has held the inverse of the first.
+    """
+    timeline = Timeline()
+    for word in MODEL_READ_WORDS:
+        timeline.cycle(LEAST_PERIOD, "write", word, checkerboard(word), high=T_HIGH_MIN)
+    for word in MODEL_READ_WORDS:
+        timeline.cycle(CHECKER_PERIOD, "read", word)
+    timeline.wait(CHECKER_PERIOD / 2)
+    return timeline, [0] * WORDS, inverse(checkerboard(MODEL_READ_WORDS[0]))
+
+
+MODEL_CELLS_TIME = 40e-9
+MODEL_CELLS_WINDOW = (20e-9, 40e-9)

@@ -1,0 +1,367 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# characterise.py  Model parameters from block runs, checked on transistors
+# ---------------------------------------------------------------------------
+"""Run by signoff as the command of the model bench, once for each corner:
+python3 model/characterise.py [--blocks-only] [--out DIR]
+"""
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches" / "measure"))
+
+import macro_bench  # noqa: E402
+import schedule  # noqa: E402
+from rawfile import RawError, read_plot  # noqa: E402
+from waves import MeasureError, average, first_crossing, settled_at, supply_energy, value_at  # noqa: E402
+
+MODEL = ROOT / "model" / "krill_macro_model.sv"
+REPLAY_BENCH = ROOT / "tb" / "krill_model_replay_tb.sv"
+RECORDS_BENCH = ROOT / "tb" / "krill_model_records_tb.sv"
+RECORDS = ("inverse", "walking_one", "walking_zero", "random")
+SAMPLE_AHEAD = macro_bench.SAMPLE_AHEAD
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+# ===========================================================================
+# Runs
+# ===========================================================================
+def signoff_file(name):
+    value = os.environ.get(name)
+    if not value or not Path(value).is_file():
+        raise CharacteriseError(f"{name} is not set to a file: run this as a signoff command bench")
+    return Path(value)
+
+
+def simulate(name, folder, header, netlist):
+    """The committed deck behind the corner's header and the bench's netlist."""
+    deck = (ROOT / "benches" / f"{name}.sp").read_text().split("\n")
+    run = folder / name
+    run.mkdir(parents=True, exist_ok=True)
+    text = [deck[0], f'.include "{header}"', f'.include "{netlist}"'] + deck[1:]
+    (run / f"{name}.sp").write_text("\n".join(text))
+    with open(run / f"{name}.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT)
+    log_text = (run / f"{name}.log").read_text(errors="replace")
+    if result.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|doAnalyses", log_text, re.M):
+        raise CharacteriseError(f"ngspice failed on {name}; see {run / (name + '.log')}")
+    try:
+        return read_plot(run / f"{name}.raw", "transient")
+    except RawError as error:
+        raise CharacteriseError(f"{name}: {error}") from error
+
+
+def verilog(name, folder, sources, params, defines=()):
+    """Icarus run of a bench around the model; its printed `name = value` lines."""
+    run = folder / name
+    run.mkdir(parents=True, exist_ok=True)
+    binary = run / f"{name}.vvp"
+    command = ["iverilog", "-g2012", "-o", str(binary), f"-I{params}", f"-I{run}"]
+    command += [f"-D{define}" for define in defines] + [str(source) for source in sources]
+    for step in (command, ["vvp", "-n", str(binary)]):
+        with open(run / f"{name}.log", "a") as log:
+            result = subprocess.run(step, cwd=run, stdout=log, stderr=subprocess.STDOUT)
+        if result.returncode != 0:
+            raise CharacteriseError(f"{step[0]} failed on {name}; see {run / (name + '.log')}")
+    text = (run / f"{name}.log").read_text(errors="replace")
+    if re.search(r"^(ERROR|FATAL|Error)", text, re.M):
+        raise CharacteriseError(f"{name} reported an error; see {run / (name + '.log')}")
+    return text
+
+
+# ===========================================================================
+# Block measures
+# ===========================================================================
+def cycle_energy(plot, cycle, rails):
+    """Energy from the given rails over one cycle, rising edge to rising edge."""
+    start = cycle.rise
+    stop = cycle.rise + cycle.period
+    return sum(supply_energy(plot.time, plot[rail], plot[f"v{rail}#branch"], start, stop) for rail in rails)
+
+
+def slice_figures(plot):
+    timeline, preset, q_preset = schedule.model_slice()
+    row = schedule.MODEL_ROW
+    cell = plot[f"xc0.xr{row}.q"]
+    figures = {}
+
+    # write sequence: clock to WS, WS to the node past 90%
+    ws_delay, write_time = [], {}
+    for cycle in timeline.writes():
+        if not cycle.mask & 1:
+            continue
+        edge = macro_bench.clock_rise(plot, cycle)
+        vdd = value_at(plot.time, plot["vdd"], edge)
+        vdda = value_at(plot.time, plot["vdda"], edge)
+        end = macro_bench.next_rise(timeline, cycle)
+        ws = first_crossing(plot.time, plot["ws"], vdd / 2, edge, end, +1)
+        if ws is None:
+            raise MeasureError(f"WS never rises in the write at {cycle.rise:.4g} s")
+        new = cycle.data & 1
+        done = first_crossing(plot.time, cell, (0.9 if new else 0.1) * vdda, ws, end, +1 if new else -1)
+        if done is None:
+            raise MeasureError(f"the far cell never takes the {new} written at {cycle.rise:.4g} s")
+        ws_delay.append(ws - edge)
+        write_time[new] = done - ws
+    figures["t_ws_ns"] = max(ws_delay) * 1e9
+    figures["t_write_one_ns"] = write_time[1] * 1e9
+    figures["t_write_zero_ns"] = write_time[0] * 1e9
+
+    # reads: clock to Q within 10% of its rail. A read that is wrong, or that
+    # finds Q already at its data after a wrong read, is timed to the sample.
+    errors, access = 0, {}
+    previous = q_preset & 1
+    for cycle, expected in schedule.expected_reads(timeline, preset):
+        expected &= 1
+        sample = macro_bench.sample_time(plot, timeline, cycle)
+        vdd = value_at(plot.time, plot["vdd"], sample)
+        got = int(value_at(plot.time, plot["q0"], sample) > vdd / 2)
+        errors += got != expected
+        edge = macro_bench.clock_rise(plot, cycle)
+        settled = settled_at(plot.time, plot["q0"], vdd * expected, 0.1 * vdd, edge, sample)
+        timed = settled if settled is not None and got == expected and previous != expected else sample
+        access[expected] = max(access.get(expected, 0.0), timed - edge)
+        previous = got
+    if set(access) != {0, 1}:
+        raise MeasureError("the slice must read a 1 and a 0")
+    figures["slice_read_errors"] = errors
+    figures["t_access_one_ns"] = access[1] * 1e9
+    figures["t_access_zero_ns"] = access[0] * 1e9
+
+    # energy per access: shared periphery on VDD, the column on VDDC and VDDA
+    shared = {"read": [], "write": []}
+    column = {}
+    words = list(preset)
+    for cycle in timeline.cycles:
+        if cycle.kind == "idle":
+            continue
+        shared[cycle.kind].append(cycle_energy(plot, cycle, ["vdd"]))
+        if cycle.kind == "read":
+            key = ("read", words[cycle.address] & 1)
+        else:
+            key = ("write", cycle.data & 1 if cycle.mask & 1 else "masked")
+            words[cycle.address] = words[cycle.address] & ~cycle.mask | cycle.data & cycle.mask
+        column[key] = cycle_energy(plot, cycle, ["vddc", "vdda"])
+    for kind in shared:
+        figures[f"e_{kind}_shared_pj"] = sum(shared[kind]) / len(shared[kind]) * 1e12
+    for (kind, value), energy in column.items():
+        figures[f"e_{kind}_column_{value}_pj"] = energy * 1e12
+
+    # standby with the clock stopped at each level
+    for window in timeline.windows:
+        level = "high" if window.clock else "low"
+        figures[f"i_shared_{level}_ua"] = -average(plot.time, plot["vvdd#branch"], window.start, window.stop) * 1e6
+        figures[f"i_column_{level}_ua"] = -average(plot.time, plot["vvddc#branch"], window.start, window.stop) * 1e6
+    figures["slice_column_ones"] = bin(sum((word & 1) << row for row, word in enumerate(words))).count("1")
+    return figures
+
+
+def cell_figures(plot):
+    """Leakage of one cell by state: its array supply and both bitlines."""
+    start, stop = schedule.MODEL_CELLS_WINDOW
+    figures = {}
+    for column, state in ((0, "zero"), (1, "one")):
+        q = value_at(plot.time, plot[f"xc{column}.xr0.q"], stop)
+        vdd = value_at(plot.time, plot["vdd"], stop)
+        if (q > vdd / 2) != bool(column):
+            raise MeasureError(f"the column preset to {column} lost its data")
+        for part, source in (("cell", "vvdda"), ("wbl", "vwbl"), ("rbl", "vrbl")):
+            current = -average(plot.time, plot[f"{source}{column}#branch"], start, stop) / schedule.WORDS
+            figures[f"i_{part}_{state}_ua"] = current * 1e6
+    return figures
+
+
+# ===========================================================================
+# Parameters
+# ===========================================================================
+def parameters(slice_, cells, vdd):
+    """The model's localparams, each as its equation of the block figures."""
+    columns = schedule.BITS
+    ones = slice_["slice_column_ones"]
+    bitlines = ones * (cells["i_wbl_one_ua"] + cells["i_rbl_one_ua"]) \
+        + (schedule.WORDS - ones) * (cells["i_wbl_zero_ua"] + cells["i_rbl_zero_ua"])
+    values = {
+        "VDD_V": vdd,
+        "T_ACCESS_ONE_NS": slice_["t_access_one_ns"],
+        "T_ACCESS_ZERO_NS": slice_["t_access_zero_ns"],
+        "T_WS_NS": slice_["t_ws_ns"],
+        "T_WRITE_NS": max(slice_["t_write_one_ns"], slice_["t_write_zero_ns"]),
+        "T_HIGH_MIN_NS": schedule.T_HIGH_MIN * 1e9,
+        "T_LOW_MIN_NS": schedule.T_LOW_MIN * 1e9,
+        # every column reads a 0 at the base energy, a 1 costs its bitline and sense more
+        "E_READ_BASE_PJ": slice_["e_read_shared_pj"] + columns * slice_["e_read_column_0_pj"],
+        "E_READ_ONE_PJ": slice_["e_read_column_1_pj"] - slice_["e_read_column_0_pj"],
+        # a masked column spends the base energy, a written one its data's energy more
+        "E_WRITE_BASE_PJ": slice_["e_write_shared_pj"] + columns * slice_["e_write_column_masked_pj"],
+        "E_WRITE_ONE_PJ": slice_["e_write_column_1_pj"] - slice_["e_write_column_masked_pj"],
+        "E_WRITE_ZERO_PJ": slice_["e_write_column_0_pj"] - slice_["e_write_column_masked_pj"],
+        # the column supply of the slice also feeds its 16 cells' bitline leakage
+        "I_PERIPHERY_LOW_UA": slice_["i_shared_low_ua"] + columns * (slice_["i_column_low_ua"] - bitlines),
+        "I_PERIPHERY_HIGH_UA": slice_["i_shared_high_ua"] + columns * (slice_["i_column_high_ua"] - bitlines),
+        "I_CELL_ONE_UA": cells["i_cell_one_ua"] + cells["i_wbl_one_ua"] + cells["i_rbl_one_ua"],
+        "I_CELL_ZERO_UA": cells["i_cell_zero_ua"] + cells["i_wbl_zero_ua"] + cells["i_rbl_zero_ua"],
+    }
+    return values
+
+
+def write_parameters(values, folder, corner):
+    lines = [
+        "// " + "-" * 75,
+        "// krill_params.svh  Model parameters at corner " + corner,
+        "// " + "-" * 75,
+        "// Generated by model/characterise.py from this corner's block runs.",
+        "// Do not edit by hand.",
+        "",
+    ]
+    width = max(len(name) for name in values)
+    lines += [f"localparam real {name:<{width}} = {value:.6g};" for name, value in values.items()]
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "krill_params.svh").write_text("\n".join(lines) + "\n")
+
+
+# ===========================================================================
+# Model runs
+# ===========================================================================
+def replay_stimulus(timeline, path):
+    """The timeline's input changes as timed assignments, one initial block."""
+    events = sorted((when, name, level) for name, changes in timeline.changes.items()
+                    for when, level in changes[1:])
+    lines = ["// Generated by model/characterise.py from benches/measure/schedule.py.", "initial begin"]
+    for name, changes in sorted(timeline.changes.items()):
+        lines.append(f"    {signal(name)} = 1'b{changes[0][1]};")
+    # whole picoseconds, so the delays add up to the schedule's times exactly
+    now = 0
+    for when, name, level in events:
+        # the 50% point of the source edge, where the transistor bench times from
+        at = round((when + schedule.EDGE / 2) * 1e12)
+        lines.append(f"    #({(at - now) / 1000:.3f}) {signal(name)} = 1'b{level};")
+        now = at
+    lines.append(f"    #({(round(timeline.time * 1e12) - now) / 1000:.3f}) $finish;")
+    lines.append("end")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def signal(name):
+    match = re.fullmatch(r"([adm])(\d+)", name)
+    if match:
+        return f"{match.group(1)}[{match.group(2)}]"
+    return name
+
+
+def model_access(log, timeline):
+    """Edge to the last bit of Q that settles, for every read of the model.
+
+    A read whose word is not on Q by the next edge, or by the end of the
+    replay, counts as an error and is timed to that point.
+    """
+    changes = [(float(when), int(word, 16)) for when, word in re.findall(r"^q (\S+) ([0-9a-fA-F]{4})$", log, re.M)]
+    if not changes:
+        raise CharacteriseError("the model's replay printed no Q")
+    access, errors = [], 0
+    for cycle, expected in schedule.expected_reads(timeline, [0] * schedule.WORDS):
+        rise = (cycle.rise + schedule.EDGE / 2) * 1e9
+        stop = (macro_bench.next_rise(timeline, cycle) + schedule.EDGE / 2) * 1e9
+        inside = [(when, word) for when, word in changes if rise <= when < stop]
+        if inside and inside[-1][1] == expected:
+            access.append(inside[-1][0] - rise)
+        else:
+            errors += 1
+            access.append(stop - rise)
+    return max(access), errors
+
+
+def figure(log, name):
+    match = re.search(rf"^{name} = (\S+)$", log, re.M)
+    if not match:
+        raise CharacteriseError(f"the model run printed no {name}")
+    return float(match.group(1))
+
+
+# ===========================================================================
+# Command
+# ===========================================================================
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--blocks-only", action="store_true", help="parameters only, no model or macro run")
+    parser.add_argument("--no-macro", action="store_true", help="parameters and model runs, no macro run")
+    parser.add_argument("--out", help="folder of the parameter include (default build/model/CORNER)")
+    args = parser.parse_args()
+
+    header = signoff_file("SIGNOFF_HEADER")
+    netlist = signoff_file("SIGNOFF_NETLIST")
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    params = Path(args.out) if args.out else ROOT / "build" / "model" / corner
+
+    slice_ = slice_figures(simulate("model_slice", folder, header, netlist))
+    cells = cell_figures(simulate("model_cells", folder, header, netlist))
+    values = parameters(slice_, cells, vdd)
+    write_parameters(values, params, corner)
+    shutil.copy(params / "krill_params.svh", folder / "krill_params.svh")
+    figures = {"slice_read_errors": slice_["slice_read_errors"]}
+    if args.blocks_only:
+        emit(figures)
+        return
+
+    # the model on the transistor read's own sequence
+    timeline, _, q_preset = schedule.model_read()
+    replay = folder / "replay"
+    replay.mkdir(parents=True, exist_ok=True)
+    replay_stimulus(timeline, replay / "stimulus.svh")
+    log = verilog("replay", folder, [REPLAY_BENCH, MODEL], params, [f"Q_PRESET=16'h{q_preset:04x}"])
+    figures["t_access_ns"], figures["replay_errors"] = model_access(log, timeline)
+
+    # long records on the model alone
+    log = verilog("records", folder, [RECORDS_BENCH, MODEL], params)
+    for record in RECORDS:
+        figures[f"{record}_errors"] = figure(log, f"{record}_errors")
+        figures[f"{record}_energy_nj"] = figure(log, f"{record}_energy_nj")
+    figures["random_accesses"] = figure(log, "random_accesses")
+    figures["clock_violations_flagged"] = figure(log, "clock_violations_flagged")
+    figures["e_read_pj"] = figure(log, "e_read_checker_pj")
+    figures["i_standby_ua"] = figure(log, "i_standby_ua")
+    figures["t_write_ns"] = values["T_WRITE_NS"]
+    figures["i_periphery_ua"] = max(values["I_PERIPHERY_LOW_UA"], values["I_PERIPHERY_HIGH_UA"])
+    figures["i_array_ua"] = schedule.WORDS * schedule.BITS * max(values["I_CELL_ONE_UA"], values["I_CELL_ZERO_UA"])
+    if args.no_macro:
+        emit(figures)
+        return
+
+    # the same reads on transistors, with the extracted core
+    plot = simulate("model_read", folder, header, netlist)
+    errors, access = macro_bench.read_checks(plot, timeline, [0] * schedule.WORDS, q_preset)
+    if errors:
+        # a wrong bit is timed to the sample, as on the slice
+        access += [macro_bench.sample_time(plot, timeline, cycle) - macro_bench.clock_rise(plot, cycle)
+                   for cycle in timeline.reads()]
+    elif len(access) != 2 * schedule.BITS:
+        raise MeasureError(f"{len(access)} of {2 * schedule.BITS} read bits were timed on the macro")
+    transistor = max(access) * 1e9
+    figures["macro_read_errors"] = errors
+    figures["macro_access_ns"] = transistor
+    figures["access_error_pct"] = abs(figures["t_access_ns"] - transistor) / transistor * 100
+    emit(figures)
+
+
+def emit(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (CharacteriseError, MeasureError, RawError, KeyError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,151 @@
+# ---------------------------------------------------------------------------
+# test_model.py  Model characterisation measures on synthetic runs
+# ---------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import pytest
+
+import rawfile
+import schedule
+from macro_cases import LN10, VDD
+from model_cases import SliceCase, cell_vectors
+from rawwrite import truncate, write_raw
+from waves import MeasureError
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import characterise  # noqa: E402
+
+TAU = 0.2e-9
+
+
+def slice_figures(tmp_path, case):
+    return characterise.slice_figures(rawfile.read_plot(write_raw(tmp_path / "model_slice.raw", case.vectors())))
+
+
+# ===========================================================================
+# Slice
+# ===========================================================================
+def test_known_slice_times(tmp_path):
+    case = SliceCase(tau=TAU, ws_delay=1.2e-9, write=lambda value: 0.5e-9 if value else 0.2e-9,
+                     access=lambda value: 2.1e-9 if value else 1.6e-9)
+    result = slice_figures(tmp_path, case)
+    assert result["slice_read_errors"] == 0
+    assert result["t_ws_ns"] == pytest.approx(1.2, rel=0.02)
+    assert result["t_write_one_ns"] == pytest.approx((0.5e-9 + TAU * LN10) * 1e9, rel=0.03)
+    assert result["t_write_zero_ns"] == pytest.approx((0.2e-9 + TAU * LN10) * 1e9, rel=0.03)
+    assert result["t_access_one_ns"] == pytest.approx((2.1e-9 + TAU * LN10) * 1e9, rel=0.03)
+    assert result["t_access_zero_ns"] == pytest.approx((1.6e-9 + TAU * LN10) * 1e9, rel=0.03)
+
+
+@pytest.mark.parametrize("slow", [0, 1])
+def test_write_time_is_the_slower_polarity(tmp_path, slow):
+    case = SliceCase(tau=TAU, write=lambda value: 0.9e-9 if value == slow else 0.2e-9)
+    values = characterise.parameters(slice_figures(tmp_path, case), cell_figures(tmp_path), VDD)
+    assert values["T_WRITE_NS"] == pytest.approx((0.9e-9 + TAU * LN10) * 1e9, rel=0.03)
+
+
+def test_wrong_read_counted_and_timed_to_the_sample(tmp_path):
+    timeline = schedule.model_slice()[0]
+    first_read = next(index for index, cycle in enumerate(timeline.cycles) if cycle.kind == "read")
+    result = slice_figures(tmp_path, SliceCase(tau=TAU, wrong=(first_read,)))
+    assert result["slice_read_errors"] == 1
+    assert result["t_access_one_ns"] > 20
+
+
+def test_energies_and_currents(tmp_path):
+    def charge(rail, cycle, value):
+        scale = {"vdd": 2e-12, "vddc": 0.5e-12, "vdda": 0.1e-12}[rail]
+        if cycle.kind == "write" and not cycle.mask & 1:
+            return scale / 2
+        return scale * (1 + value)
+    case = SliceCase(charge=charge)
+    result = slice_figures(tmp_path, case)
+    cycle = schedule.model_slice()[0].reads()[0]
+
+    def column(kind, value):
+        return sum(case.energy(rail, cycle, value) for rail in ("vddc", "vdda")) * 1e12 if kind != "masked" else \
+            sum(VDD * (charge(rail, masked, 0) + case.leak[rail] * masked.period) for rail in ("vddc", "vdda")) * 1e12
+
+    masked = next(cycle for cycle in schedule.model_slice()[0].writes() if not cycle.mask & 1)
+    assert result["e_read_column_1_pj"] == pytest.approx(column("read", 1), rel=0.01)
+    assert result["e_read_column_0_pj"] == pytest.approx(column("read", 0), rel=0.01)
+    assert result["e_write_column_masked_pj"] == pytest.approx(column("masked", 0), rel=0.01)
+    assert result["i_shared_low_ua"] == pytest.approx(0.01, rel=0.01)
+    assert result["i_column_high_ua"] == pytest.approx(0.001, rel=0.01)
+
+
+def test_truncated_slice_fails(tmp_path):
+    path = truncate(write_raw(tmp_path / "model_slice.raw", SliceCase().vectors()), 0.5)
+    with pytest.raises((rawfile.RawError, MeasureError)):
+        characterise.slice_figures(rawfile.read_plot(path))
+
+
+# ===========================================================================
+# Cells and parameters
+# ===========================================================================
+CURRENTS = {("vvdda", 0): 3.2e-9, ("vwbl", 0): 0.48e-9, ("vrbl", 0): 0.06e-9,
+            ("vvdda", 1): 0.9e-9, ("vwbl", 1): 0.05e-9, ("vrbl", 1): 0.25e-9}
+
+
+def cell_figures(tmp_path, flipped=False):
+    path = write_raw(tmp_path / "model_cells.raw", cell_vectors(CURRENTS, flipped))
+    return characterise.cell_figures(rawfile.read_plot(path))
+
+
+def test_known_cell_currents(tmp_path):
+    result = cell_figures(tmp_path)
+    assert result["i_cell_zero_ua"] == pytest.approx(3.2e-3 / 16, rel=1e-3)
+    assert result["i_rbl_one_ua"] == pytest.approx(0.25e-3 / 16, rel=1e-3)
+
+
+def test_lost_cell_data_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        cell_figures(tmp_path, flipped=True)
+
+
+def test_periphery_takes_out_the_bitlines(tmp_path):
+    slice_ = slice_figures(tmp_path, SliceCase())
+    cells = cell_figures(tmp_path)
+    values = characterise.parameters(slice_, cells, VDD)
+    ones = slice_["slice_column_ones"]
+    bitlines = ones * (cells["i_wbl_one_ua"] + cells["i_rbl_one_ua"]) \
+        + (16 - ones) * (cells["i_wbl_zero_ua"] + cells["i_rbl_zero_ua"])
+    assert values["I_PERIPHERY_LOW_UA"] == pytest.approx(0.01 + 16 * (0.001 - bitlines), rel=1e-6)
+    assert values["I_CELL_ZERO_UA"] == pytest.approx((3.2e-9 + 0.48e-9 + 0.06e-9) / 16 * 1e6, rel=1e-3)
+
+
+# ===========================================================================
+# Model replay
+# ===========================================================================
+def replay_log(shift=0.0, words=None):
+    timeline, _, q_preset = schedule.model_read()
+    reads = timeline.reads()
+    words = words or [schedule.checkerboard(cycle.address) for cycle in reads]
+    lines = [f"q 0.0010 {q_preset:04x}"]
+    for cycle, word, delay in zip(reads, words, (2.0, 2.5)):
+        rise = (cycle.rise + schedule.EDGE / 2) * 1e9
+        lines.append(f"q {rise + delay - 0.1 + shift:.4f} 0000")
+        lines.append(f"q {rise + delay + shift:.4f} {word:04x}")
+    return "\n".join(lines), timeline
+
+
+@pytest.mark.parametrize("shift", [0.0, 0.4])
+def test_model_access_is_the_last_bit_of_the_slowest_read(shift):
+    log, timeline = replay_log(shift)
+    access, errors = characterise.model_access(log, timeline)
+    assert errors == 0
+    assert access == pytest.approx(2.5 + shift, abs=1e-3)
+
+
+def test_model_wrong_word_counted_and_timed_to_the_edge():
+    log, timeline = replay_log(words=[0x5555, 0x5555])
+    access, errors = characterise.model_access(log, timeline)
+    assert errors == 1
+    assert access > 20
+
+
+def test_model_silent_replay_fails():
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.model_access("nothing printed", schedule.model_read()[0])

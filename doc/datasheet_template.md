@@ -1,0 +1,232 @@
+# krill-ledger 256-bit SRAM macro
+
+## 1. Description
+
+krill-ledger (`krill_macro`) is a 256-bit static memory of 16 words by 16 bits in the SKY130 process. It
+holds the region-of-interest and exposure registers of the always-on sensor hub of an image-sensor chip
+through long standby, and its first figure is whole-macro standby leakage when hot.
+
+The array uses a data-aware 9T cell written through a column-based write signal WS, after "Power
+Efficient, High Performance SRAM array in 90nm CMOS Process" (section 2). A write needs both the row's
+write wordline WL and the column's WS, so a half-selected cell never meets a write bitline. Reads use a
+separate single-ended port with its own read wordline RWL and read bitline RBL, so a read never disturbs
+a cell. The array has its own supply pin VDDA.
+
+| Feature | Value |
+|---|---|
+| Organisation | 16 words of 16 bits, one port, write mask per bit |
+| Cell | 9T, write through WL and WS, single-ended read port |
+| Supplies | VDD for the periphery, VDDA for the array |
+| Clock | Rising-edge access, stopped at either level in standby |
+| Self-test | March C- controller `krill_bist` on sky130_fd_sc_hd |
+| Views | Transistor netlists, drawn core, real-number SystemVerilog model |
+
+## 2. Block diagram
+
+The control block captures the inputs in latches that are transparent while CLK is low. The rising edge
+starts a self-timed read sequence or write sequence, which ends by itself within the cycle. The core (the
+array with its 16 WS gates) is drawn, and the periphery around it is schematic.
+
+```
+ CLK, CE, WE, A, D, M
+        |
+        v
+   krill_ctrl ------AL[3:0]-------------------> krill_rowdec ---WL[15:0], RWL[15:0]---+
+   input latches                                  ^ RLE    ^ WLE                      |
+   krill_rdseq ------RLE--------------------------+        |                          v
+        |                                                  |                 +----------------+
+        +---WEN_L--> krill_wsgen ---WLE--------------------+                 | krill_core     |
+        |<--WBUSY-----+   |                                                  | (drawn)        |
+        |                 +---WSG-------------------------------------->     | krill_wsgate   |
+        |                 +---WBLE--> krill_wbldrv x16 ---WBL[15:0]---->     |   x16          |
+        +---DL[15:0], ML[15:0] ---> krill_wbldrv, krill_wsgate -------->     | krill_col x16  |
+        +---PCHN, LEN ------------> krill_sense x16 <---RBL[15:0]-------     +----------------+
+                                         +---> Q[15:0]
+```
+
+## 3. Pins
+
+The macro has the pins below. Every input is captured on the rising edge of CLK.
+
+| Pin | Direction | Function |
+|---|---|---|
+| CLK | input | Clock, stopped at either level in standby |
+| CE | input | Access in this cycle when high |
+| WE | input | Write when high, read when low |
+| A[3:0] | input | Word address |
+| D[15:0] | input | Write data |
+| M[15:0] | input | Write mask, bit c is written only where M[c] is high |
+| Q[15:0] | output | Read data, changed only by a read and held through writes and standby |
+| VDD | supply | Periphery |
+| VDDA | supply | Array, equal to VDD in operation, lowered only in standby |
+| VSS | supply | Ground |
+
+## 4. Operation
+
+In a read, the addressed RWL rises, a cell holding 1 discharges its RBL, and the skewed sense inverter of
+the column flips. The sense latch passes the bit to Q while LEN is high, and holds it after. RWL then
+falls, and the bitlines are precharged again only after RWL is low. Q changes only in a read.
+
+In a write, each unmasked write bitline WBL is driven to its data, the addressed WL rises, and WS pulses
+in every column whose mask bit is high. A 0 is pulled into the cell through the write stack from a low
+WBL. For a 1 the footer under the cell's pull-down opens, so the node rises through the write stack from
+a high WBL until the cell flips. WL falls first, WBL returns high while WS is still high, and WS falls
+last, so node n of every cell in a written column is left high.
+
+Standby is a stopped clock at either level. Every WL, RWL and WS is then low and every RBL precharged,
+because each pulse ends by itself. VDDA can be lowered in standby to hold the data at less leakage.
+
+## 5. Timing
+
+The diagram shows one write and one read, with the setup, hold, least high and least low times of the
+clock, the read access and the write time at ss_cold from the model's parameters.
+
+![Timing of a write and a read](plots/timing.png)
+
+The clock needs only the times below. The setup time covers the input latch and the decoder at ss_cold,
+and the least low time covers the slower sequence with the restore of its delay chain.
+
+| Parameter | Symbol | Value |
+|---|---|---|
+| Setup of CE, WE, A, D and M before CLK rising | tSU | 1.5 ns |
+| Hold after CLK rising | tH | 0.5 ns |
+| CLK high, least | tHIGH | 2 ns |
+| CLK low, least | tLOW | 14 ns |
+| Clock period, least | tCYC | 16 ns |
+| Read access, CLK rising 50% to Q within 10% of its rail | tACC | section 7 |
+| Write time, WS rising to the storage node past 90% of its swing | tWR | section 7 |
+
+The waveforms below are the write and the read of word 15 in the checkerboard bench of the whole macro at
+tt, with the extracted core.
+
+![Write and read of word 15 at tt](plots/read_write_tt.png)
+
+## 6. Operating conditions
+
+The macro is characterised over the conditions below.
+
+| Condition | Least | Greatest |
+|---|---|---|
+| VDD | 1.62 V | 1.98 V |
+| VDDA in operation | equal to VDD | equal to VDD |
+| VDDA in standby, data held | 0.8 V (tt, 27 C, stretch figure) | VDD |
+| Junction temperature | -40 C | 85 C |
+| Clock frequency | | 62.5 MHz (tCYC) |
+
+The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, wires high), ff_hot (1.98 V, 85 C, wires
+low), sf_cold (1.62 V, -40 C) and fs_hot (1.62 V, 85 C).
+
+## 7. Characteristics
+
+<!-- run -->
+
+The table gives every figure at each corner where it is judged, with its limit. Each figure is the worst
+over its samples and conditions at that corner. The source column names the netlist behind it: the macro
+benches simulate the extraction of the drawn core (Magic, capacitance only, couplings under 50 aF
+grounded) inside the schematic periphery with its wire estimates, the slices and the hold-margin bench
+are schematic, and the model rows come from the real-number model on its block runs.
+
+<!-- figures -->
+
+Read energy is taken at 20 MHz and tt, per 16-bit word, over the 16 reads of the checkerboard. Standby
+leakage is the largest of all zeros and all ones, each with the clock stopped low and high after a write
+and after a read.
+
+## 8. Standby leakage against temperature and supply
+
+The table and plot give the model's standby leakage, the larger of all zeros and all ones with the clock
+stopped at either level, over temperature and supply. Each point is a run of the model's block
+characterisation (`make leakage`, recorded in `doc/leakage_sweep.csv`), not a run of the whole macro. At
+ff_hot the model's figure lies within 2% of the whole-macro standby bench in section 7.
+
+<!-- leakage -->
+
+![Standby leakage against temperature](plots/leakage_temperature.png)
+
+Every figure of this datasheet is simulated with the kit's combined model library
+(`libs.tech/combined`), which signoff loads. The kit's ngspice library (`libs.tech/ngspice`) gives more
+leakage for the same devices, as the table below shows for a run of each outside CI at ff_hot.
+
+| Figure at ff_hot | Combined library | ngspice library |
+|---|---|---|
+| One cell holding 0, VDDA and both bitlines (cell_leak block bench) | 0.229 nA | 0.602 nA |
+| One cell holding 1, VDDA and both bitlines (cell_leak block bench) | 0.075 nA | 0.112 nA |
+| Whole macro, standby bench (extracted core) | STANDBY_COMBINED | STANDBY_NGSPICE |
+
+## 9. Real-number model
+
+`model/krill_macro_model.sv` is a real-number SystemVerilog model with the macro's signal pins. Its
+parameters are written by `model/characterise.py` (`make model CORNER=...`) into
+`build/model/CORNER/krill_params.svh` from two short block runs at that corner: a one-column slice of the
+macro (control, write sequence and decoder with the far column, its WS gate, WBL driver and sense, the
+other 15 columns as gate loads) and a leakage run of two columns holding 0 and 1. The same command then
+replays a short read sequence on the model and runs it on the whole macro with the extracted core, and
+prints the model's error on read access against the transistors.
+
+The model's equations are the following.
+
+| Figure | Equation |
+|---|---|
+| Read, Q bit settles | T_ACCESS_ONE_NS or T_ACCESS_ZERO_NS after CLK rising, by the value read |
+| Write, cell takes its data | T_WS_NS + T_WRITE_NS after CLK rising |
+| Read energy | E_READ_BASE_PJ + (ones read) x E_READ_ONE_PJ |
+| Write energy | E_WRITE_BASE_PJ + (unmasked ones) x E_WRITE_ONE_PJ + (unmasked zeros) x E_WRITE_ZERO_PJ |
+| Standby current | I_PERIPHERY (at the CLK level) + (stored ones) x I_CELL_ONE_UA + (stored zeros) x I_CELL_ZERO_UA |
+| Clock check | an access after a low phase under T_LOW_MIN_NS, or followed by a high phase under T_HIGH_MIN_NS, is counted and its data made unknown |
+
+The parameters of the last run are below.
+
+<!-- model_parameters -->
+
+The model carries the records that are too long for transistors: the inverse pattern, walking one and
+walking zero over every cell, and 12,000 random accesses (reads, masked writes and idle cycles) from a
+fixed seed, each checked against a golden array (`tb/krill_model_records_tb.sv`, Icarus). Their errors and
+the model's energy for each record are in section 7. The model's read energy is lower than the
+transistors' by about a tenth at tt, because the slice leaves out the input buffers' share and the wire of
+15 columns is represented by gate loads.
+
+## 10. Self-test controller
+
+`rtl/krill_bist.sv` is a March C- controller for the macro in synthesisable SystemVerilog: up(w0);
+up(r0,w1); up(r1,w0); down(r0,w1); down(r1,w0); down(r0), with solid data backgrounds (0000 and FFFF)
+and every mask bit high. It launches the macro's inputs on the falling edge of its clock and compares Q on
+the falling edge after each read, so a whole test takes 162 cycles.
+
+| Pin | Direction | Function |
+|---|---|---|
+| clk | input | Clock, also the macro's CLK, 20 MHz |
+| rst_n | input | Asynchronous reset, active low |
+| start | input | Starts a test from idle |
+| CE, WE, A[3:0], D[15:0], M[15:0] | output | To the macro |
+| Q[15:0] | input | From the macro |
+| done | output | High once the test has ended |
+| pass | output | High with done when no read miscompared |
+| fail | output | High from the first miscompare on |
+| fail_addr[3:0] | output | Address of the first miscompare |
+
+A self-checking Verilator testbench (`tb/krill_bist_tb.sv`) runs the controller around the model, fault
+free and with stuck-at, transition and inter-word coupling faults injected into the model's array, and an
+Icarus test (`tb/krill_bist_reset_tb.sv`) checks that no output is unknown after reset. Solid backgrounds
+do not cover coupling faults between bits of one word. The controller goes through the kit's stock
+OpenROAD flow (`flow/run_flow.py`) at the slow and fast corners with a 5% derate, and its figures are in
+section 7. The flow's LVS step fails as installed and was not run, so the routed controller has no LVS
+result.
+
+## 11. Area
+
+<!-- area -->
+
+![The drawn core](plots/core_layout.png)
+
+## 12. Planted faults
+
+Each fault below is a deliberate slip applied as a patch to a copy of the project, and signoff checks
+that it fails the check or row named beside it.
+
+<!-- faults -->
+
+## 13. Open items
+
+The rows below stand on the pending list, with their reasons.
+
+<!-- pending -->

@@ -1,0 +1,35 @@
+# krill-ledger test datasheet
+
+The figures of the last run are given below.
+
+<!-- figures -->
+
+![Write and read of word 15](plots/read_write_tt.png)
+
+![Timing](plots/timing.png)
+
+The model's parameters are listed below.
+
+<!-- model_parameters -->
+
+Standby leakage is given below.
+
+<!-- leakage -->
+
+![Leakage](plots/leakage_temperature.png)
+
+The planted faults are listed below.
+
+<!-- faults -->
+
+The core's area is given below.
+
+<!-- area -->
+
+![The drawn core](plots/core_layout.png)
+
+The open items are listed below.
+
+<!-- pending -->
+
+<!-- run -->
