@@ -112,8 +112,12 @@ pytest: venv
 	@mkdir -p $(TIMES)
 	/usr/bin/time -f "%e %U %S" -o $(TIMES)/pytest $(VPYTHON) -m pytest -q tests
 
+# the commit of the run, for the datasheet
 signoff: venv $(LUMPED)
-	@mkdir -p $(TIMES)
+	@mkdir -p $(TIMES) build/signoff
+	@{ echo "commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)"; \
+	   if git status --porcelain --untracked-files=no 2>/dev/null | grep -q .; then echo "local_changes yes"; \
+	   else echo "local_changes no"; fi; } > build/signoff/run_commit
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  echo "== signoff run $$config on $(JOBS) cores"; \

@@ -92,7 +92,7 @@ slices are schematic with the wire estimates.
      - Runs budgeted in CPU minutes, the slice preset by .ic with node n set by real writes, a short slice
        clock, latches in place of flip-flops
      - .ci/run prints the CPU time of each configuration
-     - Open: the whole run took 175.4 CPU minutes and 37.8 minutes on six jobs, over both aims (finding 18)
+     - Open: the whole run took 197.2 CPU minutes and 42.7 minutes on six jobs, over both aims (finding 18)
 
 2. Second reading
 =================
@@ -193,7 +193,7 @@ sense latch needed.
      - KLU, bypass, one preset node a cell, standby windows of 100 ns, couplings under 50 aF grounded in
        the extracted core, parallel runs limited by memory
      - make test prints the time of each step and the whole
-     - Open: 175.4 CPU minutes and 37.8 minutes on six jobs in the whole run (Design failures, section 17); on the pending list as ci_time
+     - Open: 197.2 CPU minutes and 42.7 minutes on six jobs in the whole run (Design failures, section 17); on the pending list as ci_time
    * - 19
      - Standby with the clock stopped high followed an idle edge, not an access, and the read energy was
        taken over a window that held the tail of the write before it.
@@ -201,3 +201,42 @@ sense latch needed.
      - Each stop follows a real write or read, and the energy runs from a read's edge to the next edge
      - standby at ff_hot, checker at tt
      - Met (whole run, standby at ff_hot, 0.081 uA at most; checker at tt, 3.12 pJ at most)
+
+4. Review of the model and the self-test controller
+===================================================
+
+The model, its characterisation, the controller and the planted faults were read against the specification
+once built, with runs of the model command on patched copies. The table holds what was found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 18 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - 20
+     - The model's clock check compared the replay's summed, rounded delays with the least high time, and
+       flagged a legal 2 ns high phase (Design failures, section 18).
+     - A correct clock read as a violation, a write spoiled
+     - Replay times typed in whole picoseconds, the check allowed the 1 ps resolution
+     - model bench: the replay's reads (replay_errors) and model_agreement at every corner
+     - Met (whole run, model at the five corners, 0 replay errors, 1.20% at most)
+   * - 21
+     - A planted fault in the netlist of a drawn cell voids every run with the extracted core, because the
+       extraction no longer matches (Design failures, section 19).
+     - A fault that crashes its row is no catch
+     - The model's fault is placed in the undrawn read sequence and the hold fault in the cell's halves
+     - faults check of signoff/krill.toml
+     - Met (whole run, faults: hold_snm, model_access and bist_bench each failed under its patch)
+   * - 22
+     - March C- with solid backgrounds cannot detect a coupling fault between two bits of one word.
+     - Coverage gap of the self-test
+     - None: the specification names March C- and its elements. The gap is stated in the datasheet, and the
+       bench's coupling faults lie between words
+     - bist (row bist_bench)
+     - Open by design: no intra-word coupling fault is injected (whole run, bist, 0 failures over 16 faults)
+

@@ -8,7 +8,6 @@ import csv
 import json
 import math
 import re
-import subprocess
 import sys
 import tomllib
 from dataclasses import dataclass, field
@@ -95,6 +94,7 @@ class Settings:
     leakage: Path
     pending: Path
     checker_raw: Path
+    run_record: Path
     area_configuration: str = "krill_core"
     area_figure: str = "krill_core.area_um2"
     corners: tuple = CORNERS
@@ -122,6 +122,7 @@ class Settings:
             leakage=root / "doc" / "leakage_sweep.csv",
             pending=root / "signoff" / "pending",
             checker_raw=signoff / "krill" / "spec" / "checker" / "tt" / "checker.raw",
+            run_record=signoff / "run_commit",
         )
 
     def shown(self, path):
@@ -573,19 +574,19 @@ def pending_block(settings):
     return table(["Key", "Reason"], rows)
 
 
-def git(settings, *arguments):
-    try:
-        done = subprocess.run(["git", *arguments], cwd=settings.root, capture_output=True, text=True)
-    except OSError as error:
-        raise DatasheetError(f"git can't be run ({error.strerror})")
-    if done.returncode != 0:
-        raise DatasheetError(f"git {' '.join(arguments)} failed: {done.stderr.strip()}")
-    return done.stdout
+def run_record(settings):
+    """The commit that make test ran on, as its signoff target recorded it."""
+    text = read_text(settings.run_record, settings)
+    fields = dict(line.split(" ", 1) for line in text.splitlines() if " " in line)
+    commit = fields.get("commit", "").strip()
+    changes = fields.get("local_changes", "").strip()
+    if not re.fullmatch(r"[0-9a-f]{7,40}", commit) or changes not in ("yes", "no"):
+        raise DatasheetError(f"{settings.shown(settings.run_record)} names no commit and no local_changes yes or no")
+    return commit, changes == "yes"
 
 
 def run_block(settings):
-    commit = git(settings, "rev-parse", "--short", "HEAD").strip()
-    changed = any(line and not line.startswith("??") for line in git(settings, "status", "--porcelain").splitlines())
+    commit, changed = run_record(settings)
     verdicts = []
     for configuration in settings.configurations:
         verdict = read_json(configuration.report, settings).get("verdict")
@@ -594,7 +595,7 @@ def run_block(settings):
         verdicts.append(f"`signoff run {settings.shown(configuration.config)}` ended in SIGNOFF {verdict}")
     ended = verdicts[0] if len(verdicts) == 1 else ", ".join(verdicts[:-1]) + " and " + verdicts[-1]
     tree = f"commit {commit}" + (" with local changes" if changed else "")
-    return [f"These tables and plots were generated on {tree} from the last runs, in which {ended}."]
+    return [f"These tables and plots come from the last run of make test, on {tree}, in which {ended}."]
 
 
 # ---------------------------------------------------------------------------
@@ -835,7 +836,7 @@ def generate(settings):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the datasheet and its plots from the last signoff run.")
-    parser.add_argument("--root", type=Path, default=ROOT, help="project root (configurations, pending, git)")
+    parser.add_argument("--root", type=Path, default=ROOT, help="project root (configurations, pending, template)")
     parser.add_argument("--build", type=Path, help="build folder of the run (default ROOT/build)")
     parser.add_argument("--model", type=Path, help="model parameters by corner (default BUILD/model)")
     parser.add_argument("--leakage", type=Path, help="leakage sweep (default ROOT/doc/leakage_sweep.csv)")

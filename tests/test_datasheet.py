@@ -98,7 +98,7 @@ def test_other_tables(generated):
     assert row_cells(lines, "Area per bit, 256 bits")[1:] == ["14.72", "um2"]
     assert row_cells(lines, "step_convergence")[1] == "the write time moves 4.1% when the step cap is halved"
     run = [line for line in lines if line.startswith("These tables")]
-    assert len(run) == 1 and "SIGNOFF OPEN" in run[0] and "SIGNOFF PASS" in run[0]
+    assert len(run) == 1 and "SIGNOFF OPEN" in run[0] and "SIGNOFF PASS" in run[0] and "commit 1a2b3c4," in run[0]
 
 
 def test_plots_written(generated):

@@ -10,7 +10,11 @@ both the row's WL and the column's WS, so a half-selected cell never meets a wri
 separate single-ended port (RWL, RBL), and the array has its own supply pin VDDA. Every block is
 hand-written SPICE on the kit's devices, apart from the kit's input latches; regular netlists are typed
 out by the scripts beside them. The core (the array with its 16 WS gates) is drawn, and the macro
-benches simulate its extraction inside the schematic periphery.
+benches simulate its extraction inside the schematic periphery. A real-number SystemVerilog model takes
+its parameters from block runs at each corner, and a March C- self-test controller runs around it.
+
+The datasheet is `doc/datasheet.md`. The project needs the tool `signoff`, which judges the benches, the
+corners, the layout and the locked limits; only its last line SIGNOFF PASS is signed off.
 
 ## 1. Block diagram
 
@@ -63,9 +67,12 @@ slices and the hold-margin bench are schematic with the wire estimates of sectio
 | halfsel_write_time (own) | at most 2 ns over 20 samples | 1.16 ns, the largest of 20 samples (tt 0.36, ff_hot 0.25, sf_cold 0.51, fs_hot 0.71) | ss_cold | schematic | whole run |
 | core_bits, core_write_errors (core's own) | 0 | 0 and 0 | tt, ss_cold, ff_hot | extracted core alone | whole run, krill_core.toml |
 | core_write_time (core's own) | at most 2 ns | 0.97 ns (tt 0.43, ff_hot 0.28) | ss_cold | extracted core alone | whole run, krill_core.toml |
-| model_agreement | at most 15% | not built | | | |
-| bist_bench, bist_reset | 0 failures, 0 unknown outputs | not built | | | |
-| flow rows | routed, no negative slack | not built | | | |
+| model_agreement | at most 15% | 1.20% (tt 0.86, ss_cold 0.97, sf_cold 0.77, fs_hot 0.61) | ff_hot | model against extracted core | whole run |
+| model_access (own) | at most 5 ns | 3.59 ns (the transistors' 3.55 ns) | ss_cold | model | whole run |
+| model records (own) | 0 bit errors | 0 in the inverse, walking-one, walking-zero and 12,000-access random records at each corner | all | model | whole run |
+| bist_bench, bist_reset | 0 failures, 0 unknown outputs | 0 failures over the fault-free run and 16 injected faults, 0 unknown outputs | tt | controller RTL around the model | whole run |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns, at least 0 ns | 0, 12.22 ns at the slow corner, 0.252 ns at the fast corner | slow and fast Liberty | routed controller | whole run |
+| flow_clock, flow_derate | at most 50 ns, at least 5% | 50 ns, 5% | | routed controller | whole run |
 
 signoff's table of values names the netlist of every row of `krill.toml` "schematic", since the periphery
 is not drawn. Its notes list each cell that a bench simulated from its netlist, and krill_core is not among
@@ -186,27 +193,110 @@ reads a halfway state as set (Design failures, section 16). The array's contents
 power-up in any case. This rests on the circuit and on the operating points of the benches, which all
 start from rest; no bench ramps the supplies from zero.
 
-## 8. CI time
+## 8. Real-number model
+
+`model/krill_macro_model.sv` models the macro's signal pins in real-number SystemVerilog: reads, masked
+writes, Q held between reads, the access and write delays, the energy of every access, the standby
+current of the stored data at the clock's level, and a check that flags an access after a CLK low phase
+under 14 ns or followed by a high phase under 2 ns and makes its data unknown. Its parameters are the
+localparams of `build/model/CORNER/krill_params.svh`, which `model/characterise.py` writes from two
+block runs at the corner that signoff gives it: a one-column slice of the macro (control, write
+sequence and decoder with the far column, its WS gate, WBL driver and sense, the other 15 columns as gate
+loads, at 20 MHz) and the leakage of two columns holding 0 and 1. No figure is typed in or kept between
+runs. The command then replays a short read sequence on the model in Icarus, runs the same sequence on
+the whole macro with the extracted core, and prints model.access_error_pct. It also runs the model's long
+records (`tb/krill_model_records_tb.sv`): the inverse pattern, walking one and walking zero over every
+cell, and 12,000 random reads, masked writes and idle cycles from a fixed seed, each checked against a
+golden array and reported with the model's energy.
+
+`make model CORNER=ss` runs the command at one corner, in 2.5 to 3 CPU minutes. In the whole run the
+model's read access lies within 1.3% of the transistors' at every corner. Its read energy of a
+checkerboard word at tt is 2.93 pJ, against 3.12 pJ for the largest of the 16 reads of the whole macro and
+2.98 pJ for their mean; the slice carries the schematic's wire estimates in place of the extracted core's
+wiring, and the difference was not traced further. Its standby current at ff_hot is 0.082 uA, against
+0.081 uA for the whole macro.
+
+`make leakage` sweeps the model's standby leakage over supply and temperature at tt and ff (30 runs of the
+block characterisation, 24 CPU minutes, outside CI) and records `doc/leakage_sweep.csv`.
+
+## 9. Self-test controller and its flow
+
+`rtl/krill_bist.sv` is a March C- controller on sky130_fd_sc_hd: up(w0); up(r0,w1); up(r1,w0);
+down(r0,w1); down(r1,w0); down(r0), with solid backgrounds 0000 and FFFF and every mask bit high. All of
+its 25 flip-flops switch on the falling edge of clk, so the macro's inputs move half a period from the
+rising edge that captures them, and Q of a read is compared at the falling edge after it. It reports done,
+pass, fail and the first failing address.
+
+The bench command `tb/bist.py` builds two testbenches around the model, whose parameters are characterised
+at tt first. The Verilator bench (`tb/krill_bist_tb.sv`) runs the fault-free memory and 16 faults injected
+into the model's array from the bench: stuck-at 0 and 1, transition up and down, and inversion and
+idempotent coupling between words with the aggressor below and above the victim. It counts a false pass,
+a missed detection, a wrong failing address, a time-out (by cycle count) and any read that differs from its
+own golden array. The Icarus test (`tb/krill_bist_reset_tb.sv`) holds reset with unknown inputs and counts
+every controller output that is unknown after it. Solid backgrounds do not cover coupling between bits of
+one word, and no bench injects such a fault.
+
+`flow/run_flow.py` runs the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform sky130hd,
+`flow/config.mk` and `flow/krill_bist.sdc`) from the RTL to the routed design, repairing at the slow
+(ss_n40C_1v60) and fast (ff_n40C_1v95) corners with a 0.1 ns hold margin. The fast corner is taken at
+-40 C, because the 100 C library lies outside the temperature range and gave more hold slack on the same
+layout. The SDC is read again once the clock tree is built, so every port budget counts from the mean
+clock arrival, and timing is repaired then. The routed database and its parasitics are then timed with one
+corner loaded at a time, with a derate of 0.95 early and 1.05 late on cells and nets. No LVS of the routed
+controller is run, because the flow's own `make lvs` fails as installed.
+
+The port budgets of the SDC are given in the table below.
+
+| Ports | Budget at clk rising |
+|---|---|
+| CE, WE, A, D, M | Valid 1.5 ns before and held 0.5 ns after |
+| Q | Valid at most 5 ns after, no hold time |
+| start, rst_n | 0 to 10 ns after |
+| done, pass, fail, fail_addr | Required 10 ns before, no hold time |
+
+`make bist` runs both benches and the flow.
+
+## 10. Planted faults
+
+Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project, and the check or
+row beside it must fail there.
+
+| Patch | Slip | Must fail |
+|---|---|---|
+| `bitcell_footer_pins.patch` | Gate and source of the footer MNF swapped in the cell's left half | hold_snm |
+| `rdseq_weak_len_driver.patch` | PMOS of the LEN driver at minimum width | model_access (the model's characterised read access at ss_cold) |
+| `bist_skip_last_address.patch` | The last March element stops one word early | bist_bench |
+| `layout_open_contact.patch` | A diffusion contact left out of the drawn cell | lvs of krill_core |
+
+A slip in the cell's netlist that the drawn core would not share cannot be a fault of the model's rows:
+signoff then finds that the extraction no longer matches the schematic and voids every run with the core
+in it (Design failures, section 19).
+
+## 11. CI time
 
 `make test` prints the elapsed and CPU time of each step and of the whole at its end. The whole run took
-175.4 CPU minutes and 37.8 minutes on six jobs, against an aim of 150 CPU minutes and 30 minutes on 8
+197.2 CPU minutes and 42.7 minutes on six jobs, against an aim of 150 CPU minutes and 30 minutes on 8
 cores, so the overrun stands on the pending list as ci_time (Design failures, section 17). `make test`
 starts one job for each 3.5 GB of free memory up to the core count, as one whole-macro run holds about
 3.4 GB, so this machine of 8 cores and 23 GB runs six.
 
 | Step | Elapsed | CPU |
 |---|---|---|
-| pytest | 0.3 minutes | 0.5 minutes |
-| `signoff run signoff/krill.toml` | 36.7 minutes | 173.0 minutes |
-| `signoff run signoff/krill_core.toml` | 0.8 minutes | 2.0 minutes |
-| Whole | 37.8 minutes | 175.4 minutes |
+| pytest | 0.4 minutes | 0.5 minutes |
+| `signoff run signoff/krill.toml` | 41.5 minutes | 194.5 minutes |
+| `signoff run signoff/krill_core.toml` | 0.9 minutes | 2.1 minutes |
+| Whole | 42.7 minutes | 197.2 minutes |
 
 One sample of the half-select slice takes about 50 CPU seconds (halfsel at tt, sample 1, ngspice's own
 count), so its 100 samples take some 84 CPU minutes, and a checker run takes 766 to 798 CPU seconds a
-corner (`signoff sim` at each corner beside six other runs). By division, a two-core machine would need
-about 90 minutes for the whole run, inside CI's cut-off at 120 minutes with little to spare.
+corner (`signoff sim` at each corner beside six other runs). The model command takes 2.5 to 3 CPU
+minutes a corner, the controller's benches about 1 and its flow about 2.5 (`signoff sim` of each), and
+the three faults of `signoff/krill.toml` took 138 s of the run's time. The tree before the model and the
+controller took from 170.7 to 206.9 CPU minutes in three whole runs with identical figures, so this
+machine's CPU time varies by about a fifth. By division, a two-core machine would need about 100 minutes for the whole run, inside CI's
+cut-off at 120 minutes with little to spare.
 
-## 9. Set-up and use
+## 12. Set-up and use
 
 Two commands do all the set-up on a fresh machine. Each builds the Python environment from
 `requirements.txt` when it is missing.
@@ -217,16 +307,20 @@ Two commands do all the set-up on a fresh machine. Each builds the Python enviro
 | `make test` | The test command: the pytest tests, then `signoff run` whole on every configuration in `signoff/`, then the pending list and the time of each step |
 
 `make layout` draws the core, checks and extracts it, and reads the checkerboard back with it inside the
-periphery; `make gds` only draws it. `make block BENCH=cell_write CORNER=ss` runs one block bench of
+periphery; `make gds` only draws it. `make model CORNER=ss` characterises the model at one corner and
+compares it with the transistors, `make bist` runs the controller's benches and its flow, `make leakage`
+records the model's leakage sweep, and `make datasheet` writes `doc/datasheet.md` and its plots from the
+last `signoff run` under `build/`. `make block BENCH=cell_write CORNER=ss` runs one block bench of
 `benches/blocks/`, `make benches` types the macro benches out again from their schedules, and `make times`
 prints the times of the last `make test`.
 
 The project needs the tool `signoff`, which judges the benches, the corners, the layout and the locked
 limits. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed stands on the pending list `signoff/pending`, which `make test` prints.
-ngspice 45, Magic, netgen, KLayout, Python 3.11 and GNU make must be on PATH; `.ci/run` installs the rest.
+ngspice 45, Magic, netgen, KLayout, Icarus Verilog 13, Verilator 5, Yosys, OpenROAD, Python 3.11 and GNU
+make must be on PATH, and FLOW_HOME must name OpenROAD-flow-scripts; `.ci/run` installs the rest.
 
-## 10. Interface
+## 13. Interface
 
 The macro `krill_macro` in `macro/krill_macro.spice` has the ports below.
 
@@ -246,15 +340,19 @@ The macro `krill_macro` in `macro/krill_macro.spice` has the ports below.
 Every wordline and write pulse is self-timed from the rising edge of CLK and ends by itself, so a clock
 stopped at either level is standby: every WL, RWL and WS is low and every RBL is precharged.
 
-## 11. Tree
+## 14. Tree
 
 | Folder | Contents |
 |---|---|
 | `cells/` | One block a file, with the scripts that type out the regular ones |
 | `macro/` | The top level, included by the benches |
 | `layout/` | The script that draws the core, and the one that grounds its small couplings for the macro benches |
-| `benches/` | The macro and slice benches (typed out by `gen_benches.py`), the core's bench, the hold-margin bench and `measure/`, the scripts that read ngspice's raw files |
+| `benches/` | The macro and slice benches and the model's characterisation decks (typed out by `gen_benches.py`), the core's bench, the hold-margin bench and `measure/`, the scripts that read ngspice's raw files |
 | `benches/blocks/` | Block benches used while designing, with their configuration `blocks.toml` |
 | `signoff/` | The configurations `krill.toml` and `krill_core.toml`, the locked limits and the pending list |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | The design review table, the design failures met and the plots |
+| `model/` | The real-number model, its characterising command and the leakage sweep |
+| `rtl/` | The March C- self-test controller |
+| `tb/` | The controller's Verilator and Icarus testbenches, the model's replay and record benches, and their command |
+| `flow/` | The controller's stock OpenROAD flow: its configuration, constraints and script |
+| `doc/` | The datasheet with its template and generator, the design review table, the design failures met and the plots |

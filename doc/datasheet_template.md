@@ -137,7 +137,7 @@ and after a read.
 The table and plot give the model's standby leakage, the larger of all zeros and all ones with the clock
 stopped at either level, over temperature and supply. Each point is a run of the model's block
 characterisation (`make leakage`, recorded in `doc/leakage_sweep.csv`), not a run of the whole macro. At
-ff_hot the model's figure lies within 2% of the whole-macro standby bench in section 7.
+ff_hot the model's figure lies within 1% of the whole-macro standby bench in section 7.
 
 <!-- leakage -->
 
@@ -145,13 +145,16 @@ ff_hot the model's figure lies within 2% of the whole-macro standby bench in sec
 
 Every figure of this datasheet is simulated with the kit's combined model library
 (`libs.tech/combined`), which signoff loads. The kit's ngspice library (`libs.tech/ngspice`) gives more
-leakage for the same devices, as the table below shows for a run of each outside CI at ff_hot.
+leakage for the same devices, as the table below shows. The combined figures are from the cell_leak block
+bench and the whole run; each ngspice figure is one run outside CI of the same deck with the ngspice
+library's ff section in place of signoff's header (the standby deck of the whole run on commit f39a21e,
+whose circuit this tree keeps). Both whole-macro figures lie well inside the 2 uA limit.
 
 | Figure at ff_hot | Combined library | ngspice library |
 |---|---|---|
 | One cell holding 0, VDDA and both bitlines (cell_leak block bench) | 0.229 nA | 0.602 nA |
 | One cell holding 1, VDDA and both bitlines (cell_leak block bench) | 0.075 nA | 0.112 nA |
-| Whole macro, standby bench (extracted core) | STANDBY_COMBINED | STANDBY_NGSPICE |
+| Whole macro, standby bench at ff_hot (extracted core) | 0.0815 uA | 0.276 uA |
 
 ## 9. Real-number model
 
@@ -181,9 +184,9 @@ The parameters of the last run are below.
 The model carries the records that are too long for transistors: the inverse pattern, walking one and
 walking zero over every cell, and 12,000 random accesses (reads, masked writes and idle cycles) from a
 fixed seed, each checked against a golden array (`tb/krill_model_records_tb.sv`, Icarus). Their errors and
-the model's energy for each record are in section 7. The model's read energy is lower than the
-transistors' by about a tenth at tt, because the slice leaves out the input buffers' share and the wire of
-15 columns is represented by gate loads.
+the model's energy for each record are in section 7. The model's read energy of a checkerboard word at
+tt is 6% below the largest of the whole macro's 16 reads. The slice carries the schematic's wire estimates
+in place of the extracted core's wiring, and the difference was not traced further.
 
 ## 10. Self-test controller
 
@@ -213,6 +216,9 @@ section 7. The flow's LVS step fails as installed and was not run, so the routed
 result.
 
 ## 11. Area
+
+The drawn core holds the array and its 16 WS gates, and its area is taken from the layout by signoff. The
+periphery is not drawn.
 
 <!-- area -->
 

@@ -165,3 +165,39 @@ cannot be shortened either: the current after a write with the clock high still 
 the second 50 ns to 0.0815 uA over the last 100 ns of its window (standby in the whole run). Six ngspice runs
 of the whole macro fill 23 GB, so the runs in parallel are limited by memory as well as by cores. The
 overrun stays on the pending list.
+
+With the model at five corners, the controller's benches, its flow and three faults added, the whole run
+took 197.2 CPU minutes and 42.7 minutes on six jobs. The tree before them had taken 170.7, 175.4 and 206.9
+CPU minutes in three whole runs with identical figures, so the added work, some 20 CPU minutes by the
+`signoff sim` runs of each bench, lies inside the machine's own spread of about a fifth.
+
+## 18. Least high time flagged by the model
+
+The model's first replay of the short read sequence read unknown data from word 10 (model bench at tt).
+The replay's delays were typed with their rounding, so the 2 ns high phase of a write at the least period
+came to a hair under 2 ns, and the model's clock check flagged it and spoiled the write. The stimulus is
+now typed in whole picoseconds from absolute times, and the check allows the 1 ps resolution of the
+timescale.
+
+## 19. Planted read-stack fault voided the model run
+
+The first circuit fault for the model widened nothing in the drawn core but lengthened MNG in
+`cells/krill_bitcell.spice`. signoff then found that the extraction of krill_core no longer matched its
+schematic and voided the model run at ss_cold, which is a crash and no catch. A fault of the model's rows
+must lie in a block that is not drawn, and the hold-margin fault stays in the cell's halves, which only
+the schematic hold bench uses.
+
+## 20. Sense-stage slips that moved no access
+
+Three slips in krill_sense were tried as the model's fault at ss_cold: the skewed inverter's sizes swapped,
+its pull-up lengthened to 1.5 um, and the latch's input NMOS lengthened to 1.8 um. The model's read access
+moved from 3.57 ns to 3.56, 3.58 and 3.87 ns, and the transistor read with it (model bench at ss_cold on
+patched copies). RBL trips the sense inverter well before LEN opens, so the access is set by the read
+sequence's own timing. The planted fault is now the LEN driver at minimum width, with which a read of 1
+no longer reaches Q and the model's access goes to 50 ns.
+
+## 21. Icarus 12 and the model's forks
+
+The older Icarus 12 in /usr/bin stops with an internal assertion on the model's fork and join_none inside
+automatic tasks, and the bench then exits non-zero. Icarus 13 on PATH runs it. `.ci/run` checks that the
+Icarus it finds is 13 or newer.
