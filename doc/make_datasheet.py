@@ -25,6 +25,9 @@ sys.path.insert(0, str(ROOT / "benches" / "measure"))
 import rawfile  # noqa: E402
 import schedule  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "layout"))
+import krill_core  # noqa: E402
+
 CORNERS = ("tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot")
 PLACEHOLDERS = ("figures", "model_parameters", "leakage", "faults", "area", "pending", "run")
 PLACEHOLDER = re.compile(r"^\s*<!--\s*([A-Za-z_]+)\s*-->\s*$")
@@ -95,12 +98,13 @@ class Settings:
     pending: Path
     checker_raw: Path
     run_record: Path
+    gds: Path
     area_configuration: str = "krill_core"
     area_figure: str = "krill_core.area_um2"
     corners: tuple = CORNERS
     timing_corner: str = "ss_cold"
-    kept_plots: tuple = ("core_layout.png",)
-    drawn_plots: tuple = ("read_write_tt.png", "timing.png", "leakage_temperature.png")
+    kept_plots: tuple = ()
+    drawn_plots: tuple = ("read_write_tt.png", "timing.png", "leakage_temperature.png", "core_layout.png")
     parsed: dict = field(default_factory=dict)
 
     @classmethod
@@ -123,6 +127,7 @@ class Settings:
             pending=root / "signoff" / "pending",
             checker_raw=signoff / "krill" / "spec" / "checker" / "tt" / "checker.raw",
             run_record=signoff / "run_commit",
+            gds=build / "layout" / "krill_core.gds",
         )
 
     def shown(self, path):
@@ -751,10 +756,21 @@ def plot_leakage(settings, path):
     save(figure, path)
 
 
+def plot_layout(settings, path):
+    """The drawn core as signoff checked it, by the layout script's own plot."""
+    if not settings.gds.is_file():
+        raise DatasheetError(f"layout {settings.shown(settings.gds)} is missing")
+    cells = [cell for cell in krill_core.gdstk.read_gds(str(settings.gds)).top_level() if cell.name == "krill_core"]
+    if len(cells) != 1:
+        raise DatasheetError(f"{settings.shown(settings.gds)} holds no top cell krill_core")
+    krill_core.plot(cells[0], path, (6.4, 4.4), ("nwell", "diff", "poly", "met2", "met3"))
+
+
 PLOTTERS = {
     "read_write_tt.png": plot_read_write,
     "timing.png": plot_timing,
     "leakage_temperature.png": plot_leakage,
+    "core_layout.png": plot_layout,
 }
 
 

@@ -6,6 +6,7 @@ import shutil
 import sys
 from pathlib import Path
 
+import gdstk
 import numpy as np
 import pytest
 
@@ -31,13 +32,22 @@ def checker_raw(path):
                             "v(xcore.ws0)": flat, "v(xcore.xc0_xr15_q)": flat})
 
 
+def small_core(path):
+    """A stand-in layout with one diffusion box, written for the test."""
+    library = gdstk.Library("krill", unit=1e-6, precision=1e-9)
+    cell = library.new_cell("krill_core")
+    cell.add(gdstk.rectangle((0, 0), (4.47, 2.73), *make_datasheet.krill_core.LAYER["diff"]))
+    library.write_gds(path)
+    return path
+
+
 def case_settings(folder, run=None):
     settings = make_datasheet.Settings.default(CASE, run or CASE / "run")
     settings.corners = ("tt", "ss_cold")
     settings.output = folder / "datasheet.md"
     settings.plots = folder / "plots"
     settings.plots.mkdir(exist_ok=True)
-    shutil.copy(ROOT / "doc" / "plots" / "core_layout.png", settings.plots)
+    settings.gds = small_core(folder / "krill_core.gds")
     settings.leakage = CASE / "leakage_sweep.csv"
     settings.template = CASE / "datasheet_template.md"
     settings.checker_raw = checker_raw(folder / "checker.raw")
