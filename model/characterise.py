@@ -20,6 +20,7 @@ sys.path.insert(0, str(ROOT / "benches" / "measure"))
 import macro_bench  # noqa: E402
 import schedule  # noqa: E402
 from rawfile import RawError, read_plot  # noqa: E402
+from report import emit  # noqa: E402
 from waves import MeasureError, average, first_crossing, settled_at, supply_energy, value_at  # noqa: E402
 
 MODEL = ROOT / "model" / "krill_macro_model.sv"
@@ -352,11 +353,6 @@ def main():
     figures["macro_access_ns"] = transistor
     figures["access_error_pct"] = abs(figures["t_access_ns"] - transistor) / transistor * 100
     emit(figures)
-
-
-def emit(figures):
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":

@@ -214,7 +214,10 @@ model's read access lies within 1.3% of the transistors' at every corner. Its re
 checkerboard word at tt is 2.93 pJ, against 3.12 pJ for the largest of the 16 reads of the whole macro and
 2.98 pJ for their mean; the slice carries the schematic's wire estimates in place of the extracted core's
 wiring, and the difference was not traced further. Its standby current at ff_hot is 0.082 uA, against
-0.081 uA for the whole macro.
+0.081 uA for the whole macro. Its write time is that of the slice's far cell, 0.78 ns at ss_cold, shorter
+than the slowest of the 256 cells in the checker (1.14 ns, a write of 1 near the cell's balance point,
+section 6); the model uses it only to place the cell's change inside the cycle, which at the least period
+leaves more than 12 ns before the next edge either way.
 
 `make leakage` sweeps the model's standby leakage over supply and temperature at tt and ff (30 runs of the
 block characterisation, 24 CPU minutes, outside CI) and records `doc/leakage_sweep.csv`.

@@ -186,7 +186,9 @@ walking zero over every cell, and 12,000 random accesses (reads, masked writes a
 fixed seed, each checked against a golden array (`tb/krill_model_records_tb.sv`, Icarus). Their errors and
 the model's energy for each record are in section 7. The model's read energy of a checkerboard word at
 tt is 6% below the largest of the whole macro's 16 reads. The slice carries the schematic's wire estimates
-in place of the extracted core's wiring, and the difference was not traced further.
+in place of the extracted core's wiring, and the difference was not traced further. The model's write
+time is that of the slice's far cell, shorter at ss_cold than the slowest of the 256 cells of the whole
+macro in section 7, and the model uses it only to place the cell's change inside the cycle.
 
 ## 10. Self-test controller
 
