@@ -171,6 +171,12 @@ took 197.2 CPU minutes and 42.7 minutes on six jobs. The tree before them had ta
 CPU minutes in three whole runs with identical figures, so the added work, some 20 CPU minutes by the
 `signoff sim` runs of each bench, lies inside the machine's own spread of about a fifth.
 
+The next whole run, of the same benches with identical figures on the machine after a restart, took
+352.1 CPU minutes and 73.3 minutes on six jobs. One half-select sample took 61 s alone there against
+about 50 s before, and 97 s beside five other runs, so the runs now slow one another far more through
+memory and cache. No bench was changed for it; a two-core machine is estimated at 110 to 176 minutes
+(README, section 11), which may run past CI's cut-off at 120 minutes.
+
 ## 18. Least high time flagged by the model
 
 The model's first replay of the short read sequence read unknown data from word 10 (model bench at tt).
