@@ -476,10 +476,7 @@ def model_cells_deck():
         lines.append(f"+ {' '.join(['0'] * schedule.WORDS)}")
         lines.append(f"+ 0 vdd wbl{column} rbl{column} vdda{column} 0 krill_col")
     lines += ["", RULE, "* Presets", RULE]
-    nodes = [f"v(xc{column}.xr{row}.q)={'{vdda}' if column else '0'}"
-             for column in (0, 1) for row in range(schedule.WORDS)]
-    lines += [".ic " + " ".join(nodes[index:index + PRESETS_PER_LINE])
-              for index in range(0, len(nodes), PRESETS_PER_LINE)]
+    lines += cell_presets([0b10] * schedule.WORDS, "", (0, 1))
     saves = ["vdd"] + [f"i(v{name}{column})" for column in (0, 1) for name in ("vdda", "wbl", "rbl")]
     saves += [f"xc{column}.xr0.q" for column in (0, 1)]
     lines += control("model_cells.raw", saves, schedule.MODEL_CELLS_TIME)
