@@ -92,7 +92,7 @@ slices are schematic with the wire estimates.
      - Runs budgeted in CPU minutes, the slice preset by .ic with node n set by real writes, a short slice
        clock, latches in place of flip-flops
      - .ci/run prints the CPU time of each configuration
-     - Open: the whole run took 352.1 CPU minutes and 73.3 minutes on six jobs, over both aims (finding 18)
+     - Open: the whole run took 414.5 CPU minutes and 85.1 minutes on six jobs, over both aims (finding 18)
 
 2. Second reading
 =================
@@ -193,7 +193,7 @@ sense latch needed.
      - KLU, bypass, one preset node a cell, standby windows of 100 ns, couplings under 50 aF grounded in
        the extracted core, parallel runs limited by memory
      - make test prints the time of each step and the whole
-     - Open: 352.1 CPU minutes and 73.3 minutes on six jobs in the whole run (Design failures, section 17); on the pending list as ci_time
+     - Open: 414.5 CPU minutes and 85.1 minutes on six jobs in the whole run (Design failures, section 17); on the pending list as ci_time
    * - 19
      - Standby with the clock stopped high followed an idle edge, not an access, and the read energy was
        taken over a window that held the tail of the write before it.

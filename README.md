@@ -278,32 +278,32 @@ in it (Design failures, section 19).
 ## 11. CI time
 
 `make test` prints the elapsed and CPU time of each step and of the whole at its end. The last whole run,
-on a clean clone of commit 32b02b9, took 352.1 CPU minutes and 73.3 minutes on six jobs, against an aim
+on a clean clone of commit 42b1678, took 414.5 CPU minutes and 85.1 minutes on six jobs, against an aim
 of 150 CPU minutes and 30 minutes on 8 cores, so the overrun stands on the pending list as ci_time (Design
 failures, section 17). `make test` starts one job for each 3.5 GB of free memory up to the core count, as
 one whole-macro run holds about 3.4 GB, so this machine of 8 cores and 23 GB runs six.
 
 | Step | Elapsed | CPU |
 |---|---|---|
-| pytest | 0.4 minutes | 0.5 minutes |
-| `signoff run signoff/krill.toml` | 71.8 minutes | 348.8 minutes |
-| `signoff run signoff/krill_core.toml` | 1.1 minutes | 2.7 minutes |
-| Whole | 73.3 minutes | 352.1 minutes |
+| pytest | 0.5 minutes | 0.7 minutes |
+| `signoff run signoff/krill.toml` | 83.4 minutes | 410.9 minutes |
+| `signoff run signoff/krill_core.toml` | 1.2 minutes | 3.0 minutes |
+| Whole | 85.1 minutes | 414.5 minutes |
 
-The same benches with the same figures took 197.2 CPU minutes and 42.7 minutes on six jobs in the whole
-run of commit 2f540e0, on a machine of the same kind before it was restarted. One sample of the
-half-select slice took 61 CPU seconds alone on this machine against about 50 on the earlier one
-(halfsel at tt, sample 1), and 97 seconds beside five other runs in the whole run, so most of the rise is
-the runs slowing one another through memory and cache. In the whole run the 100 samples of the
-half-select slice took 138 minutes of run time, the checker 1,000 to 1,370 s a corner, the address
-bench 1,180 and 1,310 s at its two corners, the standby bench 1,030 s, the model command 250 to 280 s a
-corner, the controller's benches 112 s and its flow 152 s (the age of each run's files), and the three
-faults of `signoff/krill.toml` 209 s.
+The same benches with the same figures took 352.1 CPU minutes and 73.3 minutes in the whole run of
+commit 32b02b9 on this machine, and 197.2 CPU minutes and 42.7 minutes in that of commit 2f540e0, on a
+machine of the same kind before it was restarted. One sample of the half-select slice took 61 CPU
+seconds alone on this machine against about 50 on the earlier one (halfsel at tt, sample 1), and 97 and
+93 s beside five other runs in the two whole runs here, so most of the rise is the runs slowing one
+another through memory and cache. In the run of 42b1678 the 100 samples of the half-select slice took
+163 minutes of run time, the checker 1,140 to 1,540 s a corner, the address bench 2,830 s at its two
+corners, the standby bench 1,300 s and the model command 1,570 s over its five corners (the age of each
+run's files), and the three faults of `signoff/krill.toml` 229 s.
 
-By division a two-core machine would need about 176 minutes for this run, over CI's cut-off at 120
+By division a two-core machine would need about 207 minutes for this run, over CI's cut-off at 120
 minutes. With two jobs the runs would slow one another less; taking the half-select sample's ratio
-alone against shared, 61 to 97 s, for every run gives about 110 minutes, an estimate that no run on two
-cores has measured.
+alone against shared, 61 to 93 s, for every run still gives about 136 minutes, over the cut-off too. No
+run on two cores has measured either.
 
 ## 12. Set-up and use
 

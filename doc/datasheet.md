@@ -121,7 +121,7 @@ low), sf_cold (1.62 V, -40 C) and fs_hot (1.62 V, 85 C).
 
 ## 7. Characteristics
 
-These tables and plots come from the last run of make test, on commit 32b02b9, in which `signoff run signoff/krill.toml` ended in SIGNOFF PASS and `signoff run signoff/krill_core.toml` ended in SIGNOFF PASS.
+These tables and plots come from the last run of make test, on commit 42b1678, in which `signoff run signoff/krill.toml` ended in SIGNOFF PASS and `signoff run signoff/krill_core.toml` ended in SIGNOFF PASS.
 
 The table gives every figure at each corner where it is judged, with its limit. Each figure is the worst
 over its samples and conditions at that corner. The source column names the netlist behind it: the macro
@@ -313,4 +313,4 @@ The rows below stand on the pending list, with their reasons.
 | Key | Reason |
 |---|---|
 | step_convergence | the checker's write time at ss_cold is 1.14, 1.10 and 1.18 ns at step caps of 0.25, 0.125 and 0.0625 ns, and moves 3.0% at sf_cold when the cap is halved, over the 2% aim: a write of 1 rests near the cell's balance point (README, section 6) |
-| ci_time | after four recorded attempts (Design failures, section 17), make test took 352.1 CPU minutes and 73.3 minutes on six of 8 cores with the model, the self-test benches and the flow in it (197.2 and 42.7 on the same tree before the machine was restarted), over its 150 CPU minutes and 30 minutes; about 110 to 176 minutes are estimated on two cores against CI's cut-off at 120 (README, section 11) |
+| ci_time | after four recorded attempts (Design failures, section 17), make test took 414.5 CPU minutes and 85.1 minutes on six of 8 cores with the model, the self-test benches and the flow in it (352.1 and 73.3 in the run before on this machine, 197.2 and 42.7 on the same benches before the machine was restarted), over its 150 CPU minutes and 30 minutes; about 136 to 207 minutes are estimated on two cores, over CI's cut-off at 120 (README, section 11) |

@@ -171,11 +171,11 @@ took 197.2 CPU minutes and 42.7 minutes on six jobs. The tree before them had ta
 CPU minutes in three whole runs with identical figures, so the added work, some 20 CPU minutes by the
 `signoff sim` runs of each bench, lies inside the machine's own spread of about a fifth.
 
-The next whole run, of the same benches with identical figures on the machine after a restart, took
-352.1 CPU minutes and 73.3 minutes on six jobs. One half-select sample took 61 s alone there against
-about 50 s before, and 97 s beside five other runs, so the runs now slow one another far more through
-memory and cache. No bench was changed for it; a two-core machine is estimated at 110 to 176 minutes
-(README, section 11), which may run past CI's cut-off at 120 minutes.
+The next two whole runs, of the same benches with identical figures on the machine after a restart,
+took 352.1 and 414.5 CPU minutes and 73.3 and 85.1 minutes on six jobs. One half-select sample took 61 s
+alone there against about 50 s before, and 97 and 93 s beside five other runs, so the runs now slow one
+another far more through memory and cache. No bench was changed for it. A two-core machine is
+estimated at 136 to 207 minutes (README, section 11), over CI's cut-off at 120 minutes.
 
 ## 18. Least high time flagged by the model
 
