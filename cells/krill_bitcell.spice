@@ -7,8 +7,8 @@
 * ===========================================================================
 .subckt krill_bitcell_left QB Q WSDN VDDA VSS
 XMPL  Q    QB    VDDA  VDDA  sky130_fd_pr__pfet_01v8_hvt  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ hvt, min: loses to MNA and MNB on a write of 0
-XMNL  Q    QB    f     VSS   sky130_fd_pr__nfet_01v8      w=1.0   l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ wide: sinks the charge of n on a WL half-select
-XMNF  f    WSDN  VSS   VSS   sky130_fd_pr__nfet_01v8      w=1.0   l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ footer, as MNL so the stack keeps its strength
+XMNL  Q    QB    f     VSS   sky130_fd_pr__nfet_01v8      w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58  ps=3.58  $ wide: sinks the charge of the wider n on a WL half-select
+XMNF  f    WSDN  VSS   VSS   sky130_fd_pr__nfet_01v8      w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58  ps=3.58  $ footer, as MNL so the stack keeps its strength
 .ends krill_bitcell_left
 
 * ===========================================================================
@@ -16,7 +16,7 @@ XMNF  f    WSDN  VSS   VSS   sky130_fd_pr__nfet_01v8      w=1.0   l=0.15  ad=0.2
 * ===========================================================================
 .subckt krill_bitcell_right Q QB VDDA VSS
 XMPR  QB   Q     VDDA  VDDA  sky130_fd_pr__pfet_01v8_hvt  w=0.42  l=0.25  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ hvt, l=0.25: weak, and this bin models cleanly at ss
-XMNR  QB   Q     VSS   VSS   sky130_fd_pr__nfet_01v8_lvt  w=1.26  l=0.18  ad=0.365  as=0.365  pd=3.1   ps=3.1   $ lvt, wide: trip point under the degraded 1 on q, l=0.18 cuts its leakage sevenfold
+XMNR  QB   Q     VSS   VSS   sky130_fd_pr__nfet_01v8_lvt  w=1.68  l=0.18  ad=0.487  as=0.487  pd=3.94  ps=3.94  $ lvt, wide: trip point under the degraded 1 on q at 6 sigma, l=0.18 cuts its leakage sevenfold
 .ends krill_bitcell_right
 
 * ===========================================================================
@@ -29,8 +29,8 @@ XL    qb   q     WSDN  VDDA  VSS  krill_bitcell_left
 XR    q    qb    VDDA  VSS        krill_bitcell_right
 
 * write stack
-XMNA  q    WL    n     VSS   sky130_fd_pr__nfet_01v8_lvt  w=0.7   l=0.15  ad=0.203  as=0.203  pd=1.98  ps=1.98  $ lvt: passes a 1 high enough to flip the cell at ss_cold
-XMNB  n    WS    WBL   VSS   sky130_fd_pr__nfet_01v8_lvt  w=0.7   l=0.15  ad=0.203  as=0.203  pd=1.98  ps=1.98  $ lvt, as MNA; wider would load n and the WL half-select
+XMNA  q    WL    n     VSS   sky130_fd_pr__nfet_01v8_lvt  w=1.0   l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ lvt, wide: passes a 1 high enough to flip the cell at 6 sigma, ss_cold
+XMNB  n    WS    WBL   VSS   sky130_fd_pr__nfet_01v8_lvt  w=1.0   l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ lvt, as MNA
 
 * read stack
 XMNG  r    q     VSS   VSS   sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ min: keeps q light, RBL still falls 0.5 V in 0.22 ns at ss_cold
