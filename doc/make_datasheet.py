@@ -757,13 +757,13 @@ def plot_leakage(settings, path):
 
 
 def plot_layout(settings, path):
-    """The drawn core as signoff checked it, by the layout script's own plot."""
+    """The drawn core as signoff checked it, rendered by the layout script."""
     if not settings.gds.is_file():
         raise DatasheetError(f"layout {settings.shown(settings.gds)} is missing")
     cells = [cell for cell in krill_core.gdstk.read_gds(str(settings.gds)).top_level() if cell.name == "krill_core"]
     if len(cells) != 1:
         raise DatasheetError(f"{settings.shown(settings.gds)} holds no top cell krill_core")
-    krill_core.plot(cells[0], path, (6.4, 4.4), ("nwell", "diff", "poly", "met2", "met3"))
+    krill_core.render(settings.gds, "krill_core", path, krill_core.CORE_LAYERS)
 
 
 PLOTTERS = {

@@ -6,6 +6,7 @@
 doc/plots/core_layout.png and doc/plots/cell_layout.png.
 """
 
+import os
 import sys
 from pathlib import Path
 
@@ -418,41 +419,42 @@ def core(library):
 
 
 # ===========================================================================
-# Plots
+# Plots: KLayout's rendering with the kit's layer properties
 # ===========================================================================
 
-PLOT_LAYERS = {
-    "nwell": ("#c8c8c8", 0.25), "diff": ("#3a9d3a", 0.55), "tap": ("#3a9d3a", 0.55),
-    "poly": ("#d03030", 0.6), "li": ("#7a4fb0", 0.35), "met1": ("#2f6fd0", 0.3),
-    "met2": ("#d09a20", 0.3), "met3": ("#20a0a0", 0.25),
-}
+LAYER_PROPERTIES = "sky130A/libs.tech/klayout/tech/sky130A.lyp"
+CORE_LAYERS = ("nwell", "diff", "tap", "poly", "met1")
+CELL_LAYERS = ("nwell", "diff", "poly", "licon", "li", "mcon", "met1", "via", "met2", "via2", "met3")
 
 
-def plot(cell, path, size, layers):
-    import matplotlib
+def render(gds, cell, path, layers, size=(800, 550)):
+    """Saves KLayout's view of one cell of a GDS with only the given layers shown."""
+    from klayout import lay
 
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    from matplotlib.collections import PolyCollection
+    kit = os.environ.get("PDK_ROOT")
+    if not kit or not (Path(kit) / LAYER_PROPERTIES).is_file():
+        raise FileNotFoundError(f"no {LAYER_PROPERTIES} under PDK_ROOT ({kit})")
+    view = lay.LayoutView()
+    index = view.load_layout(str(gds), True)
+    view.load_layer_props(str(Path(kit) / LAYER_PROPERTIES))
+    view.cellview(index).set_cell_name(cell)
+    shown = {LAYER[name] for name in layers}
 
-    flat = cell.copy(cell.name + "_plot").flatten()
-    figure, axes = plt.subplots(figsize=size, dpi=100)
-    for name in layers:
-        colour, alpha = PLOT_LAYERS[name]
-        number, datatype = LAYER[name]
-        shapes = [polygon.points for polygon in flat.polygons
-                  if polygon.layer == number and polygon.datatype == datatype]
-        merged = gdstk.boolean(shapes, [], "or") if shapes else []
-        axes.add_collection(PolyCollection([polygon.points for polygon in merged], facecolors=colour,
-                                           edgecolors="none", alpha=alpha))
-    (x0, y0), (x1, y1) = flat.bounding_box()
-    axes.set_xlim(x0, x1)
-    axes.set_ylim(y0, y1)
-    axes.set_aspect("equal")
-    axes.set_xlabel("um")
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
+    # only leaf entries carry a source layer; groups stay visible
+    entry = view.begin_layers()
+    while not entry.at_end():
+        properties = entry.current()
+        if not properties.has_children():
+            properties.visible = (properties.source_layer, properties.source_datatype) in shown
+            view.set_layer_properties(entry, properties)
+        entry.next()
+
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(str(path), *size)
 
 
 def main():
@@ -465,9 +467,8 @@ def main():
     print(f"krill_core {x1 - x0:.3f} x {y1 - y0:.3f} um, {area:.1f} um2, "
           f"{area / (ROWS * COLUMNS):.2f} um2 a bit; cell {CELL_W} x {CELL_H} um")
     if "--plots" in sys.argv[1:]:
-        cell = next(cell for cell in library.cells if cell.name == "krill_bitcell")
-        plot(top, PLOTS / "core_layout.png", (6.4, 4.4), ("nwell", "diff", "poly", "met2", "met3"))
-        plot(cell, PLOTS / "cell_layout.png", (6.4, 4.4), tuple(PLOT_LAYERS))
+        render(GDS, "krill_core", PLOTS / "core_layout.png", CORE_LAYERS)
+        render(GDS, "krill_bitcell", PLOTS / "cell_layout.png", CELL_LAYERS)
 
 
 if __name__ == "__main__":
