@@ -45,7 +45,7 @@ MAX_STEP = "0.25n"
 TAIL = 2e-9
 
 # Gate loads of the columns left out of a slice, per line
-WL_GATE = ("sky130_fd_pr__nfet_01v8_lvt", 0.7, 0.15)      # MNA of krill_bitcell
+WL_GATE = ("sky130_fd_pr__nfet_01v8_lvt", 1.0, 0.15)      # MNA of krill_bitcell
 RWL_GATE = ("sky130_fd_pr__nfet_01v8", 0.42, 0.15)        # MNW of krill_bitcell
 WSG_GATE_P = ("sky130_fd_pr__pfet_01v8_hvt", 1.84, 0.15)   # XMPA and XMPE of krill_wsgate
 WSG_GATE_N = ("sky130_fd_pr__nfet_01v8", 2.34, 0.15)       # XMNA and XMNE of krill_wsgate

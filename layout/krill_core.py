@@ -51,14 +51,15 @@ LABEL = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
 # ===========================================================================
 
 CELL_W   = 4.47    # bit cell, along the row
-CELL_H   = 2.73    # bit cell, along the column
+CELL_H   = 2.99    # bit cell, along the column
 STRAP_W  = 1.00    # well and supply strap between column groups
 GATE_H   = 4.86    # write select gate, VDD rail to VSS rail
 EDGE     = 0.38    # n-well of the gates below their VDD rail
+NWELL_Y  = 2.26    # n-well edge over MNR and in the straps
 
 # Row lines on met3, relative to the VSS side of a cell
 RWL_Y = (0.45, 0.78)
-WL_Y  = (1.08, 1.41)
+WL_Y  = (1.35, 1.68)
 
 # Column lines on met2, relative to the cell's left edge
 RBL_X  = (0.05, 0.31)
@@ -130,67 +131,77 @@ def bitcell(library):
     w, h = CELL_W, CELL_H
 
     # wells and implants
-    d.box("nwell", 0, 1.89, w, h)
-    d.box("nsdm", 0, 0, w, 1.89)
-    d.box("psdm", 0.32, 1.89, 2.505, h)
-    d.box("hvtp", 0.265, 1.89, 2.17, h)
-    d.boxes("lvtn", (2.34, 0, 4.25, 1.12), (3.71, 1.12, 4.25, 1.68))
+    # The n-well comes down to the pull-ups only and stays higher elsewhere,
+    # clear of MNR, the tallest n diffusion.
+    d.boxes("nwell", (0, NWELL_Y, w, h), (0.265, 2.155, 2.56, NWELL_Y))
+    d.box("nsdm", 0, 0, w, 2.21)
+    d.box("psdm", 0.32, 2.21, 2.505, h)
+    d.box("hvtp", 0.265, 2.155, 2.17, h)
+    d.boxes("lvtn", (2.34, 0, 4.25, 1.42), (3.71, 1.42, 4.25, 2.10))
 
-    # diffusion: read and write stack, MNR, pull-ups
+    # diffusion: read stack, left stack, write stack, MNR, pull-ups
     d.boxes("diff",
             (0.135, 0.24, 1.17, 0.66),
-            (1.17, 0.24, 2.26, 1.24),
-            (2.26, 0.24, 3.355, 0.94),
-            (3.625, 0.24, 4.335, 1.50),
-            (0.445, 2.07, 2.38, 2.49))
+            (1.17, 0.24, 2.26, 1.74),
+            (2.26, 0.24, 3.355, 1.24),
+            (3.625, 0.24, 4.335, 1.92),
+            (0.445, 2.335, 2.38, 2.755))
 
     # gates: MNW, MNG and MPR, MNF, MNL and MPL, MNA, MNB, MNR
     d.boxes("poly",
             (0.40, 0.11, 0.55, 0.77),
-            (0.76, 0.11, 0.91, 1.95),
-            (0.71, 1.94, 0.96, 2.62),
-            (1.42, 0.11, 1.57, 1.35),
-            (1.84, 0.11, 1.99, 2.62),
-            (2.52, 0.11, 2.67, 1.05),
-            (2.94, 0.11, 3.09, 1.05),
-            (3.89, 0.11, 4.07, 1.61))
+            (0.76, 0.11, 0.91, 2.215),
+            (0.71, 2.205, 0.96, 2.885),
+            (1.42, 0.11, 1.57, 1.85),
+            (1.84, 0.11, 1.99, 2.885),
+            (2.52, 0.11, 2.67, 1.35),
+            (2.94, 0.11, 3.09, 1.35),
+            (3.89, 0.11, 4.07, 2.03))
     d.poly_contact(0.33, 0.85, (0.28, 0.77, 0.55, 1.10))
     d.poly_contact(0.81, 0.85, (0.76, 0.77, 1.03, 1.10))
-    d.poly_contact(1.35, 1.43, (1.30, 1.35, 1.57, 1.68))
-    d.poly_contact(1.83, 1.43, (1.78, 1.35, 2.05, 1.68))
-    d.poly_contact(2.51, 1.13, (2.46, 1.05, 2.73, 1.38))
-    d.poly_contact(2.99, 1.13, (2.94, 1.05, 3.21, 1.38))
-    d.poly_contact(3.895, 1.69, (3.845, 1.61, 4.115, 1.94))
+    d.poly_contact(1.35, 1.93, (1.30, 1.85, 1.57, 2.18))
+    d.poly_contact(1.83, 1.93, (1.78, 1.85, 2.05, 2.18))
+    d.poly_contact(2.51, 1.43, (2.46, 1.35, 2.73, 1.68))
+    d.poly_contact(2.99, 1.43, (2.94, 1.35, 3.21, 1.68))
+    d.poly_contact(3.895, 2.11, (3.845, 2.03, 4.115, 2.36))
 
-    # diffusion contacts: RBL, VSS, q, WBL, qb, VSS, then qb, VDDA, q above
-    for x, y in ((0.175, 0.365), (0.965, 0.365), (2.17, 0.365), (3.145, 0.365),
-                 (3.665, 1.00), (4.125, 0.365), (0.485, 2.195), (1.315, 2.195), (2.17, 2.195)):
+    # diffusion contacts: RBL, VSS, q, then qb, VDDA, q above
+    for x, y in ((0.175, 0.365), (0.965, 0.365), (2.17, 0.365),
+                 (0.485, 2.46), (1.315, 2.46), (2.17, 2.46)):
         d.box("licon", x, y, x + 0.17, y + 0.17)
+
+    # WBL, VSS and qb stacked along MNB and MNR
+    # MNR's drain has contacts on its upper half only, away from the WBL pad,
+    # because two more of them load qb and slowed the write at ss_cold by 0.1 ns.
+    for x, places in ((3.145, (0, 1)), (4.125, (0, 1, 2, 3)), (3.665, (2, 3))):
+        for place in places:
+            y = 0.365 + 0.34 * place
+            d.box("licon", x, y, x + 0.17, y + 0.17)
 
     # local interconnect
     d.boxes("li",
             (0.155, 0.285, 0.365, 0.615),            # RBL
             (0.965, -0.085, 1.135, 0.535),           # VSS
             (0.885, 0.365, 1.215, 0.535),
-            (4.125, -0.085, 4.295, 0.615),           # VSS
-            (1.235, 2.195, 1.565, h + 0.085),        # VDDA
+            (4.125, -0.085, 4.295, 1.635),           # VSS
+            (1.235, 2.46, 1.565, h + 0.085),         # VDDA
             (0.24, 0.85, 0.59, 1.02),                # RWL gate
-            (1.31, 1.35, 1.52, 1.68),                # WSDN gate
-            (2.51, 1.05, 2.70, 1.38),                # WL gate
-            (2.97, 1.05, 3.16, 1.38),                # WS gate
-            (3.125, 0.285, 3.335, 0.615),            # WBL
-            (2.17, 0.285, 2.34, 2.445),              # q, drains
+            (1.31, 1.85, 1.52, 2.18),                # WSDN gate
+            (2.51, 1.35, 2.70, 1.68),                # WL gate
+            (2.97, 1.35, 3.16, 1.68),                # WS gate
+            (3.125, 0.285, 3.335, 0.955),            # WBL
+            (2.17, 0.285, 2.34, 2.71),               # q, drains
             (0.81, 0.77, 0.98, 1.10),                # q, MNG and MPR gate
             (0.81, 0.85, 2.34, 1.02),
-            (2.17, 1.69, 4.145, 1.86),               # q, MNR gate
-            (0.485, 1.85, 0.655, 2.445),             # qb, MPR drain
-            (0.485, 1.85, 2.00, 2.02),
-            (1.83, 1.35, 2.00, 2.02),                # qb, MNL and MPL gate
-            (3.645, 0.92, 3.855, 1.25))              # qb, MNR drain
+            (2.17, 2.11, 4.145, 2.28),               # q, MNR gate
+            (0.485, 1.51, 0.655, 2.71),              # qb, MPR drain
+            (0.485, 1.51, 2.00, 1.68),
+            (1.83, 1.51, 2.00, 2.18),                # qb, MNL and MPL gate
+            (3.645, 0.965, 3.855, 1.635))            # qb, MNR drain
 
     # li to met1
     for x, y in ((0.175, 0.365), (0.965, -0.085), (4.125, -0.085), (1.315, h - 0.085), (0.33, 0.85),
-                 (1.35, 1.43), (2.51, 1.13), (2.99, 1.13), (3.145, 0.365), (1.83, 1.59), (3.665, 1.00)):
+                 (1.35, 1.93), (2.51, 1.43), (2.99, 1.43), (3.145, 0.365), (1.83, 1.93), (3.665, 1.385)):
         d.box("mcon", x, y, x + 0.17, y + 0.17)
 
     # met1: rails, landing pads and the qb strap to MNR
@@ -198,20 +209,20 @@ def bitcell(library):
     d.boxes("met1",
             (0.05, 0.29, 0.375, 0.61),               # RBL
             (0.27, 0.80, 0.795, 1.07),               # RWL
-            (1.29, 1.355, 1.58, 1.675),              # WSDN
-            (2.45, 1.055, 2.74, 1.375),              # WL
-            (2.93, 1.055, 3.22, 1.375),              # WS
+            (1.29, 1.855, 1.58, 2.175),              # WSDN
+            (2.45, 1.355, 2.74, 1.675),              # WL
+            (2.93, 1.355, 3.22, 1.675),              # WS
             (3.115, 0.29, 3.705, 0.61),              # WBL
-            (1.77, 1.56, 3.895, 1.79),               # qb
-            (3.605, 0.97, 3.895, 1.79))
+            (1.77, 1.90, 3.895, 2.13),               # qb
+            (3.605, 1.355, 3.895, 2.13))
 
     # met1 to met2 to met3
-    for x, y in ((0.105, 0.375), (0.56, 0.86), (1.36, 1.44), (2.52, 1.14), (3.00, 1.14), (3.47, 0.375)):
+    for x, y in ((0.105, 0.375), (0.56, 0.86), (1.36, 1.94), (2.52, 1.44), (3.00, 1.44), (3.47, 0.375)):
         d.box("via", x, y, x + 0.15, y + 0.15)
     d.boxes("met2", (RBL_X[0], 0, RBL_X[1], h), (WSDN_X[0], 0, WSDN_X[1], h),
             (WS_X[0], 0, WS_X[1], h), (WBL_X[0], 0, WBL_X[1], h),
-            (0.475, 0.43, 0.795, 1.065), (2.455, 1.055, 2.735, 1.43))
-    d.boxes("via2", (0.54, 0.515, 0.74, 0.715), (2.495, 1.145, 2.695, 1.345))
+            (0.475, 0.43, 0.795, 1.065), (2.455, 1.33, 2.735, 1.70))
+    d.boxes("via2", (0.54, 0.515, 0.74, 0.715), (2.495, 1.415, 2.695, 1.615))
     d.boxes("met3", (0, RWL_Y[0], w, RWL_Y[1]), (0, WL_Y[0], w, WL_Y[1]))
     return d.finish()
 
@@ -223,7 +234,7 @@ def bitcell(library):
 def strap(library):
     d = Drawing(library, "krill_strap")
     w, h = STRAP_W, CELL_H
-    d.box("nwell", 0, 1.89, w, h)
+    d.box("nwell", 0, NWELL_Y, w, h)
     rails(d, w, h)
     d.boxes("met3", (0, RWL_Y[0], w, RWL_Y[1]), (0, WL_Y[0], w, WL_Y[1]))
 
