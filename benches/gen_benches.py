@@ -24,8 +24,8 @@ TITLES = {
     "clocks": "Writes and reads at the least CLK high and low times",
     "standby": "Standby current after a write and a read, clock high and low",
     "retention": "Read-back after the array supply held at vret",
-    "halfsel": "Half-select slice of two columns and 16 rows",
-    "readcol": "One read column with its read sequence",
+    "halfsel": "Half-select slice of two drawn columns and 16 rows",
+    "readcol": "One read column of drawn cells with its read sequence",
     "core": "Writes and reads of the core's far and near cells",
     "model_slice": "One column of the macro written and read, then stopped",
     "model_cells": "Leakage of a column holding 0 and one holding 1",
@@ -61,6 +61,10 @@ ENABLE_WIRE_FF = 30
 
 # A column taken out of the drawn core, typed out with its wire estimate
 WIRED_COLUMN = "krill_col_wired"
+
+# The far cell of the extracted core, written by benches/drawn.py when a
+# slice runs, so that the slices carry the drawn cell's own loads
+DRAWN_CELL = "krill_bitcell_drawn"
 
 # Sense latch node that follows Q
 Q_LATCH = "ql"
@@ -257,8 +261,8 @@ def halfsel_deck(timeline, preset):
     names = ["clk", "we", "a0", "a1", "a2", "a3", "d0", "d1", "m0", "m1"]
     lines += stimulus(timeline, names, stop)
 
-    lines += ["", RULE, "* Column of the core with its estimated wire", RULE]
-    lines += gen_core.wired_column(WIRED_COLUMN)
+    lines += ["", RULE, "* Column of drawn cells with its estimated wire", RULE]
+    lines += gen_core.wired_column(WIRED_COLUMN, DRAWN_CELL)
     lines += ["", RULE, "* Slice: decoder, write timing, two columns at the far end of the rows", RULE]
     lines.append("xdec a0 a1 a2 a3 wle 0")
     lines.append(f"+ {bus('wl')}")
@@ -306,8 +310,8 @@ def readcol_deck(timeline, preset, q_preset):
     lines += supplies()
     lines += stimulus(timeline, ["clk", "ce", "we", "a0", "a1", "a2", "a3"], stop)
 
-    lines += ["", RULE, "* Column of the core with its estimated wire", RULE]
-    lines += gen_core.wired_column(WIRED_COLUMN)
+    lines += ["", RULE, "* Column of drawn cells with its estimated wire", RULE]
+    lines += gen_core.wired_column(WIRED_COLUMN, DRAWN_CELL)
     lines += ["", RULE, "* Read sequence, decoder and the column farthest from it", RULE]
     lines.append("* The bench drives the latched CE and WE straight, settled before each edge.")
     lines.append("xrd clk ce we rbusy rle pchn len vdd 0 krill_rdseq")

@@ -75,10 +75,10 @@ def ladder(name, pieces, ohms, farads_f, node):
 # ===========================================================================
 # Column
 # ===========================================================================
-def column_cells(lines, node=lambda name, row: name):
+def column_cells(lines, node=lambda name, row: name, cell="krill_bitcell"):
     for row in range(ROWS):
         nets = " ".join([f"WL{row}", f"RWL{row}"] + [node(name, row) for name in COLUMN_LINES])
-        lines.append(f"XR{row:<3d} {nets + ' VDDA VSS':<48s} krill_bitcell")
+        lines.append(f"XR{row:<3d} {nets + ' VDDA VSS':<48s} {cell}")
 
 
 def column():
@@ -93,13 +93,13 @@ def column():
     return "\n".join(lines)
 
 
-def wired_column(name):
+def wired_column(name, cell="krill_bitcell"):
     """A column with the estimated RC of its lines, for benches that take a
     column out of the drawn core. Ports as krill_col."""
     ports = [bus("WL", ROWS), bus("RWL", ROWS), ["WS", "WSDN", "WBL", "RBL", "VDDA", "VSS"]]
     lines = wrapped(f".subckt {name}", ports)
     lines.append(f"* krill_col with its column wire, one piece per {CELL_HEIGHT_UM} um cell pitch")
-    column_cells(lines, tap)
+    column_cells(lines, tap, cell)
     for line_name in COLUMN_LINES:
         lines += ladder(line_name, ROWS, COLUMN_PIECE_OHM, COLUMN_PIECE_FF, tap)
     lines.append(f".ends {name}")
