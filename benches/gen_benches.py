@@ -68,6 +68,9 @@ Q_LATCH = "ql"
 # Cell presets per .ic line
 PRESETS_PER_LINE = 2
 
+# Read enables, timed by the read-column and checker measures
+ENABLES = ["rle", "pchn", "len"]
+
 
 # ===========================================================================
 # Deck pieces
@@ -209,6 +212,11 @@ def macro_deck(name, timeline, vdda=None, presets=(), saves=(), params=()):
     return "\n".join(lines)
 
 
+def read_rows(timeline):
+    """The RWL lines of the rows that the schedule reads."""
+    return [f"rwl{row}" for row in sorted({cycle.address for cycle in timeline.reads()})]
+
+
 def macro_benches():
     decks = {}
     macro_core = "xcore."
@@ -217,6 +225,7 @@ def macro_benches():
     timeline, preset, q_preset = schedule.checker()
     cells = [f"{macro_core}ws{column}" for column in every_bit]
     cells += [f"{macro_core}xc{column}.xr{row}.q" for row in range(schedule.WORDS) for column in every_bit]
+    cells += ENABLES + read_rows(timeline)
     decks["checker"] = macro_deck("checker", timeline, saves=cells,
                                   presets=cell_presets(preset, macro_core, every_bit)
                                   + q_presets("", q_preset, every_bit))
@@ -340,7 +349,7 @@ def readcol_deck(timeline, preset, q_preset):
     lines += cell_presets(preset, "", (0,))
     lines.append(f".ic v(xsa0.{Q_LATCH})={'{vdd}' if q_preset & 1 else '0'}")
 
-    saves = ["clk", "vdd", "vdda", "q", "rbl", "len", "i(vvdd)", "i(vvdda)"]
+    saves = ["clk", "vdd", "vdda", "q", "rbl", "i(vvdd)", "i(vvdda)"] + ENABLES + read_rows(timeline)
     lines += control("readcol.raw", saves, stop)
     return "\n".join(lines)
 

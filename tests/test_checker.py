@@ -10,7 +10,7 @@ import pytest
 
 import checker
 import rawfile
-from macro_cases import LN10, MacroCase
+from macro_cases import LN10, MacroCase, expected_enables
 from rawwrite import truncate, write_raw
 
 SCRIPT = Path(checker.__file__)
@@ -96,4 +96,42 @@ def test_script_prints_figures(tmp_path):
     run = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path)], capture_output=True, text=True)
     assert run.returncode == 0, run.stderr
     names = [line.split(" = ")[0] for line in run.stdout.splitlines()]
-    assert {"bit_errors", "t_access_ns", "t_write_ns", "e_read_pj"} <= set(names)
+    assert {"bit_errors", "t_access_ns", "t_write_ns", "e_read_pj", "t_pchn_lead_ns", "t_capture_margin_ns"} <= set(names)
+
+
+# ===========================================================================
+# Read enables
+# ===========================================================================
+def test_known_enables(tmp_path):
+    result = figures(tmp_path, MacroCase("checker", tau=TAU))
+    for name, value in expected_enables(1.0e-9, TAU).items():
+        assert result[name] == pytest.approx(value, rel=0.03), name
+
+
+@pytest.mark.parametrize("odd", [0, 15])
+@pytest.mark.parametrize("name, timing", [
+    ("t_len_rise_ns", {"len": (2.0e-9, 0.5e-9, 3.6e-9, 0.25e-9)}),
+    ("t_pchn_fall_ns", {"pchn": (0.5e-9, 0.2e-9, 4.6e-9, 0.4e-9)}),
+    ("t_pchn_lead_ns", {"rwl": (0.55e-9, 0.3e-9, 4.1e-9, 0.3e-9)}),
+    ("t_len_width_ns", {"len": (2.0e-9, 0.2e-9, 2.7e-9, 0.25e-9)}),
+])
+def test_worst_enable_in_either_order(tmp_path, name, timing, odd):
+    case = MacroCase("checker", tau=TAU, enables=lambda index: timing if index == odd else {})
+    assert figures(tmp_path, case)[name] == pytest.approx(expected_enables(1.0e-9, TAU, timing)[name], rel=0.03)
+
+
+@pytest.mark.parametrize("slow", [(0, 3), (15, 12)])
+def test_capture_margin_of_the_slowest_bit(tmp_path, slow):
+    case = MacroCase("checker", tau=TAU, access=lambda index, bit: 3.0e-9 if (index, bit) == slow else 1.0e-9)
+    assert figures(tmp_path, case)["t_capture_margin_ns"] == pytest.approx(
+        expected_enables(3.0e-9, TAU)["t_capture_margin_ns"], rel=0.03)
+
+
+@pytest.mark.parametrize("missing", ["rle", "rwl7"])
+def test_missing_enable_fails(tmp_path, missing):
+    vectors = MacroCase("checker", tau=TAU).vectors()
+    del vectors[missing]
+    write_raw(tmp_path / "checker.raw", vectors)
+    run = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path)], capture_output=True, text=True)
+    assert run.returncode != 0
+    assert "bit_errors" not in run.stdout

@@ -101,3 +101,56 @@ def test_inner_net_of_a_flattened_block(tmp_path):
     assert np.allclose(plot["xdut.xcore.ws3"], 2 * time)
     with pytest.raises(rawfile.RawError):
         plot["xdut.xcore.xc3.xr6.q"]
+
+
+# ===========================================================================
+# Edges and spans
+# ===========================================================================
+@pytest.mark.parametrize("start, direction", [(0.0, +1), (20e-9, -1)])
+def test_edge_of_an_rc_step(rc, start, direction):
+    # 10% to 90% of an RC step takes tau*ln(9), either way
+    begin, end = waves.transition(rc.time, rc["out"], 0.18, 1.62, start, start + 20e-9, direction)
+    assert end - begin == pytest.approx(TAU * math.log(9), rel=0.02)
+    assert begin == pytest.approx(STEP + start + TAU * math.log(10 / 9), rel=0.02)
+
+
+def test_edge_direction_is_kept(rc):
+    assert waves.transition(rc.time, rc["out"], 0.18, 1.62, 0, 20e-9, -1) is None
+    assert waves.transition(rc.time, rc["out"], 0.18, 1.62, 20e-9, 40e-9, +1) is None
+
+
+def trapezoid(time, points):
+    times, levels = zip(*points)
+    return np.interp(time, times, levels)
+
+
+TIME = np.linspace(0, 10e-9, 10001)
+
+
+def test_edge_after_a_step_that_turns_back():
+    # up to 60%, back to 0, then a full 0.4 ns rise from 4 ns
+    wave = trapezoid(TIME, [(0, 0), (1e-9, 0), (1.3e-9, 1.08), (2e-9, 0), (4e-9, 0), (4.5e-9, 1.8), (10e-9, 1.8)])
+    begin, end = waves.transition(TIME, wave, 0.18, 1.62, 0, 10e-9, +1)
+    assert begin == pytest.approx(4.05e-9, rel=1e-3)
+    assert end - begin == pytest.approx(0.4e-9, rel=1e-3)
+
+
+def test_edge_short_of_its_rail():
+    wave = trapezoid(TIME, [(0, 0), (1e-9, 0), (2e-9, 1.5), (10e-9, 1.5)])
+    assert waves.transition(TIME, wave, 0.18, 1.62, 0, 10e-9, +1) is None
+
+
+def test_span_above_a_level():
+    # 0.4 ns ramps each way, at 1.8 V from 2.5 to 5 ns
+    wave = trapezoid(TIME, [(0, 0), (2e-9, 0), (2.5e-9, 1.8), (5e-9, 1.8), (5.5e-9, 0), (10e-9, 0)])
+    enter, leave = waves.span_above(TIME, wave, 1.62, 0, 10e-9)
+    assert enter == pytest.approx(2.45e-9, rel=1e-3)
+    assert leave - enter == pytest.approx(2.6e-9, rel=1e-3)
+
+
+@pytest.mark.parametrize("points", [
+    [(0, 0), (2e-9, 0), (3e-9, 1.5), (10e-9, 0)],        # never above
+    [(0, 0), (2e-9, 0), (3e-9, 1.8), (10e-9, 1.8)],      # never back
+])
+def test_span_that_does_not_close(points):
+    assert waves.span_above(TIME, trapezoid(TIME, points), 1.62, 0, 10e-9) is None

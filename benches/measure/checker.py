@@ -13,7 +13,8 @@ from waves import MeasureError
 
 def measure(plot):
     timeline, preset, q_preset = schedule.checker()
-    errors, access = macro_bench.read_checks(plot, timeline, preset, q_preset)
+    reads = macro_bench.read_results(plot, timeline, preset, q_preset)
+    errors, access = macro_bench.errors_and_access(reads)
     if not access:
         raise MeasureError("no read moved a bit, so access can't be timed")
     writes, incomplete = macro_bench.write_times(
@@ -23,7 +24,7 @@ def measure(plot):
     if len(writes) != schedule.WORDS * schedule.BITS:
         raise MeasureError(f"{len(writes)} of {schedule.WORDS * schedule.BITS} cells were written")
     energies = macro_bench.read_energy(plot, timeline)
-    return {
+    figures = {
         "bit_errors": errors,
         "t_access_ns": max(access) * 1e9,
         "t_write_ns": max(writes) * 1e9,
@@ -31,6 +32,8 @@ def measure(plot):
         "e_read_pj": max(energies) * 1e12,
         "e_read_mean_pj": sum(energies) / len(energies) * 1e12,
     }
+    figures.update(macro_bench.enable_figures(plot, timeline, [(cycle, settles) for cycle, _, _, settles in reads]))
+    return figures
 
 
 if __name__ == "__main__":

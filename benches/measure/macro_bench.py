@@ -5,10 +5,13 @@
 import numpy as np
 
 import schedule
-from waves import MeasureError, first_crossing, settled_at, supply_energy, value_at, average
+from waves import MeasureError, average, first_crossing, settled_at, span_above, supply_energy, transition, value_at
 
 # Q is sampled this long before a rising edge
 SAMPLE_AHEAD = 1e-9
+
+# Read enables at the output of krill_rdseq
+ENABLES = ("rle", "pchn", "len")
 
 
 def q_vector(plot, bit):
@@ -56,29 +59,47 @@ def sample_time(plot, timeline, cycle):
     return next_rise(timeline, cycle) - SAMPLE_AHEAD
 
 
+def read_results(plot, timeline, preset, q_preset):
+    """Every read as its cycle, clock edge, bit errors and the times at which
+    the bits that move settle within 10% of their final rail.
+
+    A bit that is wrong is not timed, and a bit right by half supply but
+    outside its band is timed to the sample.
+    """
+    results = []
+    previous = q_preset
+    for cycle, expected in schedule.expected_reads(timeline, preset):
+        sample = sample_time(plot, timeline, cycle)
+        got = word_at(plot, sample)
+        edge = clock_rise(plot, cycle)
+        vdd = value_at(plot.time, plot["vdd"], sample)
+        settles = []
+        for bit in range(schedule.BITS):
+            if ((got ^ expected) >> bit & 1) or not ((previous ^ expected) >> bit & 1):
+                continue
+            target = vdd if expected >> bit & 1 else 0.0
+            settled = settled_at(plot.time, q_vector(plot, bit), target, 0.1 * vdd, edge, sample)
+            settles.append(settled if settled is not None else sample)
+        results.append((cycle, edge, bit_count(got ^ expected), settles))
+        previous = got
+    return results
+
+
 def read_checks(plot, timeline, preset, q_preset):
     """Bit errors and access time of every read.
 
     Access runs from the clock's rising 50% to Q within 10% of its final rail,
     taken on every bit that moves in that read.
     """
+    return errors_and_access(read_results(plot, timeline, preset, q_preset))
+
+
+def errors_and_access(results):
     errors = 0
     access = []
-    previous = q_preset
-    for cycle, expected in schedule.expected_reads(timeline, preset):
-        sample = sample_time(plot, timeline, cycle)
-        got = word_at(plot, sample)
-        errors += bit_count(got ^ expected)
-        edge = clock_rise(plot, cycle)
-        vdd = value_at(plot.time, plot["vdd"], sample)
-        for bit in range(schedule.BITS):
-            if ((got ^ expected) >> bit & 1) or not ((previous ^ expected) >> bit & 1):
-                continue
-            target = vdd if expected >> bit & 1 else 0.0
-            settled = settled_at(plot.time, q_vector(plot, bit), target, 0.1 * vdd, edge, sample)
-            # a bit right by half supply but outside its band is timed to the sample
-            access.append(max((settled if settled is not None else sample) - edge, 0.0))
-        previous = got
+    for _, edge, wrong, settles in results:
+        errors += wrong
+        access += [max(settled - edge, 0.0) for settled in settles]
     return errors, access
 
 
@@ -146,3 +167,54 @@ def supply_currents(plot, window):
     i_vdd = -average(plot.time, plot["vvdd#branch"], window.start, window.stop)
     i_vdda = -average(plot.time, plot["vvdda#branch"], window.start, window.stop)
     return i_vdd, i_vdda
+
+
+# ===========================================================================
+# Read enables
+# ===========================================================================
+def enable_figures(plot, timeline, settles):
+    """Edges and timing of the read enables, each the worst over the reads.
+
+    settles holds (cycle, Q settle times) of every read. An edge is 10% to
+    90% of VDD. The precharge overlap runs from RWL of the read row crossing
+    10% to PCHN reaching 90%, and is given with its sign turned as the lead
+    of PCHN, positive when PCHN was there first. LEN's width is its time above
+    90%, and the capture margin runs from Q settled to LEN falling through 50%.
+    """
+    edges = {f"t_{name}_{way}_ns": [] for name in ENABLES for way in ("rise", "fall")}
+    lead, width, capture = [], [], []
+    for cycle, times in settles:
+        edge = clock_rise(plot, cycle)
+        stop = min(next_rise(timeline, cycle), plot.time[-1])
+        vdd = value_at(plot.time, plot["vdd"], edge)
+        low, high = 0.1 * vdd, 0.9 * vdd
+        for name in ENABLES:
+            rise = transition(plot.time, plot[name], low, high, edge, stop, +1)
+            if rise is None:
+                raise MeasureError(f"{name.upper()} never rises to 90% in the read at {cycle.rise:.4g} s")
+            fall = transition(plot.time, plot[name], low, high, rise[1], stop, -1)
+            if fall is None:
+                raise MeasureError(f"{name.upper()} never falls to 10% in the read at {cycle.rise:.4g} s")
+            edges[f"t_{name}_rise_ns"].append(rise[1] - rise[0])
+            edges[f"t_{name}_fall_ns"].append(fall[1] - fall[0])
+
+        rwl = first_crossing(plot.time, plot[f"rwl{cycle.address}"], low, edge, stop, +1)
+        if rwl is None:
+            raise MeasureError(f"RWL{cycle.address} never rises in the read at {cycle.rise:.4g} s")
+        precharge_off = first_crossing(plot.time, plot["pchn"], high, edge, stop, +1)
+        lead.append(rwl - precharge_off)
+
+        above = span_above(plot.time, plot["len"], high, edge, stop)
+        if above is None:
+            raise MeasureError(f"LEN is never above 90% and back in the read at {cycle.rise:.4g} s")
+        width.append(above[1] - above[0])
+        close = first_crossing(plot.time, plot["len"], 0.5 * vdd, above[0], stop, -1)
+        capture += [close - settled for settled in times]
+
+    if not capture:
+        raise MeasureError("no read moved Q, so the capture margin can't be taken")
+    figures = {name: max(values) * 1e9 for name, values in edges.items()}
+    figures["t_pchn_lead_ns"] = min(lead) * 1e9
+    figures["t_len_width_ns"] = min(width) * 1e9
+    figures["t_capture_margin_ns"] = min(capture) * 1e9
+    return figures

@@ -1,22 +1,23 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# readcol.py  Read errors and access of one read column
+# readcol.py  Read errors, access and read enables of one read column
 # ---------------------------------------------------------------------------
 
 import sys
 
 import schedule
-from macro_bench import clock_rise, sample_time
+from macro_bench import clock_rise, enable_figures, sample_time
 from report import main
 from waves import MeasureError, settled_at, value_at
 
 
 def measure(plot):
-    """Q of the column before the next edge, and access from the clock's rising
-    50% to Q within 10% of its rail."""
+    """Q of the column before the next edge, access from the clock's rising
+    50% to Q within 10% of its rail, and the read enables of every read."""
     timeline, preset, q_preset = schedule.readcol()
     errors = 0
     access = []
+    settles = []
     previous = q_preset & 1
     for cycle, expected in schedule.expected_reads(timeline, preset):
         expected &= 1
@@ -28,9 +29,13 @@ def measure(plot):
         settled = settled_at(plot.time, plot["q"], vdd * expected, 0.1 * vdd, edge, sample)
         if expected == previous:
             raise MeasureError("a read of the column must move Q")
-        access.append((settled if settled is not None else sample) - edge)
+        settled = settled if settled is not None else sample
+        access.append(settled - edge)
+        settles.append((cycle, [settled]))
         previous = expected
-    return {"read_errors": errors, "t_access_ns": max(access) * 1e9}
+    figures = {"read_errors": errors, "t_access_ns": max(access) * 1e9}
+    figures.update(enable_figures(plot, timeline, settles))
+    return figures
 
 
 if __name__ == "__main__":

@@ -51,6 +51,38 @@ def first_crossing(time, wave, level, start, stop, direction):
     return hits[0] if hits else None
 
 
+def transition(time, wave, low, high, start, stop, direction):
+    """Start and end of the first full edge inside [start, stop], rising (+1) from
+    low to high or falling (-1) from high to low.
+
+    The edge ends at the first crossing of its far level and starts at the last
+    crossing of its near level before that, so a step that turns back short of
+    the far level is not taken for the edge. Returns None where there is no full edge.
+    """
+    near, far = (low, high) if direction > 0 else (high, low)
+    end = first_crossing(time, wave, far, start, stop, direction)
+    if end is None:
+        return None
+    begin = [when for when in crossings(time, wave, near, start, stop, direction) if when <= end]
+    if not begin:
+        return None
+    return begin[-1], end
+
+
+def span_above(time, wave, level, start, stop):
+    """Start and end of the first stretch of wave above level inside [start, stop].
+
+    Returns None where the wave does not rise through level and fall back inside the window.
+    """
+    enter = first_crossing(time, wave, level, start, stop, +1)
+    if enter is None or enter >= stop:
+        return None
+    leave = first_crossing(time, wave, level, enter, stop, -1)
+    if leave is None:
+        return None
+    return enter, leave
+
+
 def settled_at(time, wave, target, tolerance, start, stop):
     """Earliest time after which wave stays within tolerance of target up to stop.
 

@@ -47,16 +47,62 @@ def rc_steps(time, initial, steps, tau):
     return wave
 
 
+# Read enables and the read row's RWL as linear ramps, in s from the clock's
+# 50%: rise start, rise length, fall start, fall length. A linear ramp's 10-90%
+# edge is 0.8 of its length.
+ENABLE_TIMING = {
+    "pchn": (0.5e-9, 0.2e-9, 4.6e-9, 0.2e-9),
+    "rle": (0.8e-9, 0.2e-9, 3.9e-9, 0.2e-9),
+    "len": (2.0e-9, 0.2e-9, 3.6e-9, 0.25e-9),
+    "rwl": (1.0e-9, 0.3e-9, 4.1e-9, 0.3e-9),
+}
+
+
+def linear_moves(time, moves, scale=VDD):
+    """A wave from 0 made of linear ramps, each (start, length, step in units of scale)."""
+    wave = np.zeros_like(time)
+    for start, length, step in moves:
+        wave += step * scale * np.clip((time - start) / length, 0.0, 1.0)
+    return wave
+
+
+def enable_vectors(timeline, time, timing=None):
+    """RLE, PCHN, LEN and every RWL. timing(read index) may replace entries of
+    ENABLE_TIMING for that read."""
+    moves = {name: [] for name in ("rle", "pchn", "len")}
+    moves.update({f"rwl{row}": [] for row in range(schedule.WORDS)})
+    for index, cycle in enumerate(timeline.reads()):
+        edge = cycle.rise + schedule.EDGE / 2
+        table = dict(ENABLE_TIMING, **(timing(index) if timing else {}))
+        for name, (rise, rise_length, fall, fall_length) in table.items():
+            net = f"rwl{cycle.address}" if name == "rwl" else name
+            moves[net] += [(edge + rise, rise_length, 1), (edge + fall, fall_length, -1)]
+    return {net: linear_moves(time, net_moves) for net, net_moves in moves.items()}
+
+
+def expected_enables(access, tau, timing=None):
+    """The enable figures of one read whose Q settles access + tau*ln(10) after the clock."""
+    table = dict(ENABLE_TIMING, **(timing or {}))
+    precharge, wordline, latch = table["pchn"], table["rwl"], table["len"]
+    figures = {f"t_{name}_{way}_ns": table[name][1 if way == "rise" else 3] * 0.8 * 1e9
+               for name in ("rle", "pchn", "len") for way in ("rise", "fall")}
+    figures["t_pchn_lead_ns"] = ((wordline[0] + 0.1 * wordline[1]) - (precharge[0] + 0.9 * precharge[1])) * 1e9
+    figures["t_len_width_ns"] = ((latch[2] + 0.1 * latch[3]) - (latch[0] + 0.9 * latch[1])) * 1e9
+    figures["t_capture_margin_ns"] = ((latch[2] + 0.5 * latch[3]) - (access + tau * LN10)) * 1e9
+    return figures
+
+
 class MacroCase:
     """Builds the raw vectors of one macro bench.
 
     access(read_index, bit) and write(row, column) give the time from the
     clock's 50% (or WS's 50%) to the start of an RC move of tau; a figure
-    is then that delay plus tau*ln(10).
+    is then that delay plus tau*ln(10). enables(read_index) may replace
+    entries of ENABLE_TIMING for that read.
     """
 
     def __init__(self, bench, tau=0.2e-9, access=None, write=None, read_charge=None,
-                 standby=None, leak=1e-9, flip_read=None, q_glitch=None, preset=None):
+                 standby=None, leak=1e-9, flip_read=None, q_glitch=None, preset=None, enables=None):
         self.timeline, self.preset, self.q_preset = schedule.BENCHES[bench]()
         if preset is not None:
             self.preset = preset
@@ -68,6 +114,7 @@ class MacroCase:
         self.leak = leak
         self.flip_read = flip_read or {}
         self.q_glitch = q_glitch
+        self.enables = enables
 
     def vectors(self, with_cells=True):
         timeline = self.timeline
@@ -105,6 +152,7 @@ class MacroCase:
                 current[inside] = -self.standby[window.label]
         vectors["vvdd#branch"] = current
         vectors["vvdda#branch"] = np.zeros_like(time)
+        vectors.update(enable_vectors(timeline, time, self.enables))
 
         if with_cells:
             self._cells(time, vectors)
