@@ -57,11 +57,10 @@ XMNBSY    RBUSY      busyb      VSS        VSS  sky130_fd_pr__nfet_01v8     w=0.
 * ===========================================================================
 * Each delay is one slow edge of a node through a long device, read by a short
 * inverter that switches sharply, and the opposite input edge clears the node within
-* a gate delay. The RBL discharge is an NMOS read stack behind a PMOS-driven RWL, so
-* the LEN open delay is an NMOS fall followed by a PMOS rise: a PMOS rise alone
-* grows 2.5 times from ff_hot to ss_cold against 2.0 for the bitline, and an NMOS
-* fall 1.5 times. Delay PMOS are hvt at l=1.0, because an hvt PMOS of w=0.42 at
-* l=0.5 or l=0.6 is outside the ss model.
+* a gate delay. From ff_hot to ss_cold a PMOS rise grows 2.5 times and an NMOS fall
+* 1.5 times, against 2.0 for the read of RBL through its NMOS stack, so LEN opens
+* after an NMOS fall followed by a PMOS rise. Delay PMOS are hvt at l=1.0, because
+* an hvt PMOS of w=0.42 at l=0.5 or l=0.6 is outside the ss model.
 
 * LEN open, NMOS fall
 XMPON     open_n     x          VDD        VDD  sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ restores open_n within a gate delay
@@ -134,8 +133,8 @@ XMPPC3    PCHN       pchb       VDD        VDD  sky130_fd_pr__pfet_01v8_hvt w=4 
 XMNPC3    PCHN       pchb       VSS        VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58
 
 * RLE, the PCHN line AND NOT the close
-* RLE starts from the PCHN line itself, so RWL can only rise once the precharge
-* devices are off, whatever the corner or the load on PCHN.
+* RLE starts from the PCHN line itself, so RWL rises only after PCHN has passed
+* half the rail, whatever the corner or the load on PCHN.
 XMPRS1    rle_onb    PCHN       VDD        VDD  sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 XMNRS1    rle_onb    PCHN       VSS        VSS  sky130_fd_pr__nfet_01v8     w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ l=0.18 for standby
 XMPRS2    rle_on     rle_onb    VDD        VDD  sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94  $ sharp edge into the RLE gate
