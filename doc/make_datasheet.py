@@ -43,17 +43,18 @@ PLOT_DPI = 100
 # so it reads "schematic" even where a bench simulates the extracted core.
 # The source is therefore set here from the bench that prints the figure.
 MACRO_SOURCES = {
-    "checker":   "extracted core in the schematic periphery",
-    "standby":   "extracted core in the schematic periphery",
-    "retention": "extracted core in the schematic periphery",
-    "address":   "extracted core in the schematic periphery",
-    "clocks":    "extracted core in the schematic periphery",
-    "halfsel":   "schematic",
-    "readcol":   "schematic",
-    "snm":       "schematic",
-    "model":     "model (block runs) against the extracted core",
-    "bist":      "logic (Verilator, Icarus)",
-    "flow":      "routed layout of the controller",
+    "checker":      "extracted core in the schematic periphery",
+    "standby":      "extracted core in the schematic periphery",
+    "retention":    "extracted core in the schematic periphery",
+    "address":      "extracted core in the schematic periphery",
+    "clocks":       "extracted core in the schematic periphery",
+    "halfsel":      "schematic",
+    "readcol":      "schematic",
+    "snm":          "schematic",
+    "model":        "model (block runs) against the extracted core",
+    "model_blocks": "model (block runs)",
+    "bist":         "logic (Verilator, Icarus)",
+    "flow":         "routed layout of the controller",
 }
 CORE_SOURCES = {"core": "extracted core"}
 
