@@ -55,10 +55,10 @@ def test_known_enables(tmp_path):
 
 
 SLOW = {
-    "t_len_rise_ns": {"len": (2.0e-9, 0.5e-9, 3.6e-9, 0.25e-9)},
-    "t_len_fall_ns": {"len": (2.0e-9, 0.2e-9, 3.6e-9, 0.6e-9)},
-    "t_rle_rise_ns": {"rle": (0.8e-9, 0.45e-9, 3.9e-9, 0.2e-9)},
-    "t_rle_fall_ns": {"rle": (0.8e-9, 0.2e-9, 3.9e-9, 0.45e-9)},
+    "t_len_rise_ns":  {"len": (2.0e-9, 0.5e-9, 3.6e-9, 0.25e-9)},
+    "t_len_fall_ns":  {"len": (2.0e-9, 0.2e-9, 3.6e-9, 0.6e-9)},
+    "t_rle_rise_ns":  {"rle": (0.8e-9, 0.45e-9, 3.9e-9, 0.2e-9)},
+    "t_rle_fall_ns":  {"rle": (0.8e-9, 0.2e-9, 3.9e-9, 0.45e-9)},
     "t_pchn_rise_ns": {"pchn": (0.5e-9, 0.4e-9, 4.6e-9, 0.2e-9)},
     "t_pchn_fall_ns": {"pchn": (0.5e-9, 0.2e-9, 4.6e-9, 0.4e-9)},
 }
@@ -74,8 +74,8 @@ def test_slowest_edge_in_either_order(tmp_path, name, slow):
 
 LEAST = {
     # RWL starts before PCHN is up, so the lead is negative
-    "t_pchn_lead_ns": {"rwl": (0.55e-9, 0.3e-9, 4.1e-9, 0.3e-9)},
-    "t_len_width_ns": {"len": (2.0e-9, 0.2e-9, 2.7e-9, 0.25e-9)},
+    "t_pchn_lead_ns":      {"rwl": (0.55e-9, 0.3e-9, 4.1e-9, 0.3e-9)},
+    "t_len_width_ns":      {"len": (2.0e-9, 0.2e-9, 2.7e-9, 0.25e-9)},
     "t_capture_margin_ns": {"len": (0.8e-9, 0.2e-9, 1.5e-9, 0.25e-9)},
 }
 

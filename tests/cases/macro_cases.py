@@ -52,9 +52,9 @@ def rc_steps(time, initial, steps, tau):
 # edge is 0.8 of its length.
 ENABLE_TIMING = {
     "pchn": (0.5e-9, 0.2e-9, 4.6e-9, 0.2e-9),
-    "rle": (0.8e-9, 0.2e-9, 3.9e-9, 0.2e-9),
-    "len": (2.0e-9, 0.2e-9, 3.6e-9, 0.25e-9),
-    "rwl": (1.0e-9, 0.3e-9, 4.1e-9, 0.3e-9),
+    "rle":  (0.8e-9, 0.2e-9, 3.9e-9, 0.2e-9),
+    "len":  (2.0e-9, 0.2e-9, 3.6e-9, 0.25e-9),
+    "rwl":  (1.0e-9, 0.3e-9, 4.1e-9, 0.3e-9),
 }
 
 
