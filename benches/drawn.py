@@ -26,7 +26,6 @@ from rawfile import RawError, read_plot  # noqa: E402
 from report import emit  # noqa: E402
 from waves import MeasureError  # noqa: E402
 
-DRAWN = (15, 15)                  # column and row of the core's far cell
 PORTS = ["WL", "RWL", "WS", "WSDN", "WBL", "RBL", "VDDA", "VSS"]
 
 
@@ -44,7 +43,7 @@ def signoff_file(name):
 def drawn_cell(blocks):
     if "krill_core" not in blocks:
         raise DrawnError("the netlist has no krill_core, so the drawn cell is unknown")
-    devices, capacitors = spice.drawn_cell(blocks["krill_core"], spice.flat(blocks, "krill_bitcell"), *DRAWN)
+    devices, capacitors = spice.drawn_cell(blocks["krill_core"], spice.flat(blocks, "krill_bitcell"), *spice.FAR_CELL)
     return spice.plain("krill_bitcell_drawn", PORTS, devices, capacitors)
 
 

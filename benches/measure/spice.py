@@ -7,6 +7,11 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 
+# Column and row of the core's far cell, whose extraction the benches take as
+# the drawn cell: farthest from the row decoder and from the column gates
+FAR_CELL = (15, 15)
+
+
 class NetlistError(Exception):
     pass
 
@@ -27,6 +32,7 @@ class Device:
     bulk: str
     model: str
     params: dict = field(default_factory=dict)
+    owner: str = ""             # the instance it was flattened from, if any
 
     @property
     def pmos(self):
@@ -133,16 +139,8 @@ def flat(subcircuits, name):
             nets = []
             for net in (inner.drain, inner.gate, inner.source, inner.bulk):
                 nets.append(connection.get(net.lower(), f"{words[0].lower()}_{net}"))
-            devices.append(Device(inner.name, *nets, inner.model, dict(inner.params)))
+            devices.append(Device(inner.name, *nets, inner.model, dict(inner.params), words[0].lower()))
     return devices
-
-
-def half(devices, name):
-    """The devices of one half instance of the cell (XL or XR)."""
-    return [item for item in devices if item.name in HALVES[name]]
-
-
-HALVES = {"xl": ("XMPL", "XMNL", "XMNF"), "xr": ("XMPR", "XMNR")}
 
 
 # ===========================================================================
@@ -157,15 +155,14 @@ def drawn_cell(core, schematic, column, row):
     farads), with the cell's nets named as the ports of krill_bitcell.
     """
     prefix = f"xc{column}_xr{row}_"
-    lines = {f"WL{row}": "WL", f"RWL{row}": "RWL", f"ws{column}": "WS", f"wsdn{column}": "WSDN",
-             f"WBL{column}": "WBL", f"RBL{column}": "RBL", "VDDA": "VDDA", "VSS": "VSS"}
-    lines = {key.lower(): value for key, value in lines.items()}
+    ports = {f"wl{row}": "WL", f"rwl{row}": "RWL", f"ws{column}": "WS", f"wsdn{column}": "WSDN",
+             f"wbl{column}": "WBL", f"rbl{column}": "RBL", "vdda": "VDDA", "vss": "VSS"}
 
     def local(net):
         lower = net.lower()
         if lower.startswith(prefix):
             return lower[len(prefix):]
-        return lines.get(lower)
+        return ports.get(lower)
 
     extracted = []
     capacitors = []
@@ -173,28 +170,35 @@ def drawn_cell(core, schematic, column, row):
         found = device(line)
         if found:
             nets = [local(net) for net in (found.drain, found.gate, found.source)]
-            if any(net and net not in lines.values() for net in nets):
+            if any(net and net not in ports.values() for net in nets):
                 extracted.append((found, nets))
             continue
         words = line.split()
         if words[0].upper().startswith("C") and len(words) >= 4:
             first, second = local(words[1]), local(words[2])
-            inner = [net for net in (first, second) if net and net not in lines.values()]
+            inner = [net for net in (first, second) if net and net not in ports.values()]
             if inner:
                 other = second if first in inner else first
                 capacitors.append((inner[0], other or "VSS", float(words[3])))
 
+    # parallel fingers share a key, and are paired in order
+    def key(model, drain, gate, source):
+        return model.lower(), (gate or "").lower(), tuple(sorted(((drain or "").lower(), (source or "").lower())))
+
+    pool = {}
+    for found, nets in extracted:
+        pool.setdefault(key(found.model, *nets), []).append(found)
     matched = []
     for item in schematic:
-        key = (item.model.lower(), item.gate.lower(), sorted((item.drain.lower(), item.source.lower())))
-        hits = [found for found, nets in extracted
-                if (found.model.lower(), (nets[1] or "").lower(), sorted([(nets[0] or "").lower(), (nets[2] or "").lower()])) == key]
-        if len(hits) != 1:
-            raise NetlistError(f"{len(hits)} extracted devices of cell {prefix[:-1]} match {item.name}")
-        geometry = {key: hits[0].params[key] for key in ("w", "l", "ad", "as", "pd", "ps") if key in hits[0].params}
-        matched.append(Device(item.name, item.drain, item.gate, item.source, item.bulk, item.model, geometry))
-    if len(extracted) != len(schematic):
-        raise NetlistError(f"cell {prefix[:-1]} has {len(extracted)} extracted devices against {len(schematic)}")
+        hits = pool.get(key(item.model, item.drain, item.gate, item.source))
+        if not hits:
+            raise NetlistError(f"no extracted device of cell {prefix[:-1]} matches {item.name}")
+        found = hits.pop(0)
+        geometry = {name: found.params[name] for name in ("w", "l", "ad", "as", "pd", "ps") if name in found.params}
+        matched.append(Device(item.name, item.drain, item.gate, item.source, item.bulk, item.model, geometry,
+                              item.owner))
+    if any(pool.values()):
+        raise NetlistError(f"cell {prefix[:-1]} has extracted devices that no schematic device matches")
     return matched, capacitors
 
 
@@ -206,12 +210,10 @@ def offset_name(item, prefix="d"):
     return prefix + re.sub(r"^x", "", item.name.lower())
 
 
-def moved(name, ports, devices, capacitors=(), keep=(), prefix="d"):
+def moved(name, ports, devices, capacitors=(), prefix="d"):
     """A subcircuit whose every device has a source in series with its gate.
 
     Each source's value is a parameter, zero unless the instance sets it.
-    Capacitors to nets that are not ports, other than the cell's own inner
-    nets, are grounded.
     """
     names = [offset_name(item, prefix) for item in devices]
     lines = [f".subckt {name} {' '.join(ports)} " + " ".join(f"{param}=0" for param in names)]
@@ -219,26 +221,29 @@ def moved(name, ports, devices, capacitors=(), keep=(), prefix="d"):
         gate = f"g_{param}"
         lines.append(f"v{param} {gate} {item.gate} dc {{{param}}}")
         lines.append(item.line(gate=gate))
-    inner = {item_net for item in devices for item_net in (item.drain, item.gate, item.source)}
-    for index, (node, other, farads) in enumerate(capacitors):
-        if other not in ports and other not in inner and other not in keep:
-            other = ports[-1]
-        lines.append(f"c{index} {node} {other} {farads:.5g}")
+    lines += capacitor_lines(ports, devices, capacitors)
     lines.append(f".ends {name}")
     return lines
 
 
 def plain(name, ports, devices, capacitors):
-    """A subcircuit of the devices as they are, with their capacitors;
-    capacitors to nets that are neither ports nor inner nets are grounded."""
+    """A subcircuit of the devices as they are, with their capacitors."""
     lines = [f".subckt {name} {' '.join(ports)}"]
     lines += [item.line() for item in devices]
+    lines += capacitor_lines(ports, devices, capacitors)
+    lines.append(f".ends {name}")
+    return lines
+
+
+def capacitor_lines(ports, devices, capacitors):
+    """Capacitors to nets that are neither ports nor the devices' own nets go
+    to the last port, ground."""
     inner = {net for item in devices for net in (item.drain, item.gate, item.source)}
+    lines = []
     for index, (node, other, farads) in enumerate(capacitors):
         if other not in ports and other not in inner:
             other = ports[-1]
         lines.append(f"c{index} {node} {other} {farads:.5g}")
-    lines.append(f".ends {name}")
     return lines
 
 
@@ -246,7 +251,7 @@ def lumped(name, ports, devices, count):
     """count cells as one, each access device count times as wide, their
     stored node tied to the port QR. The cross-coupled pair is left out, so
     the rows a deck does not use add no latch to its operating point."""
-    access = [item for item in devices if item.name not in HALVES["xl"] + HALVES["xr"]]
+    access = [item for item in devices if not item.owner]
     lines = [f".subckt {name} {' '.join(ports)} QR"]
     lines += [item.line(scale=count, nets={"q": "QR"}) for item in access]
     lines.append(f".ends {name}")
