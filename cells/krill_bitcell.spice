@@ -6,7 +6,7 @@
 * Left half: q from qb, footed pull-down
 * ===========================================================================
 .subckt krill_bitcell_left QB Q WSDN VDDA VSS
-XMPL  Q    QB    VDDA  VDDA  sky130_fd_pr__pfet_01v8_hvt  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ hvt, min: loses to MNA and MNB on a write of 0
+XMPL  Q    QB    VDDA  VDDA  sky130_fd_pr__pfet_01v8_hvt  w=0.64  l=0.15  ad=0.186  as=0.186  pd=1.86  ps=1.86  $ hvt: pulls q up the last half of a write of 1, still loses to MNA and MNB on a write of 0
 XMNL  Q    QB    f     VSS   sky130_fd_pr__nfet_01v8      w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58  ps=3.58  $ wide: sinks the charge of the wider n on a WL half-select
 XMNF  f    WSDN  VSS   VSS   sky130_fd_pr__nfet_01v8      w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58  ps=3.58  $ footer, as MNL so the stack keeps its strength
 .ends krill_bitcell_left
@@ -16,7 +16,7 @@ XMNF  f    WSDN  VSS   VSS   sky130_fd_pr__nfet_01v8      w=1.5   l=0.15  ad=0.4
 * ===========================================================================
 .subckt krill_bitcell_right Q QB VDDA VSS
 XMPR  QB   Q     VDDA  VDDA  sky130_fd_pr__pfet_01v8_hvt  w=0.42  l=0.25  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ hvt, l=0.25: weak, and this bin models cleanly at ss
-XMNR  QB   Q     VSS   VSS   sky130_fd_pr__nfet_01v8_lvt  w=1.68  l=0.18  ad=0.487  as=0.487  pd=3.94  ps=3.94  $ lvt, wide: trip point under the degraded 1 on q at 6 sigma, l=0.18 cuts its leakage sevenfold
+XMNR  QB   Q     VSS   VSS   sky130_fd_pr__nfet_01v8_lvt  w=2.0   l=0.25  ad=0.58   as=0.58   pd=4.58  ps=4.58  $ lvt, wide: trips under the degraded 1 on q; l=0.25 leaks a third of 1.68/0.18 with a fifth less spread
 .ends krill_bitcell_right
 
 * ===========================================================================
