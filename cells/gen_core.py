@@ -11,8 +11,8 @@ COLUMNS = 16
 # Cell pitch as drawn by layout/krill_core.py, and wire of minimum-width metal.
 # The drawn core carries its own extracted wiring, so these estimates serve only
 # the slice benches, which type out their columns from wired_column().
-CELL_HEIGHT_UM = 2.99
-CELL_WIDTH_UM = 4.47
+CELL_HEIGHT_UM = 2.67
+CELL_WIDTH_UM = 4.45
 WIRE_FF_PER_UM = 0.2
 WIRE_OHM_PER_UM = 0.125 / 0.14
 

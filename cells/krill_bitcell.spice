@@ -16,7 +16,8 @@ XMNF  f    WSDN  VSS   VSS   sky130_fd_pr__nfet_01v8      w=1.5   l=0.15  ad=0.4
 * ===========================================================================
 .subckt krill_bitcell_right Q QB VDDA VSS
 XMPR  QB   Q     VDDA  VDDA  sky130_fd_pr__pfet_01v8_hvt  w=0.42  l=0.25  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ hvt, l=0.25: weak, and this bin models cleanly at ss
-XMNR  QB   Q     VSS   VSS   sky130_fd_pr__nfet_01v8_lvt  w=2.0   l=0.25  ad=0.58   as=0.58   pd=4.58  ps=4.58  $ lvt, wide: trips under the degraded 1 on q; l=0.25 leaks a third of 1.68/0.18 with a fifth less spread
+XMNR0 QB   Q     VSS   VSS   sky130_fd_pr__nfet_01v8_lvt  w=1.0   l=0.25  ad=0.14   as=0.29   pd=0.28  ps=2.58  $ lvt, 2.0 in two fingers on one qb drain: trips under the degraded 1 on q; l=0.25 leaks a third of 1.68/0.18 with a fifth less spread
+XMNR1 QB   Q     VSS   VSS   sky130_fd_pr__nfet_01v8_lvt  w=1.0   l=0.25  ad=0.14   as=0.29   pd=0.28  ps=2.58
 .ends krill_bitcell_right
 
 * ===========================================================================

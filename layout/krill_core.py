@@ -50,12 +50,14 @@ LABEL = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
 # Pitches (um)
 # ===========================================================================
 
-CELL_W   = 4.47    # bit cell, along the row
-CELL_H   = 2.99    # bit cell, along the column
+CELL_W   = 4.45    # bit cell, along the row
+CELL_H   = 2.67    # bit cell, along the column
 STRAP_W  = 1.00    # well and supply strap between column groups
 GATE_H   = 4.86    # write select gate, VDD rail to VSS rail
 EDGE     = 0.38    # n-well of the gates below their VDD rail
-NWELL_Y  = 2.26    # n-well edge over MNR and in the straps
+NWELL_Y  = 1.615   # n-well edge over the 1.0 um devices and in the straps
+NOTCH_Y  = 2.08    # n-well edge over the left stack
+NOTCH_X  = (1.93, 3.68)   # the same, its extent along the row
 
 # Row lines on met3, relative to the VSS side of a cell
 RWL_Y = (0.45, 0.78)
@@ -63,9 +65,9 @@ WL_Y  = (1.35, 1.68)
 
 # Column lines on met2, relative to the cell's left edge
 RBL_X  = (0.05, 0.31)
-WSDN_X = (1.305, 1.565)
-WS_X   = (2.945, 3.205)
-WBL_X  = (3.415, 3.675)
+WSDN_X = (2.405, 2.665)
+WBL_X  = (3.245, 3.505)
+WS_X   = (3.905, 4.165)
 
 # Gate inputs on met2 and the WSG line on met3
 M_X   = (0.45, 0.71)
@@ -131,98 +133,111 @@ def bitcell(library):
     w, h = CELL_W, CELL_H
 
     # wells and implants
-    # The n-well comes down to the pull-ups only and stays higher elsewhere,
-    # clear of MNR, the tallest n diffusion.
-    d.boxes("nwell", (0, NWELL_Y, w, h), (0.265, 2.155, 2.56, NWELL_Y))
-    d.box("nsdm", 0, 0, w, 2.21)
-    d.box("psdm", 0.32, 2.21, 2.505, h)
-    d.box("hvtp", 0.265, 2.155, 2.17, h)
-    d.boxes("lvtn", (2.34, 0, 4.25, 1.42), (3.71, 1.42, 4.25, 2.10))
+    # The n-well comes down to the pull-ups over the 1.0 um devices and stays
+    # higher over the left stack, the one 1.5 um n diffusion.
+    d.boxes("nwell", (0, NWELL_Y, NOTCH_X[0], h), (NOTCH_X[0], NOTCH_Y, NOTCH_X[1], h),
+            (NOTCH_X[1], NWELL_Y, w, h))
+    d.boxes("nsdm", (0, 0, w, 1.67), (1.515, 1.67, w, h))
+    d.box("psdm", 0, 1.67, 1.515, h)
+    d.box("hvtp", 0, NWELL_Y, 1.39, h)
+    d.boxes("lvtn", (1.145, 0, 2.285, 1.42), (3.36, 0, 4.23, 1.42))
 
-    # diffusion: read stack, left stack, write stack, MNR, pull-ups
+    # n diffusion: read stack, MNR, left stack, write stack in one chain;
+    # MNR is folded around its qb drain and shares VSS with MNG and MNF
     d.boxes("diff",
-            (0.135, 0.24, 1.17, 0.66),
-            (1.17, 0.24, 2.26, 1.74),
-            (2.26, 0.24, 3.355, 1.24),
-            (3.625, 0.24, 4.335, 1.92),
-            (0.445, 2.335, 2.38, 2.755))
+            (0.135, 0.24, 1.16, 0.66),
+            (1.00, 0.24, 2.355, 1.24),
+            (2.27, 0.24, 3.28, 1.74),
+            (3.28, 0.24, 4.315, 1.24))
+    # p diffusion: MPL, 0.64 um, and MPR, 0.42 um, on a shared VDDA source.
+    # It lies over the read stack, where the hvt gates keep the 0.74 um that
+    # Magic asks of them from the lvt MNR, and clear of the left stack.
+    d.boxes("diff", (0.135, 1.795, 0.80, 2.435), (0.80, 2.015, 1.39, 2.435))
 
-    # gates: MNW, MNG and MPR, MNF, MNL and MPL, MNA, MNB, MNR
+    # gates: MNW, MPL, MNG, MPR and both MNR fingers tied by a poly bridge,
+    # MNF, MNL, MNA, MNB
     d.boxes("poly",
             (0.40, 0.11, 0.55, 0.77),
-            (0.76, 0.11, 0.91, 2.215),
-            (0.71, 2.205, 0.96, 2.885),
-            (1.42, 0.11, 1.57, 1.85),
-            (1.84, 0.11, 1.99, 2.885),
-            (2.52, 0.11, 2.67, 1.35),
-            (2.94, 0.11, 3.09, 1.35),
-            (3.89, 0.11, 4.07, 2.03))
-    d.poly_contact(0.33, 0.85, (0.28, 0.77, 0.55, 1.10))
-    d.poly_contact(0.81, 0.85, (0.76, 0.77, 1.03, 1.10))
-    d.poly_contact(1.35, 1.93, (1.30, 1.85, 1.57, 2.18))
-    d.poly_contact(1.83, 1.93, (1.78, 1.85, 2.05, 2.18))
-    d.poly_contact(2.51, 1.43, (2.46, 1.35, 2.73, 1.68))
-    d.poly_contact(2.99, 1.43, (2.94, 1.35, 3.21, 1.68))
-    d.poly_contact(3.895, 2.11, (3.845, 2.03, 4.115, 2.36))
+            (0.40, 1.64, 0.55, 2.565),
+            (0.76, 0.11, 0.91, 1.465),
+            (0.76, 1.315, 2.105, 1.465),
+            (0.875, 1.315, 1.125, 2.565),
+            (1.325, 0.11, 1.575, 1.465),
+            (1.855, 0.11, 2.105, 1.80),
+            (2.52, 0.11, 2.67, 1.85),
+            (2.88, 0.11, 3.03, 1.85),
+            (3.54, 0.11, 3.69, 1.35),
+            (3.90, 0.11, 4.05, 1.35))
+    d.poly_contact(0.33, 0.85, (0.28, 0.77, 0.55, 1.10))          # RWL
+    d.poly_contact(0.33, 1.39, (0.28, 1.31, 0.55, 1.64))          # qb, MPL
+    d.poly_contact(1.905, 1.88, (1.855, 1.80, 2.125, 2.13))       # q
+    d.poly_contact(2.45, 1.93, (2.40, 1.85, 2.67, 2.18))          # WSDN
+    d.poly_contact(2.93, 1.93, (2.88, 1.85, 3.15, 2.18))          # qb, MNL
+    d.poly_contact(3.47, 1.43, (3.42, 1.35, 3.69, 1.68))          # WL
+    d.poly_contact(3.95, 1.43, (3.90, 1.35, 4.17, 1.68))          # WS
 
-    # diffusion contacts: RBL, VSS, q, then qb, VDDA, q above
-    for x, y in ((0.175, 0.365), (0.965, 0.365), (2.17, 0.365),
-                 (0.485, 2.46), (1.315, 2.46), (2.17, 2.46)):
+    # The npc of MNL's and MNA's contacts meets only at a corner, which the
+    # closing does not fill, so it is joined here clear of the diffusion.
+    d.boxes("npc", (3.20, 1.83, 3.74, 2.20), (3.37, 1.70, 3.74, 1.83))
+
+    # n diffusion contacts: RBL, VSS, qb, VSS, q, WBL
+    for x, y in ((0.175, 0.365), (0.965, 0.365), (1.10, 0.705), (1.63, 0.365), (1.63, 0.705),
+                 (2.16, 0.365), (2.16, 0.705), (3.085, 0.365), (3.085, 0.705),
+                 (4.105, 0.365), (4.105, 0.705)):
         d.box("licon", x, y, x + 0.17, y + 0.17)
 
-    # WBL, VSS and qb stacked along MNB and MNR
-    # MNR's drain has contacts on its upper half only, away from the WBL pad,
-    # because two more of them load qb and slowed the write at ss_cold by 0.1 ns.
-    for x, places in ((3.145, (0, 1)), (4.125, (0, 1, 2, 3)), (3.665, (2, 3))):
-        for place in places:
-            y = 0.365 + 0.34 * place
-            d.box("licon", x, y, x + 0.17, y + 0.17)
+    # p diffusion contacts: q, qb
+    for x, y in ((0.175, 1.855), (0.175, 2.195), (1.18, 2.14)):
+        d.box("licon", x, y, x + 0.17, y + 0.17)
+    d.box("licon", 0.605, 2.205, 0.775, 2.375)                    # VDDA
 
     # local interconnect
     d.boxes("li",
             (0.155, 0.285, 0.365, 0.615),            # RBL
-            (0.965, -0.085, 1.135, 0.535),           # VSS
-            (0.885, 0.365, 1.215, 0.535),
-            (4.125, -0.085, 4.295, 1.635),           # VSS
-            (1.235, 2.46, 1.565, h + 0.085),         # VDDA
-            (0.24, 0.85, 0.59, 1.02),                # RWL gate
-            (1.31, 1.85, 1.52, 2.18),                # WSDN gate
-            (2.51, 1.35, 2.70, 1.68),                # WL gate
-            (2.97, 1.35, 3.16, 1.68),                # WS gate
-            (3.125, 0.285, 3.335, 0.955),            # WBL
-            (2.17, 0.285, 2.34, 2.71),               # q, drains
-            (0.81, 0.77, 0.98, 1.10),                # q, MNG and MPR gate
-            (0.81, 0.85, 2.34, 1.02),
-            (2.17, 2.11, 4.145, 2.28),               # q, MNR gate
-            (0.485, 1.51, 0.655, 2.71),              # qb, MPR drain
-            (0.485, 1.51, 2.00, 1.68),
-            (1.83, 1.51, 2.00, 2.18),                # qb, MNL and MPL gate
-            (3.645, 0.965, 3.855, 1.635))            # qb, MNR drain
+            (0.965, -0.085, 1.27, 0.615),            # VSS
+            (1.10, 0.535, 1.27, 0.955),
+            (2.16, -0.085, 2.33, 0.955),
+            (0.605, 2.125, 0.775, h + 0.085),        # VDDA
+            (0.25, 0.85, 0.58, 1.02),                # RWL gate
+            (2.45, 1.85, 2.62, 2.18),                # WSDN gate
+            (3.47, 1.35, 3.64, 1.68),                # WL gate
+            (3.95, 1.35, 4.12, 1.68),                # WS gate
+            (4.105, 0.285, 4.275, 0.955),            # WBL
+            (3.085, 0.285, 3.255, 1.02),             # q, MNL and MNA drains
+            (0.175, 1.775, 0.345, 2.445),            # q, MPL drain
+            (1.825, 1.88, 2.155, 2.05),              # q, gates
+            (1.63, 0.285, 1.80, 1.56),               # qb, MNR drain
+            (0.25, 1.39, 1.80, 1.56),                # qb, MPL gate
+            (1.18, 1.39, 1.35, 2.52),                # qb, MPR drain
+            (1.18, 2.35, 3.10, 2.52),
+            (2.93, 1.85, 3.10, 2.52))                # qb, MNL gate
 
     # li to met1
-    for x, y in ((0.175, 0.365), (0.965, -0.085), (4.125, -0.085), (1.315, h - 0.085), (0.33, 0.85),
-                 (1.35, 1.93), (2.51, 1.43), (2.99, 1.43), (3.145, 0.365), (1.83, 1.93), (3.665, 1.385)):
+    for x, y in ((0.175, 0.365), (0.965, -0.085), (2.16, -0.085), (0.605, h - 0.085), (0.33, 0.85),
+                 (2.45, 1.93), (3.47, 1.43), (3.95, 1.43), (4.105, 0.365),
+                 (0.175, 1.94), (1.905, 1.88), (3.085, 0.85)):
         d.box("mcon", x, y, x + 0.17, y + 0.17)
 
-    # met1: rails, landing pads and the qb strap to MNR
+    # met1: rails, landing pads and q from the pull-up to the drains
     rails(d, w, h)
     d.boxes("met1",
             (0.05, 0.29, 0.375, 0.61),               # RBL
             (0.27, 0.80, 0.795, 1.07),               # RWL
-            (1.29, 1.855, 1.58, 2.175),              # WSDN
-            (2.45, 1.355, 2.74, 1.675),              # WL
-            (2.93, 1.355, 3.22, 1.675),              # WS
-            (3.115, 0.29, 3.705, 0.61),              # WBL
-            (1.77, 1.90, 3.895, 2.13),               # qb
-            (3.605, 1.355, 3.895, 2.13))
+            (2.405, 1.845, 2.665, 2.185),            # WSDN
+            (2.835, 1.355, 3.70, 1.675),             # WL
+            (3.89, 1.355, 4.18, 1.675),              # WS
+            (3.245, 0.29, 4.305, 0.61),              # WBL
+            (0.115, 1.91, 2.105, 2.14),              # q
+            (1.875, 0.82, 2.105, 2.14),
+            (1.875, 0.82, 3.315, 1.05))
 
     # met1 to met2 to met3
-    for x, y in ((0.105, 0.375), (0.56, 0.86), (1.36, 1.94), (2.52, 1.44), (3.00, 1.44), (3.47, 0.375)):
+    for x, y in ((0.105, 0.375), (0.56, 0.86), (2.46, 1.94), (2.89, 1.44), (3.96, 1.44), (3.30, 0.375)):
         d.box("via", x, y, x + 0.15, y + 0.15)
     d.boxes("met2", (RBL_X[0], 0, RBL_X[1], h), (WSDN_X[0], 0, WSDN_X[1], h),
             (WS_X[0], 0, WS_X[1], h), (WBL_X[0], 0, WBL_X[1], h),
-            (0.475, 0.43, 0.795, 1.065), (2.455, 1.33, 2.735, 1.70))
-    d.boxes("via2", (0.54, 0.515, 0.74, 0.715), (2.495, 1.415, 2.695, 1.615))
+            (0.475, 0.43, 0.795, 1.065), (2.815, 1.33, 3.095, 1.70))
+    d.boxes("via2", (0.54, 0.515, 0.74, 0.715), (2.855, 1.415, 3.055, 1.615))
     d.boxes("met3", (0, RWL_Y[0], w, RWL_Y[1]), (0, WL_Y[0], w, WL_Y[1]))
     return d.finish()
 
@@ -309,7 +324,6 @@ def wsgate(library):
             (1.465, 4.205, 1.635, h + 0.085),        # VSS
             (3.015, 4.205, 3.185, h + 0.085),
             (3.875, 4.205, 4.045, h + 0.085),
-            (3.875, h - 0.085, 4.295, h + 0.085),
             (1.94, 0.82, 2.11, 2.0),                 # wsb
             (1.94, 1.83, 2.665, 2.0),
             (2.495, 1.83, 2.665, 4.535),
@@ -320,21 +334,21 @@ def wsgate(library):
             (0.31, 2.755, 2.325, 2.925),             # WSG
             (2.155, 2.675, 2.325, 3.005))
 
-    # li to met1; the VSS contact beside the array's shares its mcon
+    # li to met1
     for x, y in ((1.035, 1.13), (0.175, 4.285), (0.605, -0.085), (1.465, -0.085), (3.015, -0.085),
-                 (3.875, -0.085), (1.465, h - 0.085), (3.015, h - 0.085), (4.125, h - 0.085),
+                 (3.875, -0.085), (1.465, h - 0.085), (3.015, h - 0.085), (3.875, h - 0.085),
                  (3.445, 3.50), (1.25, 1.655), (0.475, 2.205), (0.915, 2.755)):
         d.box("mcon", x, y, x + 0.17, y + 0.17)
 
     rails(d, w, h)
     d.boxes("met1",
-            (0.975, 1.055, 1.595, 1.375),            # WSDN, pull-ups
-            (0.115, 4.21, 1.595, 4.53),              # WSDN, stack
-            (2.915, 3.455, 3.675, 3.715),            # WS
+            (0.975, 1.055, 2.665, 1.375),            # WSDN, pull-ups
+            (0.115, 4.21, 2.665, 4.53),              # WSDN, stack
+            (3.385, 3.455, 4.195, 3.715),            # WS
             (1.19, 1.605, 2.12, 1.875),              # D
             (0.415, 2.16, 0.745, 2.42),              # M
             (0.84, 2.71, 1.16, 2.97))                # WSG
-    for x, y in ((1.36, 1.14), (1.36, 4.295), (3.00, 3.51), (1.855, 1.665), (0.505, 2.215), (0.925, 2.765)):
+    for x, y in ((2.46, 1.14), (2.46, 4.295), (3.96, 3.51), (1.855, 1.665), (0.505, 2.215), (0.925, 2.765)):
         d.box("via", x, y, x + 0.15, y + 0.15)
 
     # met2: column lines from the array, gate inputs from the edge below

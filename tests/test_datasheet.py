@@ -36,7 +36,7 @@ def small_core(path):
     """A stand-in layout with one diffusion box, written for the test."""
     library = gdstk.Library("krill", unit=1e-6, precision=1e-9)
     cell = library.new_cell("krill_core")
-    cell.add(gdstk.rectangle((0, 0), (4.47, 2.99), *make_datasheet.krill_core.LAYER["diff"]))
+    cell.add(gdstk.rectangle((0, 0), (4.45, 2.67), *make_datasheet.krill_core.LAYER["diff"]))
     library.write_gds(path)
     return path
 

@@ -52,7 +52,7 @@ def test_unclosed_subcircuit_fails():
 
 def test_flat_cell_names_inner_nets_as_magic():
     devices = {item.name: item for item in schematic()}
-    assert set(devices) == {"XMPL", "XMNL", "XMNF", "XMPR", "XMNR", "XMNA", "XMNB", "XMNG", "XMNW"}
+    assert set(devices) == {"XMPL", "XMNL", "XMNF", "XMPR", "XMNR0", "XMNR1", "XMNA", "XMNB", "XMNG", "XMNW"}
     assert (devices["XMNL"].drain, devices["XMNL"].gate, devices["XMNL"].source) == ("q", "qb", "xl_f")
     assert devices["XMNF"].gate == "WSDN"
     assert (devices["XMPR"].drain, devices["XMPR"].gate) == ("qb", "q")
@@ -72,7 +72,14 @@ def test_drawn_cell_sorts_its_capacitors():
                                          ("q", "VSS", 6.1e-17)])
 
 
-@pytest.mark.parametrize("drop", ["XMNA", "XMNR"])
+def test_drawn_cell_pairs_the_fingers_of_mnr():
+    devices, _ = spice.drawn_cell(core(), schematic(), 15, 15)
+    fingers = [item for item in devices if item.name.startswith("XMNR")]
+    assert [item.name for item in fingers] == ["XMNR0", "XMNR1"]
+    assert all((item.drain, item.gate, item.source) == ("qb", "q", "VSS") for item in fingers)
+
+
+@pytest.mark.parametrize("drop", ["XMNA", "XMNR1"])
 def test_drawn_cell_missing_a_device_fails(drop):
     with pytest.raises(spice.NetlistError):
         spice.drawn_cell(core(drop=drop), schematic(), 15, 15)

@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import re
+from collections import Counter, defaultdict
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -142,12 +143,17 @@ def half(devices, name):
     return [item for item in devices if item.name in HALVES[name]]
 
 
-HALVES = {"xl": ("XMPL", "XMNL", "XMNF"), "xr": ("XMPR", "XMNR")}
+HALVES = {"xl": ("XMPL", "XMNL", "XMNF"), "xr": ("XMPR", "XMNR0", "XMNR1")}
 
 
 # ===========================================================================
 # The drawn cell
 # ===========================================================================
+def terminal_key(model, gate, drain, source):
+    """A device's kind and nets, with drain and source in either order."""
+    return model.lower(), gate.lower(), tuple(sorted((drain.lower(), source.lower())))
+
+
 def drawn_cell(core, schematic, column, row):
     """The cell (row, column) of the extracted core: the schematic's devices
     matched to the extracted ones by their nets, with the extracted geometry,
@@ -184,14 +190,22 @@ def drawn_cell(core, schematic, column, row):
                 other = second if first in inner else first
                 capacitors.append((inner[0], other or "VSS", float(words[3])))
 
+    # Fingers of one device share their nets, so equal keys pair in order.
+    by_key = defaultdict(list)
+    for found, nets in extracted:
+        by_key[terminal_key(found.model, nets[1] or "", nets[0] or "", nets[2] or "")].append(found)
+    wanted = Counter(terminal_key(item.model, item.gate, item.drain, item.source) for item in schematic)
+    taken = Counter()
     matched = []
     for item in schematic:
-        key = (item.model.lower(), item.gate.lower(), sorted((item.drain.lower(), item.source.lower())))
-        hits = [found for found, nets in extracted
-                if (found.model.lower(), (nets[1] or "").lower(), sorted([(nets[0] or "").lower(), (nets[2] or "").lower()])) == key]
-        if len(hits) != 1:
-            raise NetlistError(f"{len(hits)} extracted devices of cell {prefix[:-1]} match {item.name}")
-        geometry = {key: hits[0].params[key] for key in ("w", "l", "ad", "as", "pd", "ps") if key in hits[0].params}
+        key = terminal_key(item.model, item.gate, item.drain, item.source)
+        hits = by_key[key]
+        if len(hits) != wanted[key]:
+            raise NetlistError(f"{len(hits)} extracted devices of cell {prefix[:-1]} match {item.name}, "
+                               f"against {wanted[key]} in the schematic")
+        hit = hits[taken[key]]
+        taken[key] += 1
+        geometry = {name: hit.params[name] for name in ("w", "l", "ad", "as", "pd", "ps") if name in hit.params}
         matched.append(Device(item.name, item.drain, item.gate, item.source, item.bulk, item.model, geometry))
     if len(extracted) != len(schematic):
         raise NetlistError(f"cell {prefix[:-1]} has {len(extracted)} extracted devices against {len(schematic)}")
