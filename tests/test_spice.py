@@ -66,6 +66,14 @@ def test_drawn_cell_takes_the_extracted_geometry():
     assert mna.params["ad"] == "0.111" and mna.params["as"] == "0.222"
 
 
+def test_drawn_cell_keeps_each_junction_with_its_net():
+    devices, _ = spice.drawn_cell(core(), schematic(), 15, 15)
+    mnb = next(item for item in devices if item.name == "XMNB")
+    assert (mnb.drain, mnb.source) == ("n", "WBL")
+    assert mnb.params["ad"] == "0.222" and mnb.params["as"] == "0.111"
+    assert mnb.params["pd"] == "2.34" and mnb.params["ps"] == "1.23"
+
+
 def test_drawn_cell_sorts_its_capacitors():
     _, capacitors = spice.drawn_cell(core(), schematic(), 15, 15)
     assert sorted(capacitors) == sorted([("q", "VSS", 6.5e-16), ("q", "qb", 2.9e-16), ("q", "WL", 8.7e-17),

@@ -193,7 +193,7 @@ def drawn_cell(core, schematic, column, row):
     # Fingers of one device share their nets, so equal keys pair in order.
     by_key = defaultdict(list)
     for found, nets in extracted:
-        by_key[terminal_key(found.model, nets[1] or "", nets[0] or "", nets[2] or "")].append(found)
+        by_key[terminal_key(found.model, nets[1] or "", nets[0] or "", nets[2] or "")].append((found, nets))
     wanted = Counter(terminal_key(item.model, item.gate, item.drain, item.source) for item in schematic)
     taken = Counter()
     matched = []
@@ -203,9 +203,16 @@ def drawn_cell(core, schematic, column, row):
         if len(hits) != wanted[key]:
             raise NetlistError(f"{len(hits)} extracted devices of cell {prefix[:-1]} match {item.name}, "
                                f"against {wanted[key]} in the schematic")
-        hit = hits[taken[key]]
+        hit, nets = hits[taken[key]]
         taken[key] += 1
         geometry = {name: hit.params[name] for name in ("w", "l", "ad", "as", "pd", "ps") if name in hit.params}
+
+        # Magic may list drain and source the other way round, and each
+        # junction must stay with its own net.
+        if (nets[0] or "").lower() != item.drain.lower():
+            for drain_key, source_key in (("ad", "as"), ("pd", "ps")):
+                if drain_key in geometry and source_key in geometry:
+                    geometry[drain_key], geometry[source_key] = geometry[source_key], geometry[drain_key]
         matched.append(Device(item.name, item.drain, item.gate, item.source, item.bulk, item.model, geometry))
     if len(extracted) != len(schematic):
         raise NetlistError(f"cell {prefix[:-1]} has {len(extracted)} extracted devices against {len(schematic)}")
