@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# spice.py  Cells of the sigma bench, taken from the signoff netlist
+# spice.py  Cells of the benches, taken from the signoff netlist
 # ---------------------------------------------------------------------------
 
 import re
@@ -146,6 +146,11 @@ def flat(subcircuits, name):
 # ===========================================================================
 # The drawn cell
 # ===========================================================================
+def terminal_key(model, gate, drain, source):
+    """A device's kind and nets, with drain and source in either order."""
+    return model.lower(), gate.lower(), tuple(sorted((drain.lower(), source.lower())))
+
+
 def drawn_cell(core, schematic, column, row):
     """The cell (row, column) of the extracted core: the schematic's devices
     matched to the extracted ones by their nets, with the extracted geometry,
@@ -181,20 +186,25 @@ def drawn_cell(core, schematic, column, row):
                 other = second if first in inner else first
                 capacitors.append((inner[0], other or "VSS", float(words[3])))
 
-    # parallel fingers share a key, and are paired in order
-    def key(model, drain, gate, source):
-        return model.lower(), (gate or "").lower(), tuple(sorted(((drain or "").lower(), (source or "").lower())))
-
+    # Fingers of one device share their nets, so equal keys pair in order.
     pool = {}
     for found, nets in extracted:
-        pool.setdefault(key(found.model, *nets), []).append(found)
+        drain, gate, source = (net or "" for net in nets)
+        pool.setdefault(terminal_key(found.model, gate, drain, source), []).append((found, nets))
     matched = []
     for item in schematic:
-        hits = pool.get(key(item.model, item.drain, item.gate, item.source))
+        hits = pool.get(terminal_key(item.model, item.gate, item.drain, item.source))
         if not hits:
             raise NetlistError(f"no extracted device of cell {prefix[:-1]} matches {item.name}")
-        found = hits.pop(0)
+        found, nets = hits.pop(0)
         geometry = {name: found.params[name] for name in ("w", "l", "ad", "as", "pd", "ps") if name in found.params}
+
+        # Magic may list drain and source the other way round, and each
+        # junction must stay with its own net.
+        if (nets[0] or "").lower() != item.drain.lower():
+            for drain_key, source_key in (("ad", "as"), ("pd", "ps")):
+                if drain_key in geometry and source_key in geometry:
+                    geometry[drain_key], geometry[source_key] = geometry[source_key], geometry[drain_key]
         matched.append(Device(item.name, item.drain, item.gate, item.source, item.bulk, item.model, geometry,
                               item.owner))
     if any(pool.values()):
