@@ -22,7 +22,8 @@ corner_sf := sf_cold
 corner_fs := fs_hot
 corner_name = $(or $(corner_$(CORNER)),$(CORNER))
 
-.PHONY: sim block test pytest signoff benches layout gds venv clean times model bist datasheet leakage
+.PHONY: sim block test pytest signoff benches layout gds venv clean times model bist datasheet leakage \
+        sigma sigma-check sigma-table
 
 # ---------------------------------------------------------------------------
 # Python environment
@@ -90,6 +91,20 @@ bist: venv
 	signoff sim signoff/krill.toml bist
 	signoff sim signoff/krill.toml flow
 
+# every failure of the cell in sigma at one corner, with the drawn cell
+sigma: venv $(LUMPED)
+	signoff sim signoff/krill.toml sigma_write sigma_read sigma_halfsel sigma_hold --corner $(corner_name)
+
+# the sigma bench's columns under 50 mismatch samples at ss_cold, whose spread
+# checks the one that the sensitivities predict; outside CI
+sigma-check: venv $(LUMPED)
+	signoff sim benches/sigma/check.toml sigma_samples --corner ss_cold -j $(JOBS)
+
+# threshold sigma of each device size from the kit, benches/sigma/device_sigma.csv;
+# outside CI, after a device of the cell or the sense stage changes size
+sigma-table: venv
+	$(VPYTHON) benches/sigma/device_sigma.py
+
 # the model's standby leakage over temperature and supply, recorded in
 # doc/leakage_sweep.csv; outside CI
 leakage: venv
@@ -126,14 +141,21 @@ signoff: venv $(LUMPED)
 	@echo "== pending (signoff/pending)"
 	@cat signoff/pending
 
-# wall and CPU time of each step of the last make test
+# wall and CPU time of each step of the last make test, and the CPU time that
+# the sigma bench printed at each of its corners
 times:
 	@test -n "$$(ls $(TIMES) 2>/dev/null)" || { echo "no times recorded in $(TIMES)"; exit 1; }
 	@awk '{ printf "time %-12s %7.1f min elapsed %7.1f CPU min\n", FILENAME, $$1 / 60, ($$2 + $$3) / 60; \
 	        wall += $$1; cpu += $$2 + $$3 } \
 	      END { printf "time whole        %7.1f min elapsed %7.1f CPU min\n", wall / 60, cpu / 60; \
-	            printf "time aim            30.0 min elapsed on 8 cores, 150.0 CPU min\n" }' \
+	            printf "time aim           100.0 min elapsed on 2 cores\n" }' \
 	  $$(ls -d $(TIMES)/*) | sed "s|$(TIMES)/||"
+	@logs=$$(ls build/signoff/krill/spec/sigma_*/*/command.log 2>/dev/null); \
+	 test -n "$$logs" || { echo "no sigma bench logs under build/signoff/krill"; exit 1; }; \
+	 awk '/^cpu_s = / { split(FILENAME, part, "/"); printf "time %-26s %5.1f CPU min\n", part[5] " " part[6], $$3 / 60; \
+	                    total += $$3; found++ } \
+	      END { if (!found) { print "the sigma bench printed no CPU time"; exit 1 } \
+	            printf "time sigma bench, whole       %5.1f CPU min\n", total / 60 }' $$logs
 
 clean:
 	rm -rf build $(VENV)
