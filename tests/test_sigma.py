@@ -152,9 +152,11 @@ def test_read_margin_of_a_wrong_read_fails(tmp_path):
 
 def halfsel_vectors(first, second, written=True):
     time = grid(27e-9)
-    rises = (1e-9, 17e-9)
-    bump = first * np.exp(-((time - 3e-9) / 0.3e-9) ** 2) + second * np.exp(-((time - 19e-9) / 0.3e-9) ** 2)
-    other = VDD - ramp(time, 3e-9, 0.3e-9, 0.0, VDD) if written else np.full_like(time, VDD)
+    rises = (2e-9, 18e-9)
+    # the presets settle in the first nanosecond, before either cycle is watched
+    bump = 0.1 * np.exp(-((time - 0.1e-9) / 0.1e-9) ** 2)
+    bump += first * np.exp(-((time - 4e-9) / 0.3e-9) ** 2) + second * np.exp(-((time - 20e-9) / 0.3e-9) ** 2)
+    other = VDD - ramp(time, 4e-9, 0.3e-9, 0.0, VDD) if written else np.full_like(time, VDD)
     return rises, {"time": time, "vdd": np.full_like(time, VDD), "xc0.q": bump, "xo0.q": other}
 
 

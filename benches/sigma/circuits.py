@@ -18,7 +18,9 @@ import gen_core  # noqa: E402
 SLOTS = gen_core.COLUMNS
 ROW = gen_core.ROWS - 1          # the far row, where the moved cells sit
 OTHER_ROW = ROW - 1              # written in the half-select deck
-CLOCK_RISE = 1e-9
+# The first edge comes once the release of the presets has settled
+CLOCK_RISE = 2e-9
+SETTLED = 1e-9
 PERIOD = 16e-9                   # least clock period
 EDGE = 100e-12
 STEP = "5p"

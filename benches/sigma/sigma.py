@@ -40,7 +40,7 @@ MOVE_LIMIT = 0.150
 FAIL = -1.0                       # margin of a case that never completes, in its own unit
 
 # Search along the worst direction, in sigma
-COARSE = (1.0, 2.0, 3.0, 4.5, 6.0, 8.0, 11.0, 15.0)
+COARSE = (1.5, 3.0, 4.5, 6.0, 8.0, 11.0, 15.0, 20.0)
 FINE = 8
 
 # The read stack of the cell, moved with the sense stage in a read. Every other
@@ -276,9 +276,11 @@ def halfsel_margin(plot, index, rises, stop):
     before, after = (value_at(plot.time, written, when) for when in (rises[0], rises[1]))
     if abs(after - before) < vdd / 2:
         raise MeasureError(f"the next row's cell of column {index} was not written")
+    # each cycle is watched from a nanosecond before its edge, which leaves out
+    # the settling of the presets at the start of the run
     moves = []
     for start, end in zip(rises, list(rises[1:]) + [stop]):
-        start -= circuits.PERIOD / 16
+        start -= circuits.SETTLED
         level = value_at(plot.time, q, start)
         inside = window(plot.time, start, end)
         moves.append(float(np.max(np.abs(q[inside] - level))))
@@ -494,7 +496,10 @@ def sigma_run(search, sets, kinds):
             figures[f"{name}_reached"] = int(failed)
             # the margin's spread per sigma of every moved device, to first order
             scale = MARGIN_SCALE.get(case, 1e3)
-            figures[f"{name}_spread"] = math.sqrt(sum(v * v for v in gradients[name].values())) * scale
+            spread = math.sqrt(sum(value * value for value in gradients[name].values()))
+            figures[f"{name}_spread"] = spread * scale
+            # the first-order distance, which ranks the corners of a case that the grid does not reach
+            figures[f"{name}_linear"] = nominal[name][metric] / spread
             worst = max(units[name], key=lambda device: abs(units[name][device]))
             print(f"# {name}: {distance:.2f} sigma, worst device {worst} at {units[name][worst]:+.2f}, "
                   "direction " + " ".join(f"{device} {value:+.2f}" for device, value in
@@ -506,6 +511,9 @@ def sigma_run(search, sets, kinds):
                     raise SigmaError(f"{case} did not complete with no offset")
                 figures[name] = value * scale
         figures[f"{kind}_sigma"] = min(figures[f"{name}_sigma"] for name in mechanisms)
+    if "halfsel" in kinds:
+        for line in ("ws", "wl"):
+            figures[f"halfsel_{line}_sigma"] = min(figures[f"halfsel_{line}{data}_sigma"] for data in (0, 1))
     return figures
 
 
