@@ -29,7 +29,7 @@ sys.path.insert(0, str(ROOT / "layout"))
 import krill_core  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot")
-PLACEHOLDERS = ("figures", "model_parameters", "leakage", "faults", "area", "pending", "run")
+PLACEHOLDERS = ("figures", "sigma", "model_parameters", "leakage", "faults", "area", "pending", "run")
 PLACEHOLDER = re.compile(r"^\s*<!--\s*([A-Za-z_]+)\s*-->\s*$")
 IMAGE = re.compile(r"!\[[^\]]*\]\(([^)\s]+)")
 PARAMETER = re.compile(r"^localparam\s+real\s+([A-Z][A-Z0-9_]*)\s*=\s*([^;\s]+)\s*;$")
@@ -48,15 +48,34 @@ MACRO_SOURCES = {
     "retention":    "extracted core in the schematic periphery",
     "address":      "extracted core in the schematic periphery",
     "clocks":       "extracted core in the schematic periphery",
-    "halfsel":      "schematic",
-    "readcol":      "schematic",
+    "halfsel":      "extracted far cell in the schematic slice",
+    "readcol":      "extracted far cell in the schematic slice",
     "snm":          "schematic",
+    "sigma_write":  "extracted far cell, moved, in the schematic periphery",
+    "sigma_read":   "extracted far cell and schematic sense stage, moved",
+    "sigma_halfsel": "extracted far cell, moved, in the schematic periphery",
+    "sigma_hold":   "extracted far cell's halves, moved",
     "model":        "model (block runs) against the extracted core",
     "model_blocks": "model (block runs)",
     "bist":         "logic (Verilator, Icarus)",
     "flow":         "routed layout of the controller",
 }
 CORE_SOURCES = {"core": "extracted core"}
+
+# Failure mechanisms of the cell that the sigma benches print, as NAME_sigma
+SIGMA_MECHANISMS = (
+    ("write1", "Write of 1"),
+    ("write0", "Write of 0"),
+    ("read1", "Read of 1"),
+    ("read0", "Read of 0"),
+    ("halfsel_ws0", "Half-select under WS alone, holding 0"),
+    ("halfsel_wl0", "Half-select under WL alone, holding 0"),
+    ("halfsel_ws1", "Half-select under WS alone, holding 1"),
+    ("halfsel_wl1", "Half-select under WL alone, holding 1"),
+    ("hold_high", "Hold, lobe of a stored 1"),
+    ("hold_low", "Hold, lobe of a stored 0"),
+)
+FIGURE_LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
 
 
 class DatasheetError(Exception):
@@ -473,6 +492,59 @@ def figures_block(settings):
     return table(["Row", "Description", "Limit", "Unit", *settings.corners, "Source"], rows)
 
 
+def sigma_runs(settings):
+    """The figures that each sigma bench printed, by the place it ran.
+
+    A place is a run folder's name, a corner with its conditions
+    (ss_cold_temp_85), and each place must print every mechanism once.
+    """
+    spec = settings.configuration("krill").run / "spec"
+    logs = sorted(spec.glob("sigma_*/*/command.log"))
+    if not logs:
+        raise DatasheetError(f"{settings.shown(spec)} holds no run of a sigma bench")
+    places = {}
+    for log in logs:
+        figures = {}
+        for line in read_text(log, settings).splitlines():
+            match = FIGURE_LINE.match(line.strip())
+            if match:
+                figures[match.group(1)] = finite(match.group(2), f"{settings.shown(log)}: {match.group(1)}")
+        place = places.setdefault(log.parent.name, {})
+        for name, _ in SIGMA_MECHANISMS:
+            if f"{name}_sigma" in figures:
+                if name in place:
+                    raise DatasheetError(f"{name} is printed twice at {log.parent.name}")
+                if f"{name}_reached" not in figures:
+                    raise DatasheetError(f"{settings.shown(log)} prints {name}_sigma without {name}_reached")
+                place[name] = (figures[f"{name}_sigma"], bool(figures[f"{name}_reached"]))
+    return places
+
+
+def place_label(place):
+    corner, _, temperature = place.partition("_temp_")
+    return f"{corner}, {temperature} C" if temperature else corner
+
+
+def sigma_block(settings):
+    places = sigma_runs(settings)
+    order = sorted(places, key=lambda place: (settings.corners.index(place.split("_temp_")[0])
+                                               if place.split("_temp_")[0] in settings.corners else len(CORNERS),
+                                               place))
+    rows = []
+    for name, label in SIGMA_MECHANISMS:
+        cells = []
+        for place in order:
+            if name not in places[place]:
+                cells.append("")
+                continue
+            value, reached = places[place][name]
+            cells.append(number(value) if reached else f"> {number(value)}")
+        if not any(cells):
+            raise DatasheetError(f"no sigma bench printed {name}")
+        rows.append([label, *cells])
+    return table(["Mechanism", *(place_label(place) for place in order)], rows)
+
+
 # ---------------------------------------------------------------------------
 # Model, leakage, faults, area, pending and run
 # ---------------------------------------------------------------------------
@@ -820,6 +892,7 @@ def header(settings):
 
 BLOCKS = {
     "figures": figures_block,
+    "sigma": sigma_block,
     "model_parameters": model_block,
     "leakage": leakage_block,
     "faults": faults_block,

@@ -87,7 +87,8 @@ def test_figure_cells(generated):
     _, lines = generated
     assert row_cells(lines, "checkerboard")[2:] == ["at most 0", "bits", "0", "0",
                                                    "extracted core in the schematic periphery"]
-    assert row_cells(lines, "half_select")[2:] == ["at most 150", "mV", "59.64", "52.36", "schematic"]
+    assert row_cells(lines, "half_select")[2:] == ["at most 150", "mV", "59.64", "52.36",
+                                                  "extracted far cell in the schematic slice"]
     assert row_cells(lines, "hold_snm")[2:] == ["at least 200", "mV", "", "546.8", "schematic"]
     assert row_cells(lines, "core_write_time")[2:] == ["at most 2", "ns", "0.4278", "0.9697", "extracted core"]
     assert not any(line.startswith("| model_agreement |") for line in lines)
@@ -109,6 +110,24 @@ def test_other_tables(generated):
     assert row_cells(lines, "step_convergence")[1] == "the write time moves 4.1% when the step cap is halved"
     run = [line for line in lines if line.startswith("These tables")]
     assert len(run) == 1 and "SIGNOFF OPEN" in run[0] and "SIGNOFF PASS" in run[0] and "commit 1a2b3c4," in run[0]
+
+
+def test_sigma_table(generated):
+    _, lines = generated
+    assert row_cells(lines, "Mechanism") == ["Mechanism", "tt", "ss_cold", "ss_cold, -40 C", "ss_cold, 85 C"]
+    assert row_cells(lines, "Write of 1") == ["Write of 1", "> 20", "7.04", "", ""]
+    assert row_cells(lines, "Read of 1") == ["Read of 1", "18.5", "", "", ""]
+    assert row_cells(lines, "Half-select under WL alone, holding 1") == ["Half-select under WL alone, holding 1",
+                                                                         "12.25", "", "", ""]
+    assert row_cells(lines, "Hold, lobe of a stored 0") == ["Hold, lobe of a stored 0", "", "", "> 20", "> 20"]
+
+
+def test_sigma_without_reached_fails(tmp_path):
+    run = copied_run(tmp_path)
+    log = run / "signoff" / "krill" / "spec" / "sigma_read" / "tt" / "command.log"
+    log.write_text(log.read_text().replace("read1_reached = 1\n", ""))
+    with pytest.raises(DatasheetError):
+        make_datasheet.generate(case_settings(tmp_path, run))
 
 
 def test_plots_written(generated):

@@ -4,6 +4,10 @@ The figures of the last run are given below.
 
 <!-- figures -->
 
+Each failure of the cell in sigma is given below.
+
+<!-- sigma -->
+
 ![Write and read of word 15](plots/read_write_tt.png)
 
 ![Timing](plots/timing.png)
