@@ -21,7 +21,10 @@ corners, the layout and the locked limits; only its last line SIGNOFF PASS is si
 The control block captures the inputs in transparent-low latches. A pulse at the rising edge of CLK sets
 the start latch of the read sequence (krill_rdseq) or of the write sequence (krill_wsgen), and each
 sequence resets its own latch when it ends. While either sequence runs (RBUSY, WBUSY) the input latches
-stay shut, so the falling edge of CLK cuts no pulse.
+stay shut, so the falling edge of CLK cuts no pulse. Each delay of both sequences is one slow edge of a
+long-channel device read by a short, sharp inverter, so the read enables RLE, PCHN and LEN switch in
+under 0.2 ns from 10 to 90% with their full loads (section 2). RLE starts from the PCHN line, so no read
+wordline opens before the precharge is off.
 
 ```
  CLK, CE, WE, A, D, M
@@ -103,8 +106,9 @@ hold limits.
 | Clock period, least | 16 ns |
 
 The least low time covers the slower sequence with the restore of its delay chain at ss_cold: about
-11 ns for a read (5.6 ns of sequence and 5.4 ns of restore) and 8.5 ns for a write (7.4 and 1.05 ns), from
-short runs of the schematic outside CI. The clocks bench and the address bench run at exactly these times.
+6.9 ns for a read with its restore and 8.5 ns for a write (7.4 ns of sequence and 1.05 ns of restore),
+from short runs of the schematic outside CI. The clocks bench and the address bench run at exactly these
+times.
 
 ## 4. The drawn core
 
@@ -115,12 +119,26 @@ below the columns. The array supply VDDA has its own pin apart from VDD. The arr
 cells. The core is checked by `signoff run signoff/krill_core.toml`: Magic DRC, KLayout DRC, netgen LVS
 against `cells/krill_core.spice`, Magic extraction of capacitance, a bench of the core alone that writes
 and reads the nearest and farthest cells through their lines at tt, ss_cold and ff_hot, and a planted
-fault (a patch that takes a contact out of the cell in a copy of the script, which LVS must catch).
+fault (a patch that takes the pull-ups' VDDA contact out of the cell in a copy of the script, which LVS
+must catch).
 
-The drawn core measures 76.52 by 49.25 um, 3,768 um2 or 14.7 um2 a bit, from the script's own report
+The drawn core measures 76.20 by 48.29 um, 3,679 um2 or 14.4 um2 a bit, from the script's own report
 and signoff's area figure. The kit's OpenRAM 1 kB macro takes 190,712 um2 for 8,192 bits, 23.3 um2 a bit
 from its LEF, but that figure holds its decoders, sense amplifiers and control, which krill-ledger has not
-drawn. The 9T cell itself is 4.47 by 2.73 um, 12.2 um2.
+drawn. The 9T cell itself is 4.45 by 2.67 um, 11.9 um2. Its n-diffusion is one chain, RBL, MNW, MNG, VSS,
+the two fingers of MNR about qb, VSS, MNF, MNL, q, MNA, MNB and WBL, with the pull-ups MPL and MPR above
+the read stack and MNR. The strap from q to the drains of MNL and MNA runs in local interconnect under a
+VSS shield where it crosses the WSDN line, which keeps their coupling to 71 aF (Design failures, section 23).
+
+The extraction of the far cell (row 15, column 15) gives the node capacitances below, from
+`build/extracted/krill_core_lumped.spice` of the whole run. The slices and the sigma benches place this
+cell, with these loads, in their columns.
+
+| Node | Wiring in all | Largest couplings |
+|---|---|---|
+| q | 1.78 fF | VSS 723 aF, qb 379 aF, VDDA 315 aF, RWL 98 aF, WL 77 aF, WSDN 71 aF |
+| qb | 1.35 fF | VSS 409 aF, q 379 aF, VDDA 241 aF, next row's qb 139 aF, WSDN 120 aF |
+| n, r, footer node f | 21, 13 and 45 aF | none over 50 aF |
 
 ![The drawn core](doc/plots/core_layout.png)
 
@@ -138,26 +156,102 @@ working there (`make block BENCH=... CORNER=...`, schematic). The passive crossi
 estimate of the block benches by the kit's OpenRCX spread of metal 1 (resistance 0.82 and 1.33,
 capacitance 0.82 and 1.28 of nominal), since the blocks use none of the kit's resistors and capacitors.
 
-The table below gives each crossing with the typical corner and the slow-cold corner beside it. Every
-block worked at every crossing, and no case was added to the project's rows.
+The table below gives each crossing with the typical corner and the slow-cold corner beside it, from one
+run of the five block benches on the cell and read sequence of this tree (schematic). Every block worked
+at every crossing, and no case was added to the project's rows.
 
 | Bench and figure | tt | ss, -40 C, 1.62 V (ss_cold) | ff, 85 C, 1.62 V | ff, 85 C, 1.98 V, wires high | ss, -40 C, 1.62 V, wires low |
 |---|---|---|---|---|---|
-| cell_write: write of 0 and of 1 (ns) | 0.14, 0.30 | 0.16, 0.90 | 0.18, 0.31 | 0.12, 0.19 | 0.14, 0.88 |
-| cell_write: half-select move under WS alone and WL alone (mV) | 55.5, 79.2 | 50.7, 51.1 | 54.9, 72.5 | 63.1, 82.1 | 53.8, 55.9 |
-| cell_leak: VDDA current of a cell holding 0 and 1 (nA) | 0.0077, 0.0075 | 0.0039, 0.0054 | 0.139, 0.040 | 0.195, 0.057 | 0.0039, 0.0054 |
-| sense_read: bit errors, access (ns) | 0, 2.16 | 0, 3.56 | 0, 2.44 | 0, 1.77 | 0, 3.46 |
-| sense_read: sense margin, precharge margin (ns) | 1.25, 0.47 | 1.72, 1.00 | 1.53, 0.56 | 0.90, 0.28 | 1.85, 1.02 |
+| cell_write: write of 0 and of 1 (ns) | 0.18, 0.32 | 0.17, 0.89 | 0.22, 0.32 | 0.16, 0.22 | 0.17, 0.89 |
+| cell_write: half-select move under WS alone and WL alone (mV) | 56.3, 74.9 | 51.0, 47.7 | 55.9, 68.5 | 60.3, 77.0 | 51.5, 52.4 |
+| cell_leak: VDDA current of a cell holding 0 and 1 (nA) | 0.0078, 0.0079 | 0.0053, 0.0054 | 0.093, 0.066 | 0.118, 0.090 | 0.0053, 0.0054 |
+| sense_read: bit errors, access (ns) | 0, 1.72 | 0, 2.66 | 0, 1.95 | 0, 1.44 | 0, 2.63 |
+| sense_read: sense margin, precharge margin (ns) | 1.12, 0.47 | 1.81, 0.88 | 1.34, 0.58 | 0.71, 0.30 | 1.97, 0.88 |
 | periph_seq: write window, least margin of the write order (ns) | 1.57, 0.41 | 2.67, 0.74 | 1.78, 0.44 | 1.11, 0.18 | 2.67, 0.79 |
-| periph_leak: decoder, WS generator and WBL drivers, clock low and high (nA) | 0.52, 0.65 | 0.38, 0.49 | 3.28, 3.30 | 4.67, 4.68 | 0.38, 0.49 |
+| periph_leak: decoder, WS generator and WBL drivers, clock low and high (nA) | 0.52, 0.65 | 0.38, 0.49 | 3.28, 3.31 | 4.67, 4.67 | 0.38, 0.51 |
 
-The write window runs from WSG rising to WLE falling. The least margin of the write order is the smallest
-of three gaps: WSG starting to rise after WL is up, WBLE starting to fall after WL is down, and WSG starting
-to fall after WBL is back up. It is least at the fast crossing with high wires, 0.18 ns. The cell_leak
-and periph_leak runs at the passive crossings were taken before the wire estimates were scaled, which
-changes no DC current.
+The sense margin runs from the sense output rising through half the supply to LEN falling through it, and
+the precharge margin from RWL falling to PCHN falling. The write window runs from WSG rising to WLE
+falling. The least margin of the write order is the smallest of three gaps: WSG starting to rise after WL
+is up, WBLE starting to fall after WL is down, and WSG starting to fall after WBL is back up. It is least
+at the fast crossing with high wires, 0.18 ns. The block benches' half-select moves are those of a cell
+with no drawn loads; the slice in section 2 carries them.
 
-## 6. Integration and step control
+## 6. Margin in sigma
+
+Each failure mechanism of the cell is judged as a distance in sigma from nominal, at its corner, by the
+command `benches/sigma/sigma.py`, which signoff runs as four benches (sigma_write, sigma_read,
+sigma_halfsel and sigma_hold) so that each runs only where its rows are judged. Its decks hold one row of
+sixteen columns around the real periphery: the write sequence, the row decoder, a WS gate and a WBL driver
+in each column, or the read sequence and a sense stage in each column, with kit buffers on every input.
+Each column holds the far cell of the extracted core (row 15, column 15), its devices matched to the
+schematic by their nets, with their extracted junctions and every capacitor on its inner nets; the other
+rows of the column are one cell sixteen times as wide with its latch left out, and the lines carry the
+extracted core's wire capacitance. The row lines, WSG, WBLE, PCHN and LEN therefore carry their real
+loads.
+
+A source in series with each gate of the moved cell (and, in a read, of its sense stage) shifts that
+device's threshold by k times its own sigma. The sigmas are the spread of the kit's delvto over 2,000
+instances of each size in its tt_mm corner, recorded in `benches/sigma/device_sigma.csv` by
+`make sigma-table` (`benches/sigma/device_sigma.py`, seed 7). Each column of a deck runs its own shift, so
+one transient gives sixteen cases. The margin of each mechanism is taken at 1 sigma of each device against
+a nominal column of the same deck; the gradient gives the worst direction, and the margin is then taken
+along that direction at 1.5, 3, 4.5, 6, 8, 11, 15 and 20 sigma, and at eight points inside the first
+step where it turns negative. The distance is the crossing, interpolated between the bracketing points. It
+is an upper bound on the least distance to failure, because the failure surface may curve toward nominal
+away from the first-order direction. Where no failure lies within 20 sigma the figure is 20 and the table
+shows "> 20". Every deck runs at reltol 1e-4 with a 50 ps step cap.
+
+The mechanisms and their margins are given below.
+
+| Mechanism | Cells moved | Fails when |
+|---|---|---|
+| Write of 1, write of 0 | cell, read stack aside | q is not past 90% (10%) of VDDA within 2 ns of WS rising, or has not crossed qb before WL falls |
+| Read of 1, read of 0 | read stack and the 21 devices of the sense stage | Q is not within 10% of its rail before LEN falls through 50% |
+| Half-select | cell, read stack aside | q of a cell holding 0 or 1 moves 150 mV under WS alone (the next row written) or WL alone (its own row written, column masked) |
+| Hold | the five devices of the cross-coupled halves | either lobe of the open-loop butterfly at the corner's supply reaches zero |
+
+The five corners were run once outside CI on the drawn core of the whole run (`make sigma CORNER=...`,
+and ss_cold at 85 C), with the distances below.
+
+| Mechanism | ss_cold | ss_cold, 85 C | tt | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|---|
+| Write of 1 | 7.04 | 18.98 | > 20 | > 20 | > 20 | 17.23 |
+| Write of 0 | > 20 | > 20 | > 20 | > 20 | > 20 | > 20 |
+| Read of 1 | > 20 | | > 20 | > 20 | > 20 | 17.24 |
+| Read of 0 | > 20 | | > 20 | > 20 | > 20 | 18.68 |
+| Half-select, any | > 20 | | > 20 | > 20 | > 20 | > 20 |
+| Hold, either lobe | > 20 | > 20 | > 20 | > 20 | > 20 | > 20 |
+
+The write of 1 at ss_cold is the nearest failure: along its direction MNA, MNR and MNB are weakened and
+MPL with them, and q stays near VDD less the write stack's threshold until MNR and MPL finish the swing.
+The rows of `signoff/krill.toml` hold each mechanism at 6 sigma or more at its two nearest corners. Where no
+failure lies within 20 sigma at any corner, the corners are those of the least first-order distance (the
+nominal margin over the gradient's length, printed as NAME_linear): write of 0 at fs_hot and tt, the
+half-select at ff_hot and sf_cold, and hold at sf_cold and ss_cold, each at -40 and 85 C. In CI the four
+benches take about 10 CPU minutes over their corners, and `make test` prints each run's time.
+
+The method was checked once against signoff's own samples (`make sigma-check`, 50 mismatch samples at
+ss_cold, outside CI). Each sample runs every case with no gate source while every device of the deck
+takes its own mismatch draw, and the spread of its figures over the samples stands against the spread
+that the sensitivities predict, the gradient's length, from the five-corner run at ss_cold.
+
+| Figure at ss_cold | Predicted spread | Spread over 50 samples |
+|---|---|---|
+| Write time of 1 (ns) | 0.084 | 0.070 |
+| Write time of 0 (ns) | 0.0043 | 0.0047 |
+| Capture margin of a 1, of a 0 (ns) | 0.016, 0.018 | 0.050, 0.040 |
+| Half-select move under WS alone, holding 0 and 1 (mV) | 0.58, 0.051 | 0.86, 0.075 |
+| Half-select move under WL alone, holding 0 and 1 (mV) | 0.90, 0.32 | 1.00, 0.50 |
+| Hold lobes of a stored 1 and 0 (mV) | 10.6, 7.8 | 11.6, 9.5 |
+
+Where only the cell's devices set the figure (write and hold) the two agree within a fifth. The write of
+1 spreads less than predicted because its time grows faster than linearly in the slow direction, so a
+step of 1 sigma overstates the slope at nominal. The read and half-select figures spread more over the
+samples, because the samples also move the read sequence that times LEN and the WS gate and WBL driver
+of each column, which the sigma benches hold at nominal: those are periphery mechanisms, not the cell's.
+
+## 7. Integration and step control
 
 Every macro and slice bench is integrated by Gear's method and solved by KLU with device bypass, with a
 0.25 ns cap on the time step (the [spice] options of `signoff/krill.toml`). The trapezoidal rule flipped
@@ -183,7 +277,7 @@ any integration, so the write time at ss_cold lies between 1.10 and 1.20 ns in t
 its 2 ns limit. The step control is not shown converged for this figure, which stays on the pending list
 as step_convergence. A write of 1 that spends less time at the balance point would remove the plateau.
 
-## 7. Stability and start-up
+## 8. Stability and start-up
 
 The macro has no feedback amplifier and no self-biased block: no bias current, reference, oscillator or
 regulator. Its only loops are bistable ones (the cells, the sense latches, the input latches and the two
@@ -193,7 +287,7 @@ reads a halfway state as set (Design failures, section 16). The array's contents
 power-up in any case. This rests on the circuit and on the operating points of the benches, which all
 start from rest; no bench ramps the supplies from zero.
 
-## 8. Real-number model
+## 9. Real-number model
 
 `model/krill_macro_model.sv` models the macro's signal pins in real-number SystemVerilog: reads, masked
 writes, Q held between reads, the access and write delays, the energy of every access, the standby
@@ -216,13 +310,13 @@ checkerboard word at tt is 2.93 pJ, against 3.12 pJ for the largest of the 16 re
 wiring, and the difference was not traced further. Its standby current at ff_hot is 0.082 uA, against
 0.081 uA for the whole macro. Its write time is that of the slice's far cell, 0.78 ns at ss_cold, shorter
 than the slowest of the 256 cells in the checker (1.14 ns, a write of 1 near the cell's balance point,
-section 6); the model uses it only to place the cell's change inside the cycle, which at the least period
+section 7); the model uses it only to place the cell's change inside the cycle, which at the least period
 leaves more than 12 ns before the next edge either way.
 
 `make leakage` sweeps the model's standby leakage over supply and temperature at tt and ff (30 runs of the
 block characterisation, 24 CPU minutes, outside CI) and records `doc/leakage_sweep.csv`.
 
-## 9. Self-test controller and its flow
+## 10. Self-test controller and its flow
 
 `rtl/krill_bist.sv` is a March C- controller on sky130_fd_sc_hd: up(w0); up(r0,w1); up(r1,w0);
 down(r0,w1); down(r1,w0); down(r0), with solid backgrounds 0000 and FFFF and every mask bit high. All of
@@ -259,7 +353,7 @@ The port budgets of the SDC are given in the table below.
 
 `make bist` runs both benches and the flow.
 
-## 10. Planted faults
+## 11. Planted faults
 
 Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project, and the check or
 row beside it must fail there.
@@ -275,7 +369,7 @@ A slip in the cell's netlist that the drawn core would not share cannot be a fau
 signoff then finds that the extraction no longer matches the schematic and voids every run with the core
 in it (Design failures, section 19).
 
-## 11. CI time
+## 12. CI time
 
 `make test` prints the elapsed and CPU time of each step and of the whole at its end. The last whole run,
 on a clean clone of commit 42b1678, took 414.5 CPU minutes and 85.1 minutes on six jobs, against an aim
@@ -305,7 +399,7 @@ minutes. With two jobs the runs would slow one another less; taking the half-sel
 alone against shared, 61 to 93 s, for every run still gives about 136 minutes, over the cut-off too. No
 run on two cores has measured either.
 
-## 12. Set-up and use
+## 13. Set-up and use
 
 Two commands do all the set-up on a fresh machine. Each builds the Python environment from
 `requirements.txt` when it is missing.
@@ -329,7 +423,7 @@ means that everything that failed stands on the pending list `signoff/pending`, 
 ngspice 45, Magic, netgen, KLayout, Icarus Verilog 13, Verilator 5, Yosys, OpenROAD, Python 3.11 and GNU
 make must be on PATH, and FLOW_HOME must name OpenROAD-flow-scripts; `.ci/run` installs the rest.
 
-## 13. Interface
+## 14. Interface
 
 The macro `krill_macro` in `macro/krill_macro.spice` has the ports below.
 
@@ -349,7 +443,7 @@ The macro `krill_macro` in `macro/krill_macro.spice` has the ports below.
 Every wordline and write pulse is self-timed from the rising edge of CLK and ends by itself, so a clock
 stopped at either level is standby: every WL, RWL and WS is low and every RBL is precharged.
 
-## 14. Tree
+## 15. Tree
 
 | Folder | Contents |
 |---|---|

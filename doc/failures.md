@@ -175,7 +175,7 @@ The next two whole runs, of the same benches with identical figures on the machi
 took 352.1 and 414.5 CPU minutes and 73.3 and 85.1 minutes on six jobs. One half-select sample took 61 s
 alone there against about 50 s before, and 97 and 93 s beside five other runs, so the runs now slow one
 another far more through memory and cache. No bench was changed for it. A two-core machine is
-estimated at 136 to 207 minutes (README, section 11), over CI's cut-off at 120 minutes.
+estimated at 136 to 207 minutes (README, section 12), over CI's cut-off at 120 minutes.
 
 ## 18. Least high time flagged by the model
 
@@ -207,3 +207,111 @@ no longer reaches Q and the model's access goes to 50 ns.
 The older Icarus 12 in /usr/bin stops with an internal assertion on the model's fork and join_none inside
 automatic tasks, and the bench then exits non-zero. Icarus 13 on PATH runs it. `.ci/run` checks that the
 Icarus it finds is 13 or newer.
+
+## 22. Write of 1 short of 6 sigma
+
+The write of 1 was the cell's weakest mechanism. With the drawn cell's extracted loads, a source in series
+with each gate and the kit's threshold spread, it reached the 2 ns limit 4.3 sigma from nominal at ss_cold
+(a first cut of the sigma bench, outside CI, on the cell of MNA and MNB 0.7 um, MNR 1.26/0.18 um). The
+slow part is the last half of the swing: q charges through MNB and MNA only to VDD less a body-raised
+threshold, so MNR and then MPL must finish it. The attempts, each a sigma run of the write deck at ss_cold
+outside CI, are in the table below.
+
+| Attempt | Cell | Write of 1 at ss_cold | Cost |
+|---|---|---|---|
+| 1 | MNA and MNB 1.0 um, MNR 1.68/0.18 um | 6.0 sigma | schematic half-select 81.5 mV at fs_hot |
+| 2 | and MNL and MNF 1.5 um, against the larger charge of node n | 6.0 sigma, drawn loads | standby 0.096 uA at ff_hot, near the 0.10 uA aim |
+| 3 | and MPL 0.64 um, MNR 2.0/0.25 um in two fingers, drawn again | 7.0 sigma | none: standby 0.066 uA |
+
+The widening of the write stack raised node n's charge, which a WL half-select shares into a stored 0, so
+MNL and MNF were widened with it (attempt 2). MNR at l=0.18 then carried most of the array's leakage,
+0.24 nA a cell at ff_hot. At l=0.25 and 2.0 um it leaks a third as much, its threshold spread is a fifth
+smaller, and its drive is about the same, and the wider MPL finishes the swing sooner. A sweep of MPL and
+MNR with the extraction's widths scaled gave 7.9 to 9.1 sigma before the redraw; the redrawn cell's own
+wiring, q at 1.78 fF, brings it to 7.0.
+
+## 23. Storage node coupled to WSDN
+
+The first drawing of attempt 3 ran q's strap in met1 under the WSDN line, 174 aF of coupling, and the
+half-select slice moved a stored 0 by 60.04 mV at ff_hot, over the 60 mV aim (20 samples). q falls with
+WSDN while the footer is off and floats until WSDN rises. The strap now runs in local interconnect under
+a VSS shield, 71 aF, and the move is 53.6 mV at ff_hot. A copy of one sample's deck with the coupling
+removed still moved 47 mV, most of it through MNF and MNL, which the layout can't change.
+
+## 24. Operating point of the sigma decks
+
+The first decks of sixteen columns ended ngspice's gmin stepping in a state with every kit input buffer
+near 0.77 V at ss_cold, with no error, and a read deck then saw no RWL at all. The decks now preset both
+nodes of every latch and cell, Q and its load, and every bench input at its starting level, and the
+command checks at the start of each run that the clock is low and every moved cell sits at its preset
+rail. A run that fails the check is run again with the gmin stepping of spice3; in the five-corner run
+no deck needed it.
+
+## 25. Gradients taken across decks
+
+The read mechanisms move 23 devices, so their sensitivities spread over three decks, and the first
+direction of the read of 1 gave 16 devices the same weight, 0.22. The nominal column sat in another deck
+than most of the moved ones, and the two decks' integration differed by a few picoseconds, which every
+difference carried. Each deck now runs its own nominal column of each case, and every gradient is taken
+against the nominal of its own deck.
+
+## 26. Threshold spread read from the gate voltage
+
+The first table of device sigmas took the spread of the gate voltage of diode-connected devices at a
+fixed current, which gave 18.4 mV for a 0.42/0.15 hvt PMOS against 21.9 mV from the kit's formula. In a
+diode the drain follows the gate, so drain-induced barrier lowering takes back part of each threshold
+shift. The table now takes the spread of each instance's delvto, the parameter that the kit's mismatch
+model moves, and a source in series with the gate reproduces that shift exactly.
+
+## 27. Read enables
+
+The first read sequence drove RLE, PCHN and LEN from its delay taps through plain gates. In the whole
+macro at sf_cold RLE and PCHN rose over about 1.2 ns, PCHN stood near 0.9 V as RWL crossed half the
+rail, LEN was a 1.5 ns triangle that peaked at 1.50 V on 1.62 V, and Q was within 10% of its rail only
+0.18 to 0.20 ns before LEN fell. Each tap now drives a short, sharp inverter with a fast clear, as in the
+write sequence, and krill_rdseq is written by hand. The cuts on the way, each a schematic run of the read
+column, failed as below.
+
+| Cut | Failure | Cause | Fix |
+|---|---|---|---|
+| 1 | Enable edges of 0.21 to 0.24 ns at ss_cold | Two-finger drivers and three-finger NAND2 stacks | Four-finger drivers, five-finger stacks, a 3 um PMOS in the LEN NAND2 |
+| 2 | PCHN at 90% only 0.03 ns before RWL at 10%, ff_hot | RLE timed from the sequence start beside PCHN | RLE started from the PCHN line, 0.19 ns |
+| 3 | LEN open 0.77 ns after the sense output at sf_cold, 0.15 to 0.28 ns at ff_hot | An hvt PMOS delay grows about 2.5 times from ff_hot to ss_cold, the bitline about 2.0 | An NMOS-timed fall and a PMOS-timed rise in series, 0.15 to 0.40 ns at every corner |
+| 4 | LEN above 90% for 0.36 ns at ff_hot | Short width delay | A larger load on the width delay |
+| 5 | Deck voided by ngspice | A 0.3 um device, under the kit's least width | Nothing under 0.42 um |
+
+The sharp stages cost energy: the read energy at tt rose from 3.12 to 3.96 pJ a word, of which the read
+sequence itself draws 1.86 pJ against 1.04 pJ before (schematic read column), inside the 5 pJ limit.
+
+## 28. Rule misses while drawing the cell
+
+The three drawings of the cell for sections 22 and 23 met these rule misses in Magic's DRC, each fixed
+before the core was extracted: poly contacts of MNF and MNL 0.19 um from p-diffusion, where the implant
+rule asks 0.235 um (the pull-ups moved up 0.045 um); the same contacts 0.155 um from their own 1.5 um
+diffusion (licon.14); npc of two contacts meeting only at a corner (npc.2, joined by explicit boxes);
+the cell's nsdm stopping 0.345 um from the strap's n-tap implant (nsdm.1); and the VSS shield of
+section 23 0.135 um from the WL pad and split by a 0.035 um gap. A first MNR with four drain contacts
+passed every rule but raised qb by 104 aF and its coupling to WBL from 96 to 143 aF, which moved the
+core's write time at ss_cold from 0.966 to 1.079 ns, so the drain keeps two contacts.
+
+## 29. Write time not settled by the step control
+
+The checker's slowest write is a 1 whose storage node rests near 0.74 V, VDD less the write stack's
+threshold, for about 0.4 ns while MNR pulls qb down far enough for MPL to take over (ss_cold, extracted
+core). When it leaves that rest depends on small errors of any integration, and with the 0.25 ns step
+cap the integrator takes few steps across it. The write time was run again outside CI at ss_cold, each a
+`signoff sim` of a copy of the checker deck, as in the table below.
+
+| Attempt | Tree and step control | Write time at ss_cold | Change |
+|---|---|---|---|
+| 1 | Cell before section 22, 0.25 and 0.125 ns caps | 1.1425 and 1.0958 ns | -4.1% (sf_cold -3.0%) |
+| 2 | Redrawn cell, 0.25 and 0.125 ns caps | 1.1931 and 1.1324 ns | -5.1% (sf_cold 0.6314 and 0.6112 ns, -3.2%) |
+| 3 | Redrawn cell, reltol 3e-4, 0.25 and 0.125 ns caps | 1.1441 and 1.1674 ns | +2.0% |
+| Reference | Redrawn cell, reltol 1e-4, 0.125 and 0.0625 ns caps | 1.1601 and 1.1664 ns | +0.5% |
+
+At reltol 1e-4 the figure settles at 1.16 ns, but the checker then runs in 1,607 s against 778 s, and at
+reltol 3e-4 with the smaller cap in 1,137 s; at five corners either would take the sign-off out of its
+two-core budget. The checker keeps the common step control. Its write time at ss_cold lies 2.6% above the
+settled reference and 0.81 ns inside its 2 ns limit, and the stronger write of 1 did not remove the rest,
+which is set by the pass level of the write stack. Access and read energy moved by 1.5% and 0.8% at most
+between these runs.
