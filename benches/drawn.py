@@ -23,7 +23,7 @@ sys.path.insert(0, str(ROOT / "benches" / "measure"))
 
 import spice  # noqa: E402
 from rawfile import RawError, read_plot  # noqa: E402
-from report import emit  # noqa: E402
+from report import emit, signoff_file  # noqa: E402
 from waves import MeasureError  # noqa: E402
 
 PORTS = ["WL", "RWL", "WS", "WSDN", "WBL", "RBL", "VDDA", "VSS"]
@@ -31,13 +31,6 @@ PORTS = ["WL", "RWL", "WS", "WSDN", "WBL", "RBL", "VDDA", "VSS"]
 
 class DrawnError(Exception):
     pass
-
-
-def signoff_file(name):
-    value = os.environ.get(name)
-    if not value or not Path(value).is_file():
-        raise DrawnError(f"{name} is not set to a file: run this as a signoff command bench")
-    return Path(value)
 
 
 def drawn_cell(blocks):

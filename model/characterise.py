@@ -20,7 +20,7 @@ sys.path.insert(0, str(ROOT / "benches" / "measure"))
 import macro_bench  # noqa: E402
 import schedule  # noqa: E402
 from rawfile import RawError, read_plot  # noqa: E402
-from report import emit  # noqa: E402
+from report import emit, signoff_file  # noqa: E402
 from waves import MeasureError, average, first_crossing, settled_at, supply_energy, value_at  # noqa: E402
 
 MODEL = ROOT / "model" / "krill_macro_model.sv"
@@ -37,13 +37,6 @@ class CharacteriseError(Exception):
 # ===========================================================================
 # Runs
 # ===========================================================================
-def signoff_file(name):
-    value = os.environ.get(name)
-    if not value or not Path(value).is_file():
-        raise CharacteriseError(f"{name} is not set to a file: run this as a signoff command bench")
-    return Path(value)
-
-
 def simulate(name, folder, header, netlist):
     """The committed deck behind the corner's header and the bench's netlist."""
     deck = (ROOT / "benches" / f"{name}.sp").read_text().split("\n")

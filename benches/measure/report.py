@@ -19,6 +19,14 @@ def run_folder(argv):
     return Path(folder)
 
 
+def signoff_file(name):
+    """A file that signoff names in the environment of a command bench."""
+    value = os.environ.get(name)
+    if not value or not Path(value).is_file():
+        raise MeasureError(f"{name} is not set to a file: run this as a signoff command bench")
+    return Path(value)
+
+
 def load(folder, name, analysis):
     path = Path(folder) / name
     if not path.is_file():

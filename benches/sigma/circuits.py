@@ -111,6 +111,13 @@ def line_pi(name, near, far, ohms, farads):
     return [f"r{name} {near} {far} {ohms:.4g}", f"c{name}a {near} 0 {farads / 2:.4g}", f"c{name}b {far} 0 {farads / 2:.4g}"]
 
 
+def decoder(write_enable, read_enable):
+    """The row decoder, its address from the bench's buffers."""
+    return ("xdec a0 a1 a2 a3 " + f"{write_enable} {read_enable} "
+            + " ".join(f"wl{row}" for row in range(gen_core.ROWS)) + " "
+            + " ".join(f"rwl{row}" for row in range(gen_core.ROWS)) + " vdd 0 krill_rowdec")
+
+
 def header(title, includes):
     lines = [f"krill-ledger sigma bench, {title}"]
     lines += [f'.include "{path}"' for path in includes]
@@ -156,9 +163,7 @@ def write_deck(slots, cases, cells, raw, half_select=False):
     lines += source("d1", "d1", 1, stop)
     lines += source("d0", "d0", 0, stop)
 
-    lines += ["xwsgen clk we wle wsg wble wbusy vdd 0 krill_wsgen",
-              "xdec a0 a1 a2 a3 wle 0 " + " ".join(f"wl{row}" for row in range(gen_core.ROWS))
-              + " " + " ".join(f"rwl{row}" for row in range(gen_core.ROWS)) + " vdd 0 krill_rowdec",
+    lines += ["xwsgen clk we wle wsg wble wbusy vdd 0 krill_wsgen", decoder("wle", "0"),
               f"cwle wle 0 {ENABLE_WIRE_FF}f", f"cwsg wsg 0 {ENABLE_WIRE_FF}f", f"cwble wble 0 {ENABLE_WIRE_FF}f",
               "cwbusy wbusy 0 5f"]
     row_ohms = gen_core.ROW_PIECE_OHM * (gen_core.COLUMNS - 1)
@@ -223,9 +228,7 @@ def read_deck(slots, cases, cells, raw):
     for bit in range(4):
         lines += source(f"a{bit}", f"a{bit}", ROW >> bit & 1, stop)
 
-    lines += ["xrd clk ce we rbusy rle pchn len vdd 0 krill_rdseq",
-              "xdec a0 a1 a2 a3 0 rle " + " ".join(f"wl{row}" for row in range(gen_core.ROWS))
-              + " " + " ".join(f"rwl{row}" for row in range(gen_core.ROWS)) + " vdd 0 krill_rowdec",
+    lines += ["xrd clk ce we rbusy rle pchn len vdd 0 krill_rdseq", decoder("0", "rle"),
               f"crle rle 0 {ENABLE_WIRE_FF}f", f"cpchn pchn 0 {ENABLE_WIRE_FF}f", f"clen len 0 {ENABLE_WIRE_FF}f",
               "crbusy rbusy 0 5f"]
     row_ohms = gen_core.ROW_PIECE_OHM * (gen_core.COLUMNS - 1)

@@ -30,7 +30,7 @@ import circuits  # noqa: E402
 import spice  # noqa: E402
 from circuits import SLOTS, Slot  # noqa: E402
 from rawfile import RawError, read_plot  # noqa: E402
-from report import emit  # noqa: E402
+from report import emit, signoff_file  # noqa: E402
 from snm import largest_squares  # noqa: E402
 from waves import MeasureError, first_crossing, settled_at, value_at, window  # noqa: E402
 
@@ -515,13 +515,6 @@ def sigma_run(search, sets, kinds):
         for line in ("ws", "wl"):
             figures[f"halfsel_{line}_sigma"] = min(figures[f"halfsel_{line}{data}_sigma"] for data in (0, 1))
     return figures
-
-
-def signoff_file(name):
-    value = os.environ.get(name)
-    if not value or not Path(value).is_file():
-        raise SigmaError(f"{name} is not set to a file: run this as a signoff command bench")
-    return Path(value)
 
 
 def main():
