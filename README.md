@@ -256,26 +256,27 @@ of each column, which the sigma benches hold at nominal: those are periphery mec
 Every macro and slice bench is integrated by Gear's method and solved by KLU with device bypass, with a
 0.25 ns cap on the time step (the [spice] options of `signoff/krill.toml`). The trapezoidal rule flipped
 latches and quiet cells that nothing drove, and longer steps flipped quiet cells under Gear's method too
-(Design failures, sections 9, 10 and 14). The checker was run again at ss_cold and sf_cold with the cap
-halved to 0.125 ns, outside CI, and the table sets those runs beside the whole run:
+(Design failures, sections 9, 10 and 14). The sigma benches run at reltol 1e-4 with a 50 ps cap. The
+checker was run again at ss_cold outside CI with the cap halved and at tighter tolerances, and the table
+sets those runs beside the common step control (each a `signoff sim` of a copy of the checker deck).
 
-| Figure | ss_cold, 0.25 ns | ss_cold, 0.125 ns | Change | sf_cold, 0.25 ns | sf_cold, 0.125 ns | Change |
+| Figure at ss_cold | 0.25 ns | 0.125 ns | reltol 3e-4, 0.25 ns | reltol 3e-4, 0.125 ns | reltol 1e-4, 0.125 ns | reltol 1e-4, 0.0625 ns |
 |---|---|---|---|---|---|---|
-| bit_errors | 0 | 0 | none | 0 | 0 | none |
-| t_access_ns | 3.5465 | 3.5668 | +0.57% | 3.2751 | 3.2811 | +0.18% |
-| t_write_ns | 1.1425 | 1.0958 | -4.1% | 0.5902 | 0.5728 | -3.0% |
-| e_read_pj | 2.4230 | 2.4365 | +0.56% | 2.4100 | 2.4128 | +0.12% |
-| e_read_mean_pj | 2.3090 | 2.3258 | +0.73% | 2.2807 | 2.2885 | +0.34% |
+| bit_errors | 0 | 0 | 0 | 0 | 0 | 0 |
+| t_access_ns | 2.6402 | 2.6618 | 2.6120 | 2.6121 | 2.6022 | 2.6013 |
+| t_write_ns | 1.1931 | 1.1324 | 1.1441 | 1.1674 | 1.1601 | 1.1664 |
+| e_read_pj | 3.0829 | 3.0822 | 3.1026 | 3.0991 | 3.1058 | 3.1086 |
+| Run time | 778 s | 840 s | 994 s | 1,137 s | 1,607 s | 1,905 s |
 
-No bit moved, and every figure but the write time moved by less than 1%. The write time moved by 4.1% at
-ss_cold and 3.0% at sf_cold, over the 2% aim. Two more runs at ss_cold (outside CI) show that it does not
-settle as the step shrinks: a 0.0625 ns cap gave 1.1772 ns, and the 0.25 ns cap with trtol tightened from
-7 to 3 gave 1.1973 ns, with access and read energy within 0.6% of the CI run in both. The
-slowest write is a 1 whose storage node sits near 0.75 V, where the write path and the cell's feedback
-balance, for about 0.35 ns before the cell flips. When it leaves that plateau depends on small errors of
-any integration, so the write time at ss_cold lies between 1.10 and 1.20 ns in these four runs, well inside
-its 2 ns limit. The step control is not shown converged for this figure, which stays on the pending list
-as step_convergence. A write of 1 that spends less time at the balance point would remove the plateau.
+No bit moved, and access and read energy lie within 1.5% and 0.8% of the settled figures at reltol 1e-4.
+The write time moved by 5.1% when the cap was halved (3.2% at sf_cold, 0.6314 against 0.6112 ns), over the
+2% aim, and by 2.0% at reltol 3e-4; at reltol 1e-4 it settles within 0.5%, at 1.16 ns. The slowest write
+is a 1 whose storage node rests near 0.74 V, the pass level of the write stack, for about 0.4 ns while
+MNR and MPL take over, and when it leaves that rest depends on small errors of any integration. A
+tighter checker would take the sign-off out of its two-core budget (section 12), so the checker keeps the
+common step control: its write time at ss_cold lies 2.6% above the settled reference and 0.81 ns inside
+its 2 ns limit. The figure stays on the pending list as step_convergence (Design failures, section 29).
+The run times are elapsed seconds with two runs on the machine at once.
 
 ## 8. Stability and start-up
 
@@ -314,7 +315,7 @@ section 7); the model uses it only to place the cell's change inside the cycle, 
 leaves more than 12 ns before the next edge either way.
 
 `make leakage` sweeps the model's standby leakage over supply and temperature at tt and ff (30 runs of the
-block characterisation, 24 CPU minutes, outside CI) and records `doc/leakage_sweep.csv`.
+block characterisation, about 14 minutes on four cores outside CI) and records `doc/leakage_sweep.csv`.
 
 ## 10. Self-test controller and its flow
 
@@ -361,9 +362,13 @@ row beside it must fail there.
 | Patch | Slip | Must fail |
 |---|---|---|
 | `bitcell_footer_pins.patch` | Gate and source of the footer MNF swapped in the cell's left half | hold_snm |
-| `rdseq_weak_len_driver.patch` | PMOS of the LEN driver at minimum width | model_access (the model's characterised read access at ss_cold) |
+| `rdseq_weak_len_driver.patch` | PMOS of the LEN driver at minimum width, one 0.42 um device in place of four fingers of 4 um | model_access (the model's characterised read access at ss_cold, on the model_blocks bench) |
 | `bist_skip_last_address.patch` | The last March element stops one word early | bist_bench |
-| `layout_open_contact.patch` | A diffusion contact left out of the drawn cell | lvs of krill_core |
+| `layout_open_contact.patch` | The contact of the pull-ups' shared VDDA source left out of the drawn cell | lvs of krill_core |
+
+The model_blocks bench runs the model's block characterisation, its parameters, replay and records
+without the whole-macro read of the model bench, so the LEN fault reruns about a minute of simulation at
+ss_cold in place of the whole model command.
 
 A slip in the cell's netlist that the drawn core would not share cannot be a fault of the model's rows:
 signoff then finds that the extraction no longer matches the schematic and voids every run with the core
@@ -415,7 +420,10 @@ compares it with the transistors, `make bist` runs the controller's benches and 
 records the model's leakage sweep, and `make datasheet` writes `doc/datasheet.md` and its plots from the
 last `signoff run` under `build/`. `make block BENCH=cell_write CORNER=ss` runs one block bench of
 `benches/blocks/`, `make benches` types the macro benches out again from their schedules, and `make times`
-prints the times of the last `make test`.
+prints the times of the last `make test` with the CPU time of each run of the sigma benches.
+`make sigma CORNER=ss` runs the four sigma benches at one corner, `make sigma-check` runs their cases
+under 50 mismatch samples at ss_cold, and `make sigma-table` records the device sigmas again after a
+device of the cell or the sense stage changes size.
 
 The project needs the tool `signoff`, which judges the benches, the corners, the layout and the locked
 limits. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
@@ -450,7 +458,8 @@ stopped at either level is standby: every WL, RWL and WS is low and every RBL is
 | `cells/` | One block a file, with the scripts that type out the regular ones |
 | `macro/` | The top level, included by the benches |
 | `layout/` | The script that draws the core, and the one that grounds its small couplings for the macro benches |
-| `benches/` | The macro and slice benches and the model's characterisation decks (typed out by `gen_benches.py`), the core's bench, the hold-margin bench and `measure/`, the scripts that read ngspice's raw files |
+| `benches/` | The macro and slice benches and the model's characterisation decks (typed out by `gen_benches.py`), the core's bench, the hold-margin bench, `drawn.py`, which runs the slices around the extracted far cell, and `measure/`, the scripts that read ngspice's raw files and the signoff netlist |
+| `benches/sigma/` | The sigma command, its decks, the device sigmas with their generator, and `check.toml`, the check of its method against mismatch samples |
 | `benches/blocks/` | Block benches used while designing, with their configuration `blocks.toml` |
 | `signoff/` | The configurations `krill.toml` and `krill_core.toml`, the locked limits and the pending list |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |

@@ -123,8 +123,10 @@ low), sf_cold (1.62 V, -40 C) and fs_hot (1.62 V, 85 C).
 The table gives every figure at each corner where it is judged, with its limit. Each figure is the worst
 over its samples and conditions at that corner. The source column names the netlist behind it: the macro
 benches simulate the extraction of the drawn core (Magic, capacitance only, couplings under 50 aF
-grounded) inside the schematic periphery with its wire estimates, the slices and the hold-margin bench
-are schematic, and the model rows come from the real-number model on its block runs.
+grounded) inside the schematic periphery with its wire estimates, the half-select and read-column slices
+place the far cell of that extraction (its devices and every capacitor on its inner nets) in schematic
+columns, the hold-margin bench is schematic, and the model rows come from the real-number model on its
+block runs.
 
 <!-- figures -->
 
@@ -132,7 +134,26 @@ Read energy is taken at 20 MHz and tt, per 16-bit word, over the 16 reads of the
 leakage is the largest of all zeros and all ones, each with the clock stopped low and high after a write
 and after a read.
 
-## 8. Standby leakage against temperature and supply
+## 8. Margin of the cell in sigma
+
+Each failure of the cell is given as a distance in sigma from nominal. The far cell of the extracted core,
+and for a read its sense stage, sits in each of sixteen columns around the real WS gates, WBL drivers,
+sense stages, decoder and sequences, and a source in series with each of its gates moves that device's
+threshold by a multiple of its own sigma from the kit's mismatch model. First-order sensitivities give the
+worst direction, and a search along it gives the distance, an upper bound on the least distance to a
+failure. Where no failure lies within 20 sigma the table shows "> 20". The table holds every place where
+the whole run ran a sigma bench, each mechanism at the two corners where it lies nearest, from the
+five-corner run outside CI.
+
+<!-- sigma -->
+
+A write fails when the storage node is not past 90% of its swing within 2 ns of WS rising, or has not
+crossed its complement before WL falls. A read fails when Q is not within 10% of its rail before LEN falls.
+A half-selected cell fails when its storage node moves 150 mV, and hold fails when either lobe of the
+butterfly at the corner's supply closes. At 6 sigma for each of the macro's 256 cells and these
+mechanisms, a failing macro is about one in a million.
+
+## 9. Standby leakage against temperature and supply
 
 The table and plot give the model's standby leakage, the larger of all zeros and all ones with the clock
 stopped at either level, over temperature and supply. Each point is a run of the model's block
@@ -145,18 +166,16 @@ ff_hot the model's figure lies within 1% of the whole-macro standby bench in sec
 
 Every figure of this datasheet is simulated with the kit's combined model library
 (`libs.tech/combined`), which signoff loads. The kit's ngspice library (`libs.tech/ngspice`) gives more
-leakage for the same devices, as the table below shows. The combined figures are from the cell_leak block
-bench and the whole run; each ngspice figure is one run outside CI of the same deck with the ngspice
-library's ff section in place of signoff's header (the standby deck of the whole run on commit f39a21e,
-whose circuit this tree keeps). Both whole-macro figures lie well inside the 2 uA limit.
+leakage for the same devices, as the table below shows. Each figure is one run outside CI of the cell_leak
+block bench at ff, 1.98 V and 85 C, with signoff's header and then with the ngspice library's ff section
+in its place (schematic cell of this tree).
 
 | Figure at ff_hot | Combined library | ngspice library |
 |---|---|---|
-| One cell holding 0, VDDA and both bitlines (cell_leak block bench) | 0.229 nA | 0.602 nA |
-| One cell holding 1, VDDA and both bitlines (cell_leak block bench) | 0.075 nA | 0.112 nA |
-| Whole macro, standby bench at ff_hot (extracted core) | 0.0815 uA | 0.276 uA |
+| One cell holding 0, VDDA and both bitlines | 0.161 nA | 0.684 nA |
+| One cell holding 1, VDDA and both bitlines | 0.109 nA | 0.120 nA |
 
-## 9. Real-number model
+## 10. Real-number model
 
 `model/krill_macro_model.sv` is a real-number SystemVerilog model with the macro's signal pins. Its
 parameters are written by `model/characterise.py` (`make model CORNER=...`) into
@@ -190,7 +209,7 @@ in place of the extracted core's wiring, and the difference was not traced furth
 time is that of the slice's far cell, shorter at ss_cold than the slowest of the 256 cells of the whole
 macro in section 7, and the model uses it only to place the cell's change inside the cycle.
 
-## 10. Self-test controller
+## 11. Self-test controller
 
 `rtl/krill_bist.sv` is a March C- controller for the macro in synthesisable SystemVerilog: up(w0);
 up(r0,w1); up(r1,w0); down(r0,w1); down(r1,w0); down(r0), with solid data backgrounds (0000 and FFFF)
@@ -217,7 +236,7 @@ OpenROAD flow (`flow/run_flow.py`) at the slow and fast corners with a 5% derate
 section 7. The flow's LVS step fails as installed and was not run, so the routed controller has no LVS
 result.
 
-## 11. Area
+## 12. Area
 
 The drawn core holds the array and its 16 WS gates, and its area is taken from the layout by signoff. The
 periphery is not drawn.
@@ -226,14 +245,14 @@ periphery is not drawn.
 
 ![The drawn core](plots/core_layout.png)
 
-## 12. Planted faults
+## 13. Planted faults
 
 Each fault below is a deliberate slip applied as a patch to a copy of the project, and signoff checks
 that it fails the check or row named beside it.
 
 <!-- faults -->
 
-## 13. Open items
+## 14. Open items
 
 The rows below stand on the pending list, with their reasons.
 
