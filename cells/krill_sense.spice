@@ -39,7 +39,7 @@ XMNK2 qlb  lenb nkp  VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.18 ad=0.122 as=0
 XMNK1 nkp  ql   VSS  VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum, l=0.18 for leakage
 
 * Output driver
-XMPQ  Q    qlb  VDD  VDD sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58  $ inv_1 plus 10 fF in 0.2 ns
+XMPQ  Q    qlb  VDD  VDD sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58  $ inv_1 plus 10 fF: Q rises 10 to 90% in 0.38 ns at ss_cold (checker)
 XMNQ  Q    qlb  VSS  VSS sky130_fd_pr__nfet_01v8     w=0.5  l=0.18 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ half the PMOS width for equal edges
 
 .ends krill_sense

@@ -46,45 +46,60 @@ wordline opens before the precharge is off.
 ## 2. Results
 
 Each figure names its run, with the limits of the specification. The whole run is the `make test` of
-`.ci/run` on a clean clone of this tree, on 25 December 2026 with six jobs. In every macro bench (checker,
-address, clocks, standby, retention) the extracted core (Magic, capacitance only, couplings under 50 aF
-grounded) sits inside the schematic periphery with its wire estimates. The half-select and read-column
-slices and the hold-margin bench are schematic with the wire estimates of section 5.
+`.ci/run` on a clean clone of this tree, on 25 December 2026, pinned to two cores. In every macro bench
+(checker, address, clocks, standby, retention) the extracted core (Magic, capacitance only, couplings under
+50 aF grounded) sits inside the schematic periphery with its wire estimates. The half-select and
+read-column slices and the sigma benches place the far cell of that extraction, its devices and every
+capacitor on its inner nets, in schematic columns with the wire estimates of section 5 ("drawn cell"
+below). The hold-margin bench is schematic.
 
 | Row | Limit | Figure | Where | Netlist | Run |
 |---|---|---|---|---|---|
 | function_tt | 0 bit errors | 0 | tt | extracted core | whole run |
 | checkerboard | 0 bit errors at every corner | 0 at each of the five corners | all | extracted core | whole run |
-| read_access | at most 5 ns | 3.55 ns (tt 2.16, ff_hot 1.71, sf_cold 3.28, fs_hot 2.69) | ss_cold | extracted core | whole run |
-| write_time | at most 2 ns | 1.14 ns (tt 0.42, ff_hot 0.28, sf_cold 0.59, fs_hot 0.78) | ss_cold | extracted core | whole run |
-| read_energy | at most 5 pJ a word | 3.12 pJ, the largest of the 16 reads (mean 2.98 pJ) | tt | extracted core | whole run |
-| standby_leakage | at most 2 uA | 0.081 uA (VDD 0.032, VDDA 0.050), all zeros with the clock stopped high after a write | ff_hot | extracted core | whole run |
-| half_select | at most 150 mV over 20 samples | 59.7 mV, the largest of 20 samples (tt 59.6, ss_cold 52.4, ff_hot 58.3, sf_cold 58.2) | fs_hot | schematic | whole run |
-| hold_snm | at least 200 mV over 40 samples | 546.8 mV, the least of 40 samples at 85 C (549.5 mV at -40 C) | ss_cold | schematic | whole run |
+| read_access | at most 5 ns | 2.64 ns (tt 1.73, ff_hot 1.37, sf_cold 2.43, fs_hot 2.21) | ss_cold | extracted core | whole run |
+| write_time | at most 2 ns | 1.19 ns (tt 0.44, ff_hot 0.31, sf_cold 0.63, fs_hot 0.75) | ss_cold | extracted core | whole run |
+| read_energy | at most 5 pJ a word | 3.97 pJ, the largest of the 16 reads (mean 3.83 pJ) | tt | extracted core | whole run |
+| standby_leakage | at most 2 uA | 0.066 uA (VDD 0.035, VDDA 0.030), all zeros with the clock stopped high after a write | ff_hot | extracted core | whole run |
+| half_select | at most 150 mV over 20 samples | 55.5 mV, the largest of 20 samples (tt 51.7, ss_cold 50.5, ff_hot 53.6, fs_hot 48.6) | sf_cold | drawn cell | whole run |
+| hold_snm | at least 200 mV over 40 samples | 536.8 mV, the least of 40 samples at 85 C (543.5 mV at -40 C) | ss_cold | schematic | whole run |
 | retention_0v8 (stretch) | 0 bit errors | 0 | tt, VDDA 0.8 V | extracted core | whole run |
 | address_bits, address_q_hold (own) | 0 bit errors | 0 and 0 | tt, ss_cold | extracted core | whole run |
 | clocks_bits, clocks_q_hold (own) | 0 bit errors | 0 and 0 | ss_cold, ff_hot | extracted core | whole run |
-| readcol_errors (own) | 0 over 20 samples | 0 in every sample | sf_cold, ss_cold | schematic | whole run |
-| readcol_access (own) | at most 5 ns over 20 samples | 3.63 ns, the largest of 20 samples (3.34 ns at sf_cold) | ss_cold | schematic | whole run |
-| halfsel_write_errors (own) | 0 cells over 20 samples | 0 at the five corners | all | schematic | whole run |
-| halfsel_write_time (own) | at most 2 ns over 20 samples | 1.16 ns, the largest of 20 samples (tt 0.36, ff_hot 0.25, sf_cold 0.51, fs_hot 0.71) | ss_cold | schematic | whole run |
+| readcol_errors (own) | 0 over 20 samples | 0 in every sample | sf_cold, ss_cold | drawn cell | whole run |
+| readcol_access (own) | at most 5 ns over 20 samples | 2.70 ns, the largest of 20 samples (2.46 ns at sf_cold) | ss_cold | drawn cell | whole run |
+| readcol_precharge_lead (own) | at least 0.1 ns over 20 samples | 0.323 ns, the least of 20 samples (0.380 ns at ss_cold) | sf_cold | drawn cell | whole run |
+| readcol_capture_margin (own) | at least 0.5 ns over 20 samples | 1.04 ns, the least of 20 samples (1.09 ns at ss_cold) | sf_cold | drawn cell | whole run |
+| halfsel_write_errors (own) | 0 cells over 20 samples | 0 at the five corners | all | drawn cell | whole run |
+| halfsel_write_time (own) | at most 2 ns over 20 samples | 1.25 ns, the largest of 20 samples (tt 0.45, ff_hot 0.31, sf_cold 0.64, fs_hot 0.84) | ss_cold | drawn cell | whole run |
+| sigma_write1 (own) | at least 6 sigma | 7.04 sigma (17.25 at fs_hot) | ss_cold | drawn cell | whole run |
+| sigma_write0 (own) | at least 6 sigma | no failure within 20 sigma | fs_hot, tt | drawn cell | whole run |
+| sigma_read (own) | at least 6 sigma | 17.24 sigma (none within 20 at ss_cold) | fs_hot | drawn cell | whole run |
+| sigma_halfsel (own) | at least 6 sigma | no failure within 20 sigma | sf_cold, ff_hot | drawn cell | whole run |
+| sigma_hold (own) | at least 6 sigma | no failure within 20 sigma | sf_cold, ss_cold, each at -40 and 85 C | drawn cell | whole run |
 | core_bits, core_write_errors (core's own) | 0 | 0 and 0 | tt, ss_cold, ff_hot | extracted core alone | whole run, krill_core.toml |
-| core_write_time (core's own) | at most 2 ns | 0.97 ns (tt 0.43, ff_hot 0.28) | ss_cold | extracted core alone | whole run, krill_core.toml |
-| model_agreement | at most 15% | 1.20% (tt 0.86, ss_cold 0.97, sf_cold 0.77, fs_hot 0.61) | ff_hot | model against extracted core | whole run |
-| model_access (own) | at most 5 ns | 3.59 ns (the transistors' 3.55 ns) | ss_cold | model | whole run |
+| core_write_time (core's own) | at most 2 ns | 1.02 ns (tt 0.44, ff_hot 0.31) | ss_cold | extracted core alone | whole run, krill_core.toml |
+| model_agreement | at most 15% | 2.02% (tt 0.27, ff_hot 0.54, sf_cold 0.43, fs_hot 0.64) | ss_cold | model against extracted core | whole run |
+| model_access (own) | at most 5 ns | 2.67 ns (the transistors' 2.64 ns) | ss_cold | model, model_blocks bench | whole run |
 | model records (own) | 0 bit errors | 0 in the inverse, walking-one, walking-zero and 12,000-access random records at each corner | all | model | whole run |
 | bist_bench, bist_reset | 0 failures, 0 unknown outputs | 0 failures over the fault-free run and 16 injected faults, 0 unknown outputs | tt | controller RTL around the model | whole run |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns, at least 0 ns | 0, 12.22 ns at the slow corner, 0.252 ns at the fast corner | slow and fast Liberty | routed controller | whole run |
 | flow_clock, flow_derate | at most 50 ns, at least 5% | 50 ns, 5% | | routed controller | whole run |
+
+The read enables of the checker in the whole run, at its nominal corner runs: every edge of RLE, PCHN and
+LEN takes 0.09 to 0.16 ns (10 to 90%), PCHN leads RWL by 0.19 ns at ff_hot and 0.39 ns at ss_cold, LEN
+stays above 90% for 0.62 ns at ff_hot and 1.60 ns at ss_cold, and Q settles 0.44 ns before LEN falls at
+ff_hot, 1.18 ns at ss_cold (extracted core). The read energy rose from 3.12 to 3.97 pJ with the sharp
+enable stages (Design failures, section 27).
 
 signoff's table of values names the netlist of every row of `krill.toml` "schematic", since the periphery
 is not drawn. Its notes list each cell that a bench simulated from its netlist, and krill_core is not among
 them: the macro benches take it from `build/extracted/krill_core_lumped.spice`, as the `[[cell]]` entry of
 `signoff/krill.toml` sets.
 
-The plots below are drawn by `doc/plots/make_plots.py` from the snm runs and from the checker at ss_cold,
-each a `signoff sim` of the committed deck with the figures of the whole run. The hold butterfly shows the 40 mismatch samples at 85 C (schematic). The read
-waveforms show Q settling 3.5 ns after the clock at the slow corner (extracted core).
+The plots below are drawn by `doc/plots/make_plots.py` from the snm runs and from the checker at ss_cold
+of the whole run. The hold butterfly shows the 40 mismatch samples at 85 C (schematic). The read waveforms
+show Q settling 2.64 ns after the clock at the slow corner (extracted core).
 
 ![Hold butterfly at ss_cold, 85 C](doc/plots/butterfly.png)
 
@@ -228,8 +243,8 @@ MPL with them, and q stays near VDD less the write stack's threshold until MNR a
 The rows of `signoff/krill.toml` hold each mechanism at 6 sigma or more at its two nearest corners. Where no
 failure lies within 20 sigma at any corner, the corners are those of the least first-order distance (the
 nominal margin over the gradient's length, printed as NAME_linear): write of 0 at fs_hot and tt, the
-half-select at ff_hot and sf_cold, and hold at sf_cold and ss_cold, each at -40 and 85 C. In CI the four
-benches take about 10 CPU minutes over their corners, and `make test` prints each run's time.
+half-select at ff_hot and sf_cold, and hold at sf_cold and ss_cold, each at -40 and 85 C. In the whole run
+the four benches took 7.2 CPU minutes over their eleven runs, and `make test` prints each run's time.
 
 The method was checked once against signoff's own samples (`make sigma-check`, 50 mismatch samples at
 ss_cold, outside CI). Each sample runs every case with no gate source while every device of the deck
@@ -305,14 +320,16 @@ cell, and 12,000 random reads, masked writes and idle cycles from a fixed seed, 
 golden array and reported with the model's energy.
 
 `make model CORNER=ss` runs the command at one corner, in 2.5 to 3 CPU minutes. In the whole run the
-model's read access lies within 1.3% of the transistors' at every corner. Its read energy of a
-checkerboard word at tt is 2.93 pJ, against 3.12 pJ for the largest of the 16 reads of the whole macro and
-2.98 pJ for their mean; the slice carries the schematic's wire estimates in place of the extracted core's
-wiring, and the difference was not traced further. Its standby current at ff_hot is 0.082 uA, against
-0.081 uA for the whole macro. Its write time is that of the slice's far cell, 0.78 ns at ss_cold, shorter
-than the slowest of the 256 cells in the checker (1.14 ns, a write of 1 near the cell's balance point,
-section 7); the model uses it only to place the cell's change inside the cycle, which at the least period
-leaves more than 12 ns before the next edge either way.
+model's read access lies within 2.1% of the transistors' at every corner (2.67 against 2.64 ns at
+ss_cold). Its read energy of a checkerboard word at tt is 3.77 pJ, against 3.97 pJ for the largest of the
+16 reads of the whole macro and 3.83 pJ for their mean; the slice carries the schematic's wire estimates
+in place of the extracted core's wiring, and the difference was not traced further. Its standby current
+at ff_hot is 0.0657 uA, as the whole macro's 0.0657 uA. Its write time is that of the slice's far cell,
+0.99 ns at ss_cold, shorter than the slowest of the 256 cells in the checker (1.19 ns, a write of 1 that
+rests near the write stack's pass level, section 7); the model uses it only to place the cell's change
+inside the cycle, which at the least period leaves more than 12 ns before the next edge either way. The
+model_blocks bench runs the same command without the whole-macro read at ss_cold, for the model_access
+row and its planted fault.
 
 `make leakage` sweeps the model's standby leakage over supply and temperature at tt and ff (30 runs of the
 block characterisation, about 14 minutes on four cores outside CI) and records `doc/leakage_sweep.csv`.
@@ -370,39 +387,37 @@ The model_blocks bench runs the model's block characterisation, its parameters, 
 without the whole-macro read of the model bench, so the LEN fault reruns about a minute of simulation at
 ss_cold in place of the whole model command.
 
+In the whole run each fault failed its row: hold_snm at 56.9 mV (ss_cold, 85 C), model_access at 50 ns
+(two of the slice's reads missed, so the model's reads miss and are timed to the next edge of
+the replay),
+and bist_bench with 17 failures. The three took 128 s of the run.
+
 A slip in the cell's netlist that the drawn core would not share cannot be a fault of the model's rows:
 signoff then finds that the extraction no longer matches the schematic and voids every run with the core
 in it (Design failures, section 19).
 
 ## 12. CI time
 
-`make test` prints the elapsed and CPU time of each step and of the whole at its end. The last whole run,
-on a clean clone of commit 42b1678, took 414.5 CPU minutes and 85.1 minutes on six jobs, against an aim
-of 150 CPU minutes and 30 minutes on 8 cores, so the overrun stands on the pending list as ci_time (Design
-failures, section 17). `make test` starts one job for each 3.5 GB of free memory up to the core count, as
-one whole-macro run holds about 3.4 GB, so this machine of 8 cores and 23 GB runs six.
+CI is cut off at 120 minutes and may run on two cores, so `make test` must finish in 100 minutes pinned to
+two cores. It prints the elapsed and CPU time of each step and of the whole at its end, with the CPU time
+of each run of the sigma benches. The whole run, `taskset -c 0,1 bash .ci/run` on a clean clone of this
+tree (`nproc` then reads 2, and `make test` runs two jobs), took:
 
 | Step | Elapsed | CPU |
 |---|---|---|
-| pytest | 0.5 minutes | 0.7 minutes |
-| `signoff run signoff/krill.toml` | 83.4 minutes | 410.9 minutes |
-| `signoff run signoff/krill_core.toml` | 1.2 minutes | 3.0 minutes |
-| Whole | 85.1 minutes | 414.5 minutes |
+| pytest | 0.5 minutes | 0.5 minutes |
+| `signoff run signoff/krill.toml` | 94.6 minutes | 188.1 minutes |
+| `signoff run signoff/krill_core.toml` | 1.2 minutes | 2.0 minutes |
+| Whole | 96.3 minutes | 190.5 minutes |
 
-The same benches with the same figures took 352.1 CPU minutes and 73.3 minutes in the whole run of
-commit 32b02b9 on this machine, and 197.2 CPU minutes and 42.7 minutes in that of commit 2f540e0, on a
-machine of the same kind before it was restarted. One sample of the half-select slice took 61 CPU
-seconds alone on this machine against about 50 on the earlier one (halfsel at tt, sample 1), and 97 and
-93 s beside five other runs in the two whole runs here, so most of the rise is the runs slowing one
-another through memory and cache. In the run of 42b1678 the 100 samples of the half-select slice took
-163 minutes of run time, the checker 1,140 to 1,540 s a corner, the address bench 2,830 s at its two
-corners, the standby bench 1,300 s and the model command 1,570 s over its five corners (the age of each
-run's files), and the three faults of `signoff/krill.toml` 229 s.
-
-By division a two-core machine would need about 207 minutes for this run, over CI's cut-off at 120
-minutes. With two jobs the runs would slow one another less; taking the half-select sample's ratio
-alone against shared, 61 to 93 s, for every run still gives about 136 minutes, over the cut-off too. No
-run on two cores has measured either.
+`.ci/run` as a whole, with its package install, took 96.6 minutes, 3.4 minutes inside the aim. The tree
+before the redrawn cell, the sharp read enables and the sigma benches took 74.5 minutes and 147.7 CPU
+minutes in the same way. Of the rise of 42.8 CPU minutes, the sigma benches took 7.2 over their eleven runs and the
+model_blocks bench about one; the rest was not split by bench. By the age of each run's files the checker took 615 to
+714 s a corner, the address bench 945 and 991 s at its two corners, the standby bench 595 s, the retention
+bench 336 s, the clocks bench 134 and 167 s, the model command 129 to 153 s a corner, the 100 samples of
+the half-select slice 25.6 minutes on the two jobs, and the three faults 128 s. On six jobs of 8 cores,
+on a clean clone of the landed tree, the run took 43.2 minutes and 181.8 CPU minutes.
 
 ## 13. Set-up and use
 

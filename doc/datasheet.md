@@ -121,26 +121,28 @@ low), sf_cold (1.62 V, -40 C) and fs_hot (1.62 V, 85 C).
 
 ## 7. Characteristics
 
-These tables and plots come from the last run of make test, on commit 42b1678, in which `signoff run signoff/krill.toml` ended in SIGNOFF PASS and `signoff run signoff/krill_core.toml` ended in SIGNOFF PASS.
+These tables and plots come from the last run of make test, on commit b911ee8, in which `signoff run signoff/krill.toml` ended in SIGNOFF PASS and `signoff run signoff/krill_core.toml` ended in SIGNOFF PASS.
 
 The table gives every figure at each corner where it is judged, with its limit. Each figure is the worst
 over its samples and conditions at that corner. The source column names the netlist behind it: the macro
 benches simulate the extraction of the drawn core (Magic, capacitance only, couplings under 50 aF
-grounded) inside the schematic periphery with its wire estimates, the slices and the hold-margin bench
-are schematic, and the model rows come from the real-number model on its block runs.
+grounded) inside the schematic periphery with its wire estimates, the half-select and read-column slices
+place the far cell of that extraction (its devices and every capacitor on its inner nets) in schematic
+columns, the hold-margin bench is schematic, and the model rows come from the real-number model on its
+block runs.
 
 | Row | Description | Limit | Unit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Source |
 |---|---|---|---|---|---|---|---|---|---|
 | function_tt | Checkerboard write and read-back of all 16 words, typical corner | at most 0 | bits | 0 |  |  |  |  | extracted core in the schematic periphery |
 | checkerboard | Checkerboard written to all 16 words reads back with no bit error, every corner (extracted) | at most 0 | bits | 0 | 0 | 0 | 0 | 0 | extracted core in the schematic periphery |
-| read_access | Read access, clock edge to valid output (extracted) | at most 5 | ns | 2.16 | 3.547 | 1.707 | 3.275 | 2.688 | extracted core in the schematic periphery |
-| write_time | Write time, WS rising to the storage node crossing 90% (extracted) | at most 2 | ns | 0.4245 | 1.142 | 0.2799 | 0.5902 | 0.7812 | extracted core in the schematic periphery |
-| read_energy | Read energy per 16-bit word at tt, 1.8 V, 27 C, 20 MHz (extracted) | at most 5 | pJ | 3.116 |  |  |  |  | extracted core in the schematic periphery |
-| standby_leakage | Whole-macro standby leakage, clock stopped, WL RWL WS low, RBL precharged, ff 1.98 V 85 C (extracted) | at most 2 | uA |  |  | 0.08147 |  |  | extracted core in the schematic periphery |
-| half_select | Largest storage-node move of any half-selected cell after 16 writes to one column, two-column slice of 16 rows (schematic) | at most 150 | mV | 59.64 | 52.36 | 58.32 | 58.24 | 59.74 | schematic |
-| hold_snm | Hold noise margin, least of 40 mismatch samples, ss 1.62 V, both temperature ends (schematic) | at least 200 | mV |  | 546.8 |  |  |  | schematic |
+| read_access | Read access, clock edge to valid output (extracted) | at most 5 | ns | 1.732 | 2.64 | 1.375 | 2.434 | 2.207 | extracted core in the schematic periphery |
+| write_time | Write time, WS rising to the storage node crossing 90% (extracted) | at most 2 | ns | 0.4376 | 1.193 | 0.3081 | 0.6314 | 0.7509 | extracted core in the schematic periphery |
+| read_energy | Read energy per 16-bit word at tt, 1.8 V, 27 C, 20 MHz (extracted) | at most 5 | pJ | 3.968 |  |  |  |  | extracted core in the schematic periphery |
+| standby_leakage | Whole-macro standby leakage, clock stopped, WL RWL WS low, RBL precharged, ff 1.98 V 85 C (extracted) | at most 2 | uA |  |  | 0.0657 |  |  | extracted core in the schematic periphery |
+| half_select | Largest storage-node move of any half-selected cell after 16 writes to one column, two-column slice of 16 rows (schematic) | at most 150 | mV | 51.68 | 50.45 | 53.59 | 55.51 | 48.58 | extracted far cell in the schematic slice |
+| hold_snm | Hold noise margin, least of 40 mismatch samples, ss 1.62 V, both temperature ends (schematic) | at least 200 | mV |  | 536.8 |  |  |  | schematic |
 | retention_0v8 | Stretch: all bits retained with the array supply held at 0.8 V (transistors) | at most 0 (stretch) | bits | 0 |  |  |  |  | extracted core in the schematic periphery |
-| model_agreement | Real-number model against the extracted transistors on read access, each corner | at most 15 | % | 0.8634 | 0.9722 | 1.204 | 0.7749 | 0.6095 | model (block runs) against the extracted core |
+| model_agreement | Real-number model against the extracted transistors on read access, each corner | at most 15 | % | 0.2744 | 2.016 | 0.5362 | 0.4295 | 0.6448 | model (block runs) against the extracted core |
 | bist_bench | Self-checking Verilator bench of the March C- controller around the model | at most 0 | failures | 0 |  |  |  |  | logic (Verilator, Icarus) |
 | bist_reset | Icarus reset test: no unknown output after reset | at most 0 | outputs | 0 |  |  |  |  | logic (Verilator, Icarus) |
 | flow_violations | March C- controller routed by the kit's stock OpenROAD flow with no violation | at most 0 | violations | 0 |  |  |  |  | routed layout of the controller |
@@ -152,11 +154,18 @@ are schematic, and the model rows come from the real-number model on its block r
 | address_q_hold | Q holds the last data read through writes, sampled before every edge | at most 0 | bits | 0 | 0 |  |  |  | extracted core in the schematic periphery |
 | clocks_bits | Writes and reads back to back at the least CLK high and low times, no bit error | at most 0 | bits |  | 0 | 0 |  |  | extracted core in the schematic periphery |
 | clocks_q_hold | Q holds between reads at the least CLK high and low times | at most 0 | bits |  | 0 | 0 |  |  | extracted core in the schematic periphery |
-| readcol_errors | One read column reads a 1 and a 0, each after the opposite data, 20 mismatch samples | at most 0 | bits |  | 0 |  | 0 |  | schematic |
-| readcol_access | Access of one read column, clock edge to Q, 20 mismatch samples | at most 5 | ns |  | 3.628 |  | 3.342 |  | schematic |
-| halfsel_write_errors | Written cells of the half-select slice hold their data, 20 mismatch samples | at most 0 | cells | 0 | 0 | 0 | 0 | 0 | schematic |
-| halfsel_write_time | Write time of the written cells of the half-select slice, 20 mismatch samples | at most 2 | ns | 0.3588 | 1.157 | 0.2462 | 0.5082 | 0.7093 | schematic |
-| model_access | Read access of the real-number model, from the block runs of its corner | at most 5 | ns |  | 3.585 |  |  |  | model (block runs) against the extracted core |
+| readcol_errors | One read column reads a 1 and a 0, each after the opposite data, 20 mismatch samples | at most 0 | bits |  | 0 |  | 0 |  | extracted far cell in the schematic slice |
+| readcol_access | Access of one read column, clock edge to Q, 20 mismatch samples | at most 5 | ns |  | 2.696 |  | 2.461 |  | extracted far cell in the schematic slice |
+| readcol_precharge_lead | PCHN above 90% of VDD before RWL of the read row crosses 10%, lead of PCHN, 20 mismatch samples | at least 0.100 | ns |  | 0.3802 |  | 0.323 |  | extracted far cell in the schematic slice |
+| readcol_capture_margin | Q within 10% of its rail before LEN falls through 50%, one read column, 20 mismatch samples | at least 0.500 | ns |  | 1.088 |  | 1.042 |  | extracted far cell in the schematic slice |
+| halfsel_write_errors | Written cells of the half-select slice hold their data, 20 mismatch samples | at most 0 | cells | 0 | 0 | 0 | 0 | 0 | extracted far cell in the schematic slice |
+| halfsel_write_time | Write time of the written cells of the half-select slice, 20 mismatch samples | at most 2 | ns | 0.449 | 1.251 | 0.313 | 0.6437 | 0.8376 | extracted far cell in the schematic slice |
+| sigma_write1 | Write of 1 past 90% within 2 ns of WS and flipped before WL falls, distance from nominal in sigma | at least 6 | sigma |  | 7.042 |  |  | 17.25 | extracted far cell, moved, in the schematic periphery |
+| sigma_write0 | Write of 0 past 10% within 2 ns of WS and flipped before WL falls, distance from nominal in sigma | at least 6 | sigma | 20 |  |  |  | 20 | extracted far cell, moved, in the schematic periphery |
+| sigma_read | Read of 1 and of 0, Q settled before LEN falls, read stack and sense stage moved, distance in sigma | at least 6 | sigma |  | 20 |  |  | 17.24 | extracted far cell and schematic sense stage, moved |
+| sigma_halfsel | Half-selected cell under WL alone and under WS alone moves under 150 mV, distance in sigma | at least 6 | sigma |  |  | 20 | 20 |  | extracted far cell, moved, in the schematic periphery |
+| sigma_hold | Hold margin of either stored value above zero at the corner's supply, distance in sigma | at least 6 | sigma |  | 20 |  | 20 |  | extracted far cell's halves, moved |
+| model_access | Read access of the real-number model, from the block runs of its corner | at most 5 | ns |  | 2.671 |  |  |  | model (block runs) |
 | model_slice_reads | The one-column slice that the model is characterised on reads a 1 and a 0 | at most 0 | bits | 0 | 0 | 0 | 0 | 0 | model (block runs) against the extracted core |
 | model_macro_reads | The short transistor read that the model is compared with returns both words | at most 0 | bits | 0 | 0 | 0 | 0 | 0 | model (block runs) against the extracted core |
 | model_inverse | Inverse record on the model: a checkerboard and its inverse written and read back | at most 0 | bits | 0 | 0 | 0 | 0 | 0 | model (block runs) against the extracted core |
@@ -167,13 +176,43 @@ are schematic, and the model rows come from the real-number model on its block r
 | model_clock_flag | The model flags an access after a CLK low phase shorter than its least time | at least 1 | flag | 1 | 1 | 1 | 1 | 1 | model (block runs) against the extracted core |
 | core_bits | Far and near cells of the extracted core read back what was written | at most 0 | bits | 0 | 0 | 0 |  |  | extracted core |
 | core_write_errors | Each write of a 1 and a 0 through the core's lines flips its cell | at most 0 | cells | 0 | 0 | 0 |  |  | extracted core |
-| core_write_time | Write time of the far and near cells, WS rising to the storage node past 90% | at most 2 | ns | 0.4278 | 0.9697 | 0.2815 |  |  | extracted core |
+| core_write_time | Write time of the far and near cells, WS rising to the storage node past 90% | at most 2 | ns | 0.438 | 1.019 | 0.3094 |  |  | extracted core |
 
 Read energy is taken at 20 MHz and tt, per 16-bit word, over the 16 reads of the checkerboard. Standby
 leakage is the largest of all zeros and all ones, each with the clock stopped low and high after a write
 and after a read.
 
-## 8. Standby leakage against temperature and supply
+## 8. Margin of the cell in sigma
+
+Each failure of the cell is given as a distance in sigma from nominal. The far cell of the extracted core,
+and for a read its sense stage, sits in each of sixteen columns around the real WS gates, WBL drivers,
+sense stages, decoder and sequences, and a source in series with each of its gates moves that device's
+threshold by a multiple of its own sigma from the kit's mismatch model. First-order sensitivities give the
+worst direction, and a search along it gives the distance, an upper bound on the least distance to a
+failure. Where no failure lies within 20 sigma the table shows "> 20". The table holds every place where
+the run of section 7 ran a sigma bench: each mechanism is judged at the two corners where it lies nearest
+in a run of all five corners outside CI, whose table is in the README (section 6, Margin in sigma).
+
+| Mechanism | tt | ss_cold | ss_cold, -40 C | ss_cold, 85 C | ff_hot | sf_cold | sf_cold, -40 C | sf_cold, 85 C | fs_hot |
+|---|---|---|---|---|---|---|---|---|---|
+| Write of 1 | > 20 | 7.042 |  |  |  |  |  |  | 17.25 |
+| Write of 0 | > 20 | > 20 |  |  |  |  |  |  | > 20 |
+| Read of 1 |  | > 20 |  |  |  |  |  |  | 17.24 |
+| Read of 0 |  | > 20 |  |  |  |  |  |  | 18.68 |
+| Half-select under WS alone, holding 0 |  |  |  |  | > 20 | > 20 |  |  |  |
+| Half-select under WL alone, holding 0 |  |  |  |  | > 20 | > 20 |  |  |  |
+| Half-select under WS alone, holding 1 |  |  |  |  | > 20 | > 20 |  |  |  |
+| Half-select under WL alone, holding 1 |  |  |  |  | > 20 | > 20 |  |  |  |
+| Hold, lobe of a stored 1 |  |  | > 20 | > 20 |  |  | > 20 | > 20 |  |
+| Hold, lobe of a stored 0 |  |  | > 20 | > 20 |  |  | > 20 | > 20 |  |
+
+A write fails when the storage node is not past 90% of its swing within 2 ns of WS rising, or has not
+crossed its complement before WL falls. A read fails when Q is not within 10% of its rail before LEN falls.
+A half-selected cell fails when its storage node moves 150 mV, and hold fails when either lobe of the
+butterfly at the corner's supply closes. At 6 sigma for each of the macro's 256 cells and these
+mechanisms, a failing macro is about one in a million.
+
+## 9. Standby leakage against temperature and supply
 
 The table and plot give the model's standby leakage, the larger of all zeros and all ones with the clock
 stopped at either level, over temperature and supply. Each point is a run of the model's block
@@ -182,29 +221,27 @@ ff_hot the model's figure lies within 1% of the whole-macro standby bench in sec
 
 | Process | Supply (V) | -40 C (uA) | 0 C (uA) | 27 C (uA) | 55 C (uA) | 85 C (uA) | Library |
 |---|---|---|---|---|---|---|---|
-| tt | 1.62 | 0.01117 | 0.0129 | 0.01637 | 0.01936 | 0.02872 | combined |
-| tt | 1.80 | 0.01189 | 0.01502 | 0.01729 | 0.02082 | 0.0314 | combined |
-| tt | 1.98 | 0.01403 | 0.01647 | 0.01981 | 0.02323 | 0.03515 | combined |
-| ff | 1.62 | 0.01169 | 0.01535 | 0.01711 | 0.02497 | 0.06263 | combined |
-| ff | 1.80 | 0.01356 | 0.01627 | 0.01825 | 0.02764 | 0.07127 | combined |
-| ff | 1.98 | 0.01586 | 0.01784 | 0.0205 | 0.03147 | 0.08215 | combined |
+| tt | 1.62 | 0.01149 | 0.01338 | 0.01644 | 0.02115 | 0.02834 | combined |
+| tt | 1.80 | 0.01214 | 0.01494 | 0.01907 | 0.02253 | 0.02994 | combined |
+| tt | 1.98 | 0.01442 | 0.01862 | 0.02218 | 0.02504 | 0.03163 | combined |
+| ff | 1.62 | 0.01284 | 0.01695 | 0.01912 | 0.02278 | 0.05372 | combined |
+| ff | 1.80 | 0.01492 | 0.01812 | 0.01962 | 0.02456 | 0.05907 | combined |
+| ff | 1.98 | 0.01853 | 0.02076 | 0.02083 | 0.02695 | 0.06573 | combined |
 
 ![Standby leakage against temperature](plots/leakage_temperature.png)
 
 Every figure of this datasheet is simulated with the kit's combined model library
 (`libs.tech/combined`), which signoff loads. The kit's ngspice library (`libs.tech/ngspice`) gives more
-leakage for the same devices, as the table below shows. The combined figures are from the cell_leak block
-bench and the whole run; each ngspice figure is one run outside CI of the same deck with the ngspice
-library's ff section in place of signoff's header (the standby deck of the whole run on commit f39a21e,
-whose circuit this tree keeps). Both whole-macro figures lie well inside the 2 uA limit.
+leakage for the same devices, as the table below shows. Each figure is one run outside CI of the cell_leak
+block bench at ff, 1.98 V and 85 C, with signoff's header and then with the ngspice library's ff section
+in its place (schematic cell of this tree).
 
 | Figure at ff_hot | Combined library | ngspice library |
 |---|---|---|
-| One cell holding 0, VDDA and both bitlines (cell_leak block bench) | 0.229 nA | 0.602 nA |
-| One cell holding 1, VDDA and both bitlines (cell_leak block bench) | 0.075 nA | 0.112 nA |
-| Whole macro, standby bench at ff_hot (extracted core) | 0.0815 uA | 0.276 uA |
+| One cell holding 0, VDDA and both bitlines | 0.161 nA | 0.684 nA |
+| One cell holding 1, VDDA and both bitlines | 0.109 nA | 0.120 nA |
 
-## 9. Real-number model
+## 10. Real-number model
 
 `model/krill_macro_model.sv` is a real-number SystemVerilog model with the macro's signal pins. Its
 parameters are written by `model/characterise.py` (`make model CORNER=...`) into
@@ -230,32 +267,33 @@ The parameters of the last run are below.
 | Parameter | Unit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
 | VDD_V | V | 1.80 | 1.62 | 1.98 | 1.62 | 1.62 |
-| T_ACCESS_ONE_NS | ns | 2.182 | 3.585 | 1.724 | 3.298 | 2.698 |
-| T_ACCESS_ZERO_NS | ns | 2.097 | 3.432 | 1.666 | 3.087 | 2.648 |
-| T_WS_NS | ns | 1.341 | 2.25 | 1.052 | 2.068 | 1.656 |
-| T_WRITE_NS | ns | 0.3101 | 0.7803 | 0.2136 | 0.4357 | 0.5361 |
+| T_ACCESS_ONE_NS | ns | 1.736 | 2.671 | 1.382 | 2.416 | 2.176 |
+| T_ACCESS_ZERO_NS | ns | 1.72 | 2.638 | 1.351 | 2.352 | 2.194 |
+| T_WS_NS | ns | 1.354 | 2.241 | 1.066 | 2.07 | 1.665 |
+| T_WRITE_NS | ns | 0.3521 | 0.9917 | 0.2444 | 0.4641 | 0.6227 |
 | T_HIGH_MIN_NS | ns | 2 | 2 | 2 | 2 | 2 |
 | T_LOW_MIN_NS | ns | 14 | 14 | 14 | 14 | 14 |
-| E_READ_BASE_PJ | pJ | 2.053 | 1.57 | 2.832 | 1.554 | 1.719 |
-| E_READ_ONE_PJ | pJ | 0.1101 | 0.08891 | 0.135 | 0.08708 | 0.09225 |
-| E_WRITE_BASE_PJ | pJ | 3.225 | 2.439 | 4.492 | 2.424 | 2.658 |
-| E_WRITE_ONE_PJ | pJ | 0.2446 | 0.192 | 0.3056 | 0.1872 | 0.2018 |
-| E_WRITE_ZERO_PJ | pJ | 0.3001 | 0.2404 | 0.3763 | 0.2258 | 0.259 |
-| I_PERIPHERY_LOW_UA | uA | 0.008959 | 0.005778 | 0.02042 | 0.007051 | 0.01686 |
-| I_PERIPHERY_HIGH_UA | uA | 0.01431 | 0.009632 | 0.02349 | 0.01219 | 0.02065 |
-| I_CELL_ONE_UA | uA | 1.127e-5 | 8.656e-6 | 7.54e-5 | 8.657e-6 | 1.364e-5 |
-| I_CELL_ZERO_UA | uA | 1.166e-5 | 7.179e-6 | 2.292e-4 | 7.184e-6 | 5.083e-5 |
+| E_READ_BASE_PJ | pJ | 2.866 | 2.196 | 3.783 | 2.17 | 2.381 |
+| E_READ_ONE_PJ | pJ | 0.1133 | 0.08831 | 0.1363 | 0.08515 | 0.09109 |
+| E_WRITE_BASE_PJ | pJ | 3.244 | 2.449 | 4.528 | 2.437 | 2.674 |
+| E_WRITE_ONE_PJ | pJ | 0.3102 | 0.2418 | 0.3881 | 0.237 | 0.2567 |
+| E_WRITE_ZERO_PJ | pJ | 0.3617 | 0.2849 | 0.4536 | 0.272 | 0.3136 |
+| I_PERIPHERY_LOW_UA | uA | 0.009945 | 0.005827 | 0.02073 | 0.007679 | 0.01849 |
+| I_PERIPHERY_HIGH_UA | uA | 0.01605 | 0.009341 | 0.02465 | 0.01273 | 0.02376 |
+| I_CELL_ONE_UA | uA | 1.165e-5 | 8.656e-6 | 1.091e-4 | 8.665e-6 | 1.751e-5 |
+| I_CELL_ZERO_UA | uA | 1.181e-5 | 8.501e-6 | 1.605e-4 | 8.559e-6 | 6.104e-5 |
 
 The model carries the records that are too long for transistors: the inverse pattern, walking one and
 walking zero over every cell, and 12,000 random accesses (reads, masked writes and idle cycles) from a
 fixed seed, each checked against a golden array (`tb/krill_model_records_tb.sv`, Icarus). Their errors and
 the model's energy for each record are in section 7. The model's read energy of a checkerboard word at
-tt is 6% below the largest of the whole macro's 16 reads. The slice carries the schematic's wire estimates
+tt, E_READ_BASE_PJ + 8 x E_READ_ONE_PJ from the table above, lies below the largest of the whole macro's
+16 reads in section 7. The slice carries the schematic's wire estimates
 in place of the extracted core's wiring, and the difference was not traced further. The model's write
 time is that of the slice's far cell, shorter at ss_cold than the slowest of the 256 cells of the whole
 macro in section 7, and the model uses it only to place the cell's change inside the cycle.
 
-## 10. Self-test controller
+## 11. Self-test controller
 
 `rtl/krill_bist.sv` is a March C- controller for the macro in synthesisable SystemVerilog: up(w0);
 up(r0,w1); up(r1,w0); down(r0,w1); down(r1,w0); down(r0), with solid data backgrounds (0000 and FFFF)
@@ -282,35 +320,34 @@ OpenROAD flow (`flow/run_flow.py`) at the slow and fast corners with a 5% derate
 section 7. The flow's LVS step fails as installed and was not run, so the routed controller has no LVS
 result.
 
-## 11. Area
+## 12. Area
 
 The drawn core holds the array and its 16 WS gates, and its area is taken from the layout by signoff. The
 periphery is not drawn.
 
 | Figure | Value | Unit |
 |---|---|---|
-| Core area | 3768 | um2 |
-| Area per bit, 256 bits | 14.72 | um2 |
+| Core area | 3679 | um2 |
+| Area per bit, 256 bits | 14.37 | um2 |
 
 ![The drawn core](plots/core_layout.png)
 
-## 12. Planted faults
+## 13. Planted faults
 
 Each fault below is a deliberate slip applied as a patch to a copy of the project, and signoff checks
 that it fails the check or row named beside it.
 
 | Configuration | Patch | Planted bug | Must fail | Last run | Result |
 |---|---|---|---|---|---|
-| krill | bitcell_footer_pins.patch | The footer MNF of krill_bitcell has its gate and source pins swapped, so its gate sits at VSS and a stored 0 is held only through the footer's leakage. | spec:hold_snm | pass | caught by spec:hold_snm: 91.3102 mV (at least 200) at ss_cold temp=85 sample 15; 80 values from 91.31 to 191.65, 80 outside |
-| krill | rdseq_weak_len_driver.patch | The PMOS of the LEN driver in krill_rdseq is drawn at the minimum width, 0.42 um in place of 2 um, so LEN rises too slowly into the 16 sense latches for a read of 1 to reach Q. | spec:model_access | pass | caught by spec:model_access: 50 ns (at most 5) at ss_cold |
+| krill | bitcell_footer_pins.patch | The footer MNF of krill_bitcell has its gate and source pins swapped, so its gate sits at VSS and a stored 0 is held only through the footer's leakage. | spec:hold_snm | pass | caught by spec:hold_snm: 56.9243 mV (at least 200) at ss_cold temp=85 sample 15; 80 values from 56.924 to 168.75, 80 outside |
+| krill | rdseq_weak_len_driver.patch | The PMOS of the LEN driver in krill_rdseq is left at the minimum width, one device of 0.42 um in place of four fingers of 4 um, so LEN rises too slowly into the 16 sense latches and falls again before it opens them, and a read of 1 never reaches Q. | spec:model_access | pass | caught by spec:model_access: 50 ns (at most 5) at ss_cold |
 | krill | bist_skip_last_address.patch | The last March element, down (r0), stops at word 1, so word 0 is never read in it and the test makes 159 accesses instead of 160. | spec:bist_bench | pass | caught by spec:bist_bench: 17 failures (at most 0) at tt |
-| krill_core | layout_open_contact.patch | The bit cell loses the contact from its q diffusion, between MNL and MNA, to local interconnect. | lvs | pass | caught by lvs:krill_core: 1732 nets in the layout, 1476 in the schematic; unmatched nets of the layout: net@(25.06,35.6) (1 nfet_01v8 gate, 1 ... |
+| krill_core | layout_open_contact.patch | The bit cell loses the contact from the shared source of its pull-ups, MPL and MPR, to local interconnect. | lvs | pass | caught by lvs:krill_core: 1732 nets in the layout, 1476 in the schematic; in the layout, port VDDA lacks 512 pfet_01v8_hvt source/drain; unmatched ... |
 
-## 13. Open items
+## 14. Open items
 
 The rows below stand on the pending list, with their reasons.
 
 | Key | Reason |
 |---|---|
-| step_convergence | the checker's write time at ss_cold is 1.14, 1.10 and 1.18 ns at step caps of 0.25, 0.125 and 0.0625 ns, and moves 3.0% at sf_cold when the cap is halved, over the 2% aim: a write of 1 rests near the cell's balance point (README, section 6) |
-| ci_time | after four recorded attempts (Design failures, section 17), make test took 414.5 CPU minutes and 85.1 minutes on six of 8 cores with the model, the self-test benches and the flow in it (352.1 and 73.3 in the run before on this machine, 197.2 and 42.7 on the same benches before the machine was restarted), over its 150 CPU minutes and 30 minutes; about 136 to 207 minutes are estimated on two cores, over CI's cut-off at 120 (README, section 11) |
+| step_convergence | after three recorded attempts (Design failures, section 29) the checker's write time at ss_cold, 1.19 ns, moves 5.1% when the step cap is halved on the redrawn cell (3.2% at sf_cold) and 2.0% at reltol 3e-4; at reltol 1e-4 it settles within 0.6% at 1.16 ns, but that doubles the checker's run; the CI figure lies 2.6% over that reference, 0.81 ns inside its 2 ns limit (README, section 7) |

@@ -142,8 +142,8 @@ sense stages, decoder and sequences, and a source in series with each of its gat
 threshold by a multiple of its own sigma from the kit's mismatch model. First-order sensitivities give the
 worst direction, and a search along it gives the distance, an upper bound on the least distance to a
 failure. Where no failure lies within 20 sigma the table shows "> 20". The table holds every place where
-the whole run ran a sigma bench, each mechanism at the two corners where it lies nearest, from the
-five-corner run outside CI.
+the run of section 7 ran a sigma bench: each mechanism is judged at the two corners where it lies nearest
+in a run of all five corners outside CI, whose table is in the README (section 6, Margin in sigma).
 
 <!-- sigma -->
 
@@ -204,7 +204,8 @@ The model carries the records that are too long for transistors: the inverse pat
 walking zero over every cell, and 12,000 random accesses (reads, masked writes and idle cycles) from a
 fixed seed, each checked against a golden array (`tb/krill_model_records_tb.sv`, Icarus). Their errors and
 the model's energy for each record are in section 7. The model's read energy of a checkerboard word at
-tt is 6% below the largest of the whole macro's 16 reads. The slice carries the schematic's wire estimates
+tt, E_READ_BASE_PJ + 8 x E_READ_ONE_PJ from the table above, lies below the largest of the whole macro's
+16 reads in section 7. The slice carries the schematic's wire estimates
 in place of the extracted core's wiring, and the difference was not traced further. The model's write
 time is that of the slice's far cell, shorter at ss_cold than the slowest of the 256 cells of the whole
 macro in section 7, and the model uses it only to place the cell's change inside the cycle.

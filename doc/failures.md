@@ -177,6 +177,11 @@ alone there against about 50 s before, and 97 and 93 s beside five other runs, s
 another far more through memory and cache. No bench was changed for it. A two-core machine is
 estimated at 136 to 207 minutes (README, section 12), over CI's cut-off at 120 minutes.
 
+The aim then became 100 minutes pinned to two cores, as CI is cut off at 120 minutes and may have only
+two. Pinned so, the tree above took 74.5 minutes and 147.7 CPU minutes, and the tree with the redrawn
+cell, the sharp read enables and the sigma benches 96.3 minutes and 190.5 CPU minutes (README, section 12),
+inside the aim, so the overrun left the pending list.
+
 ## 18. Least high time flagged by the model
 
 The model's first replay of the short read sequence read unknown data from word 10 (model bench at tt).
@@ -280,7 +285,7 @@ column, failed as below.
 | 4 | LEN above 90% for 0.36 ns at ff_hot | Short width delay | A larger load on the width delay |
 | 5 | Deck voided by ngspice | A 0.3 um device, under the kit's least width | Nothing under 0.42 um |
 
-The sharp stages cost energy: the read energy at tt rose from 3.12 to 3.96 pJ a word, of which the read
+The sharp stages cost energy: the read energy at tt rose from 3.12 to 3.97 pJ a word in the whole run, of which the read
 sequence itself draws 1.86 pJ against 1.04 pJ before (schematic read column), inside the 5 pJ limit.
 
 ## 28. Rule misses while drawing the cell
