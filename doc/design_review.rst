@@ -93,7 +93,7 @@ estimates.
      - Runs budgeted in CPU minutes, the slice preset by .ic with node n set by real writes, a short slice
        clock, latches in place of flip-flops
      - .ci/run prints the CPU time of each configuration
-     - Met against the present aim of 100 minutes pinned to two cores: 96.3 minutes and 190.5 CPU minutes in the whole run (finding 18)
+     - Open: against the present aim of 100 minutes pinned to two cores, 96.3 and 99.8 minutes (190.5 and 197.3 CPU minutes) in two whole runs, with no room left (finding 18)
 
 2. Second reading
 =================
@@ -159,7 +159,7 @@ sense latch needed.
      - One step control for every macro and slice bench: Gear's method, KLU, device bypass and a 0.25 ns
        step cap (Design failures, sections 9, 10 and 14)
      - A recorded run of the checker at ss_cold and sf_cold with the cap halved
-     - Open for the write time: with the cap halved no bit moved and access and read energy moved under 1%, but the write time moved 5.1% at ss_cold and 3.2% at sf_cold; at reltol 1e-4 it settles within 0.5% at twice the run time (README, section 7); on the pending list as step_convergence
+     - Open for the write time: with the cap halved no bit moved and access and read energy moved under 1%, but the write time moved 5.1% at ss_cold and 3.2% at sf_cold; at reltol 1e-4 it settles within 0.6% at twice the run time (README, section 7); on the pending list as step_convergence
    * - 14
      - The block benches' wire estimates (30 fF on the enables, RC on the row lines, 10 fF on Q) were
        used by no macro bench, and at sf_cold they cost 0.23 ns of read and 0.13 ns of LEN width.
@@ -194,7 +194,7 @@ sense latch needed.
      - KLU, bypass, one preset node a cell, standby windows of 100 ns, couplings under 50 aF grounded in
        the extracted core, parallel runs limited by memory
      - make test prints the time of each step and the whole
-     - Met against the present aim of 100 minutes pinned to two cores: 96.3 minutes and 190.5 CPU minutes in the whole run (Design failures, section 17)
+     - Open: against the present aim of 100 minutes pinned to two cores, 96.3 and 99.8 minutes (190.5 and 197.3 CPU minutes) in two whole runs, with no room left (Design failures, section 17); on the pending list as ci_time
    * - 19
      - Standby with the clock stopped high followed an idle edge, not an access, and the read energy was
        taken over a window that held the tail of the write before it.

@@ -46,7 +46,7 @@ wordline opens before the precharge is off.
 ## 2. Results
 
 Each figure names its run, with the limits of the specification. The whole run is the `make test` of
-`.ci/run` on a clean clone of this tree, on 25 December 2026, pinned to two cores. In every macro bench
+`.ci/run` on a clean clone of this tree (commit 3213883), on 25 December 2026, pinned to two cores. In every macro bench
 (checker, address, clocks, standby, retention) the extracted core (Magic, capacitance only, couplings under
 50 aF grounded) sits inside the schematic periphery with its wire estimates. The half-select and
 read-column slices and the sigma benches place the far cell of that extraction, its devices and every
@@ -244,7 +244,7 @@ The rows of `signoff/krill.toml` hold each mechanism at 6 sigma or more at its t
 failure lies within 20 sigma at any corner, the corners are those of the least first-order distance (the
 nominal margin over the gradient's length, printed as NAME_linear): write of 0 at fs_hot and tt, the
 half-select at ff_hot and sf_cold, and hold at sf_cold and ss_cold, each at -40 and 85 C. In the whole run
-the four benches took 7.2 CPU minutes over their eleven runs, and `make test` prints each run's time.
+the four benches took 7.3 CPU minutes over their eleven runs, and `make test` prints each run's time.
 
 The method was checked once against signoff's own samples (`make sigma-check`, 50 mismatch samples at
 ss_cold, outside CI). Each sample runs every case with no gate source while every device of the deck
@@ -285,7 +285,7 @@ sets those runs beside the common step control (each a `signoff sim` of a copy o
 
 No bit moved, and access and read energy lie within 1.5% and 0.8% of the settled figures at reltol 1e-4.
 The write time moved by 5.1% when the cap was halved (3.2% at sf_cold, 0.6314 against 0.6112 ns), over the
-2% aim, and by 2.0% at reltol 3e-4; at reltol 1e-4 it settles within 0.5%, at 1.16 ns. The slowest write
+2% aim, and by 2.0% at reltol 3e-4; at reltol 1e-4 it settles within 0.6%, at 1.16 ns. The slowest write
 is a 1 whose storage node rests near 0.74 V, the pass level of the write stack, for about 0.4 ns while
 MNR and MPL take over, and when it leaves that rest depends on small errors of any integration. A
 tighter checker would take the sign-off out of its two-core budget (section 12), so the checker keeps the
@@ -390,7 +390,7 @@ ss_cold in place of the whole model command.
 In the whole run each fault failed its row: hold_snm at 56.9 mV (ss_cold, 85 C), model_access at 50 ns
 (two of the slice's reads missed, so the model's reads miss and are timed to the next edge of
 the replay),
-and bist_bench with 17 failures. The three took 128 s of the run.
+and bist_bench with 17 failures. The three took 122 s of the run.
 
 A slip in the cell's netlist that the drawn core would not share cannot be a fault of the model's rows:
 signoff then finds that the extraction no longer matches the schematic and voids every run with the core
@@ -400,24 +400,28 @@ in it (Design failures, section 19).
 
 CI is cut off at 120 minutes and may run on two cores, so `make test` must finish in 100 minutes pinned to
 two cores. It prints the elapsed and CPU time of each step and of the whole at its end, with the CPU time
-of each run of the sigma benches. The whole run, `taskset -c 0,1 bash .ci/run` on a clean clone of this
-tree (`nproc` then reads 2, and `make test` runs two jobs), took:
+of each run of the sigma benches. The tree was run whole twice in this way, `taskset -c 0,1 bash .ci/run`
+on a clean clone (`nproc` then reads 2, and `make test` runs two jobs): once on commit b911ee8 and once
+on commit 3213883, which changed no circuit or bench. Every figure of the two runs is equal.
 
-| Step | Elapsed | CPU |
-|---|---|---|
-| pytest | 0.5 minutes | 0.5 minutes |
-| `signoff run signoff/krill.toml` | 94.6 minutes | 188.1 minutes |
-| `signoff run signoff/krill_core.toml` | 1.2 minutes | 2.0 minutes |
-| Whole | 96.3 minutes | 190.5 minutes |
+| Step | b911ee8, elapsed | b911ee8, CPU | 3213883, elapsed | 3213883, CPU |
+|---|---|---|---|---|
+| pytest | 0.5 minutes | 0.5 minutes | 0.5 minutes | 0.5 minutes |
+| `signoff run signoff/krill.toml` | 94.6 minutes | 188.1 minutes | 98.1 minutes | 194.9 minutes |
+| `signoff run signoff/krill_core.toml` | 1.2 minutes | 2.0 minutes | 1.2 minutes | 1.9 minutes |
+| Whole | 96.3 minutes | 190.5 minutes | 99.8 minutes | 197.3 minutes |
 
-`.ci/run` as a whole, with its package install, took 96.6 minutes, 3.4 minutes inside the aim. The tree
-before the redrawn cell, the sharp read enables and the sigma benches took 74.5 minutes and 147.7 CPU
-minutes in the same way. Of the rise of 42.8 CPU minutes, the sigma benches took 7.2 over their eleven runs and the
-model_blocks bench about one; the rest was not split by bench. By the age of each run's files the checker took 615 to
-714 s a corner, the address bench 945 and 991 s at its two corners, the standby bench 595 s, the retention
-bench 336 s, the clocks bench 134 and 167 s, the model command 129 to 153 s a corner, the 100 samples of
-the half-select slice 25.6 minutes on the two jobs, and the three faults 128 s. On six jobs of 8 cores,
-on a clean clone of the landed tree, the run took 43.2 minutes and 181.8 CPU minutes.
+`.ci/run` as a whole, with its package install, took 96.6 and 100.2 minutes. Both runs of `make test`
+finished inside the 100-minute aim, the second with 0.2 minutes to spare, so the run-to-run spread of the
+machine (3.5 minutes here) is as large as the room left, and the CI time stays on the pending list as
+ci_time until a run leaves room. The tree before the redrawn cell, the sharp read enables and the sigma
+benches took 74.5 minutes and 147.7 CPU minutes in the same way. Of the rise of 42.8 CPU minutes to the
+first run, the sigma benches took 7.2 over their eleven runs and the model_blocks bench about one; the rest
+was not split by bench. By the age of each run's files in the first run the checker took 615 to 714 s a
+corner, the address bench 945 and 991 s at its two corners, the standby bench 595 s, the retention bench
+336 s, the clocks bench 134 and 167 s, the model command 129 to 153 s a corner, the 100 samples of the
+half-select slice 25.6 minutes on the two jobs, and the three faults 128 s. On six jobs of 8 cores, on a
+clean clone of the landed tree, the run took 43.2 minutes and 181.8 CPU minutes.
 
 ## 13. Set-up and use
 

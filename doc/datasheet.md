@@ -121,7 +121,7 @@ low), sf_cold (1.62 V, -40 C) and fs_hot (1.62 V, 85 C).
 
 ## 7. Characteristics
 
-These tables and plots come from the last run of make test, on commit b911ee8, in which `signoff run signoff/krill.toml` ended in SIGNOFF PASS and `signoff run signoff/krill_core.toml` ended in SIGNOFF PASS.
+These tables and plots come from the last run of make test, on commit 3213883, in which `signoff run signoff/krill.toml` ended in SIGNOFF PASS and `signoff run signoff/krill_core.toml` ended in SIGNOFF PASS.
 
 The table gives every figure at each corner where it is judged, with its limit. Each figure is the worst
 over its samples and conditions at that corner. The source column names the netlist behind it: the macro
@@ -351,3 +351,4 @@ The rows below stand on the pending list, with their reasons.
 | Key | Reason |
 |---|---|
 | step_convergence | after three recorded attempts (Design failures, section 29) the checker's write time at ss_cold, 1.19 ns, moves 5.1% when the step cap is halved on the redrawn cell (3.2% at sf_cold) and 2.0% at reltol 3e-4; at reltol 1e-4 it settles within 0.6% at 1.16 ns, but that doubles the checker's run; the CI figure lies 2.6% over that reference, 0.81 ns inside its 2 ns limit (README, section 7) |
+| ci_time | make test took 96.3 and 99.8 minutes (190.5 and 197.3 CPU minutes) pinned to two cores in two whole runs of the same tree, inside the 100-minute aim but with the machine's spread of 3.5 minutes as large as the room left; kept until a run leaves room (Design failures, section 17; README, section 12) |

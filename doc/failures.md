@@ -180,7 +180,9 @@ estimated at 136 to 207 minutes (README, section 12), over CI's cut-off at 120 m
 The aim then became 100 minutes pinned to two cores, as CI is cut off at 120 minutes and may have only
 two. Pinned so, the tree above took 74.5 minutes and 147.7 CPU minutes, and the tree with the redrawn
 cell, the sharp read enables and the sigma benches 96.3 minutes and 190.5 CPU minutes (README, section 12),
-inside the aim, so the overrun left the pending list.
+inside the aim. A second whole run of the same circuit and benches, with every figure equal, took 99.8
+minutes and 197.3 CPU minutes, so the machine's spread of 3.5 minutes is as large as the room left, and
+the CI time stays on the pending list until a run leaves room under the aim.
 
 ## 18. Least high time flagged by the model
 
