@@ -93,7 +93,7 @@ estimates.
      - Runs budgeted in CPU minutes, the slice preset by .ic with node n set by real writes, a short slice
        clock, latches in place of flip-flops
      - .ci/run prints the CPU time of each configuration
-     - Open: against the present aim of 100 minutes pinned to two cores, 96.3 and 99.8 minutes (190.5 and 197.3 CPU minutes) in two whole runs, with no room left (finding 18)
+     - Met against the present aim of 100 minutes pinned to two cores: 96.3 and 99.8 minutes (190.5 and 197.3 CPU minutes) in two whole runs, with little room (finding 18)
 
 2. Second reading
 =================
@@ -194,7 +194,7 @@ sense latch needed.
      - KLU, bypass, one preset node a cell, standby windows of 100 ns, couplings under 50 aF grounded in
        the extracted core, parallel runs limited by memory
      - make test prints the time of each step and the whole
-     - Open: against the present aim of 100 minutes pinned to two cores, 96.3 and 99.8 minutes (190.5 and 197.3 CPU minutes) in two whole runs, with no room left (Design failures, section 17); on the pending list as ci_time
+     - Met against the present aim of 100 minutes pinned to two cores: 96.3 and 99.8 minutes (190.5 and 197.3 CPU minutes) in two whole runs, with little room (Design failures, section 17)
    * - 19
      - Standby with the clock stopped high followed an idle edge, not an access, and the read energy was
        taken over a window that held the tail of the write before it.

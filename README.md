@@ -46,12 +46,12 @@ wordline opens before the precharge is off.
 ## 2. Results
 
 Each figure names its run, with the limits of the specification. The whole run is the `make test` of
-`.ci/run` on a clean clone of this tree (commit 3213883), on 25 December 2026, pinned to two cores. In every macro bench
-(checker, address, clocks, standby, retention) the extracted core (Magic, capacitance only, couplings under
-50 aF grounded) sits inside the schematic periphery with its wire estimates. The half-select and
-read-column slices and the sigma benches place the far cell of that extraction, its devices and every
-capacitor on its inner nets, in schematic columns with the wire estimates of section 5 ("drawn cell"
-below). The hold-margin bench is schematic.
+`.ci/run` on a clean clone of this tree (commit 3213883), on 25 December 2026, pinned to two cores. In
+every macro bench (checker, address, clocks, standby, retention) the extracted core (Magic, capacitance
+only, couplings under 50 aF grounded) sits inside the schematic periphery with its wire estimates. The
+half-select and read-column slices and the sigma benches place the far cell of that extraction, its
+devices and every capacitor on its inner nets, in schematic columns with the wire estimates of section 5
+("drawn cell" below). The hold-margin bench is schematic.
 
 | Row | Limit | Figure | Where | Netlist | Run |
 |---|---|---|---|---|---|
@@ -328,8 +328,7 @@ at ff_hot is 0.0657 uA, as the whole macro's 0.0657 uA. Its write time is that o
 0.99 ns at ss_cold, shorter than the slowest of the 256 cells in the checker (1.19 ns, a write of 1 that
 rests near the write stack's pass level, section 7); the model uses it only to place the cell's change
 inside the cycle, which at the least period leaves more than 12 ns before the next edge either way. The
-model_blocks bench runs the same command without the whole-macro read at ss_cold, for the model_access
-row and its planted fault.
+model_access row is judged on the model_blocks bench (section 11).
 
 `make leakage` sweeps the model's standby leakage over supply and temperature at tt and ff (30 runs of the
 block characterisation, about 14 minutes on four cores outside CI) and records `doc/leakage_sweep.csv`.
@@ -388,9 +387,8 @@ without the whole-macro read of the model bench, so the LEN fault reruns about a
 ss_cold in place of the whole model command.
 
 In the whole run each fault failed its row: hold_snm at 56.9 mV (ss_cold, 85 C), model_access at 50 ns
-(two of the slice's reads missed, so the model's reads miss and are timed to the next edge of
-the replay),
-and bist_bench with 17 failures. The three took 122 s of the run.
+(two of the slice's reads missed, so the model's reads miss and are timed to the next edge of the
+replay), and bist_bench with 17 failures. The three took 122 s of the run.
 
 A slip in the cell's netlist that the drawn core would not share cannot be a fault of the model's rows:
 signoff then finds that the extraction no longer matches the schematic and voids every run with the core
@@ -412,9 +410,9 @@ on commit 3213883, which changed no circuit or bench. Every figure of the two ru
 | Whole | 96.3 minutes | 190.5 minutes | 99.8 minutes | 197.3 minutes |
 
 `.ci/run` as a whole, with its package install, took 96.6 and 100.2 minutes. Both runs of `make test`
-finished inside the 100-minute aim, the second with 0.2 minutes to spare, so the run-to-run spread of the
-machine (3.5 minutes here) is as large as the room left, and the CI time stays on the pending list as
-ci_time until a run leaves room. The tree before the redrawn cell, the sharp read enables and the sigma
+finished inside the 100-minute aim, the second with 0.2 minutes to spare: the run-to-run spread of the
+machine (3.5 minutes here) is as large as the room left, so the benches must be shortened before any
+work is added to the sign-off. The tree before the redrawn cell, the sharp read enables and the sigma
 benches took 74.5 minutes and 147.7 CPU minutes in the same way. Of the rise of 42.8 CPU minutes to the
 first run, the sigma benches took 7.2 over their eleven runs and the model_blocks bench about one; the rest
 was not split by bench. By the age of each run's files in the first run the checker took 615 to 714 s a

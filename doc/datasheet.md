@@ -351,4 +351,3 @@ The rows below stand on the pending list, with their reasons.
 | Key | Reason |
 |---|---|
 | step_convergence | after three recorded attempts (Design failures, section 29) the checker's write time at ss_cold, 1.19 ns, moves 5.1% when the step cap is halved on the redrawn cell (3.2% at sf_cold) and 2.0% at reltol 3e-4; at reltol 1e-4 it settles within 0.6% at 1.16 ns, but that doubles the checker's run; the CI figure lies 2.6% over that reference, 0.81 ns inside its 2 ns limit (README, section 7) |
-| ci_time | make test took 96.3 and 99.8 minutes (190.5 and 197.3 CPU minutes) pinned to two cores in two whole runs of the same tree, inside the 100-minute aim but with the machine's spread of 3.5 minutes as large as the room left; kept until a run leaves room (Design failures, section 17; README, section 12) |

@@ -181,8 +181,9 @@ The aim then became 100 minutes pinned to two cores, as CI is cut off at 120 min
 two. Pinned so, the tree above took 74.5 minutes and 147.7 CPU minutes, and the tree with the redrawn
 cell, the sharp read enables and the sigma benches 96.3 minutes and 190.5 CPU minutes (README, section 12),
 inside the aim. A second whole run of the same circuit and benches, with every figure equal, took 99.8
-minutes and 197.3 CPU minutes, so the machine's spread of 3.5 minutes is as large as the room left, and
-the CI time stays on the pending list until a run leaves room under the aim.
+minutes and 197.3 CPU minutes. Both met the aim and the overrun left the pending list, but the
+machine's spread of 3.5 minutes is as large as the room left, so the benches must be shortened before
+any work is added to the sign-off.
 
 ## 18. Least high time flagged by the model
 
@@ -287,8 +288,9 @@ column, failed as below.
 | 4 | LEN above 90% for 0.36 ns at ff_hot | Short width delay | A larger load on the width delay |
 | 5 | Deck voided by ngspice | A 0.3 um device, under the kit's least width | Nothing under 0.42 um |
 
-The sharp stages cost energy: the read energy at tt rose from 3.12 to 3.97 pJ a word in the whole run, of which the read
-sequence itself draws 1.86 pJ against 1.04 pJ before (schematic read column), inside the 5 pJ limit.
+The sharp stages cost energy: the read energy at tt rose from 3.12 to 3.97 pJ a word in the whole run,
+of which the read sequence itself draws 1.86 pJ against 1.04 pJ before (schematic read column), inside
+the 5 pJ limit.
 
 ## 28. Rule misses while drawing the cell
 
@@ -322,3 +324,15 @@ two-core budget. The checker keeps the common step control. Its write time at ss
 settled reference and 0.81 ns inside its 2 ns limit, and the stronger write of 1 did not remove the rest,
 which is set by the pass level of the write stack. Access and read energy moved by 1.5% and 0.8% at most
 between these runs.
+
+## 30. Sigma and fault benches after the redraw
+
+The first half-select deck of the sigma bench put its first clock edge 1 ns into the run and watched each
+cycle from a sixteenth of the period, 1 ns, before its edge, so the first window began at the start of
+the run and counted the settling of the presets as a move of the half-selected cell. The first edge now
+comes at 2 ns, and each cycle is watched from 1 ns before its edge, after the presets have settled
+(tests/test_sigma.py holds a settling bump at the start that must not count).
+
+The planted footer fault (`bitcell_footer_pins.patch`) no longer applied once MNF was widened to 1.5 um
+in section 22, since its context named the old line. The patch now swaps the pins on the widened line,
+and the whole run caught it at 56.9 mV of hold margin.
