@@ -9,6 +9,9 @@ PATTERN  ?= checker
 CORNER   ?= tt
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TIMES    := build/times
+MAIN     := krill
+SIDE     := $(filter-out $(MAIN),$(basename $(notdir $(CONFIGS))))
+REPORT   := build/signoff/krill/report.json
 
 # A whole-macro run takes about 3 GB, so the runs in parallel are limited by
 # memory as well as by cores.
@@ -22,8 +25,8 @@ corner_sf := sf_cold
 corner_fs := fs_hot
 corner_name = $(or $(corner_$(CORNER)),$(CORNER))
 
-.PHONY: sim block test pytest signoff benches layout gds venv clean times model bist datasheet leakage \
-        sigma sigma-check sigma-table
+.PHONY: sim block test pytest signoff run-commit benches layout gds venv clean times model bist datasheet leakage \
+        sigma sigma-check sigma-table edge
 
 # ---------------------------------------------------------------------------
 # Python environment
@@ -44,11 +47,11 @@ $(VENV)/.done: requirements.txt
 benches: venv
 	$(VPYTHON) benches/gen_benches.py
 
-sim: venv
+sim: venv $(LUMPED)
 	signoff sim signoff/krill.toml $(PATTERN) --corner $(corner_name)
 
 # one block bench, for example make block BENCH=cell_write CORNER=ss
-block:
+block: venv
 	signoff sim benches/blocks/blocks.toml $(BENCH) --corner $(corner_name)
 
 # ---------------------------------------------------------------------------
@@ -76,6 +79,10 @@ $(LUMPED): $(EXTRACTED) layout/lump_couplings.py
 layout: venv $(LUMPED)
 	signoff run signoff/krill_core.toml --only drc,lvs,pex
 	signoff sim signoff/krill.toml checker --corner $(corner_name)
+
+# loads and device geometry of the cells at the array's edges and straps
+edge: venv $(EXTRACTED)
+	$(VPYTHON) layout/edge_cells.py
 
 # ---------------------------------------------------------------------------
 # Model, self-test controller and datasheet
@@ -110,9 +117,13 @@ sigma-table: venv
 leakage: venv
 	$(VPYTHON) model/leakage_sweep.py
 
-# tables and plots from the last signoff run under build/signoff
-datasheet: venv
+# tables and plots from the last signoff run under build/signoff, which a
+# fresh clone makes first (the whole sign-off)
+datasheet: venv $(REPORT)
 	$(VPYTHON) doc/make_datasheet.py
+
+$(REPORT):
+	$(MAKE) signoff
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off
@@ -120,34 +131,52 @@ datasheet: venv
 
 test:
 	@rm -rf $(TIMES)
+	@mkdir -p $(TIMES)
+	@date +%s > $(TIMES)/.start
 	$(MAKE) pytest signoff
+	@date +%s > $(TIMES)/.end
 	@$(MAKE) --no-print-directory times
 
 pytest: venv
 	@mkdir -p $(TIMES)
 	/usr/bin/time -f "%e %U %S" -o $(TIMES)/pytest $(VPYTHON) -m pytest -q tests
 
-# the commit of the run, for the datasheet
-signoff: venv $(LUMPED)
-	@mkdir -p $(TIMES) build/signoff
-	@{ echo "commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)"; \
-	   if git status --porcelain --untracked-files=no 2>/dev/null | grep -q .; then echo "local_changes yes"; \
-	   else echo "local_changes no"; fi; } > build/signoff/run_commit
-	@for config in $(CONFIGS); do \
-	  name=$$(basename $$config .toml); \
-	  echo "== signoff run $$config on $(JOBS) cores"; \
-	  /usr/bin/time -f "%e %U %S" -o $(TIMES)/$$name signoff run $$config -j $(JOBS) || exit 1; \
-	done
+# The core's configuration runs beside the macro's, so its short runs fill the
+# cores that the macro's last runs leave idle. Its output follows the macro's.
+signoff: venv $(LUMPED) run-commit
+	@mkdir -p $(TIMES)
+	@pids=""; \
+	 for name in $(SIDE); do \
+	   /usr/bin/time -f "%e %U %S" -o $(TIMES)/$$name signoff run signoff/$$name.toml -j $(JOBS) \
+	     > build/signoff/$$name.log 2>&1 & pids="$$pids $$!"; \
+	 done; \
+	 echo "== signoff run signoff/$(MAIN).toml on $(JOBS) cores"; \
+	 /usr/bin/time -f "%e %U %S" -o $(TIMES)/$(MAIN) signoff run signoff/$(MAIN).toml -j $(JOBS); status=$$?; \
+	 for pid in $$pids; do wait $$pid || status=1; done; \
+	 for name in $(SIDE); do \
+	   echo "== signoff run signoff/$$name.toml on $(JOBS) cores, beside the macro's"; \
+	   cat build/signoff/$$name.log; \
+	 done; \
+	 exit $$status
 	@echo "== pending (signoff/pending)"
 	@cat signoff/pending
 
+# the commit of the run, for the datasheet
+run-commit:
+	@mkdir -p build/signoff
+	@{ echo "commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)"; \
+	   if git status --porcelain --untracked-files=no 2>/dev/null | grep -q .; then echo "local_changes yes"; \
+	   else echo "local_changes no"; fi; } > build/signoff/run_commit
+
 # wall and CPU time of each step of the last make test, and the CPU time that
-# the sigma bench printed at each of its corners
-times:
+# the sigma bench printed at each of its corners; a fresh clone runs make test
+times: $(TIMES)
 	@test -n "$$(ls $(TIMES) 2>/dev/null)" || { echo "no times recorded in $(TIMES)"; exit 1; }
-	@awk '{ printf "time %-12s %7.1f min elapsed %7.1f CPU min\n", FILENAME, $$1 / 60, ($$2 + $$3) / 60; \
-	        wall += $$1; cpu += $$2 + $$3 } \
-	      END { printf "time whole        %7.1f min elapsed %7.1f CPU min\n", wall / 60, cpu / 60; \
+	@test -f $(TIMES)/.start -a -f $(TIMES)/.end || { echo "no whole make test recorded in $(TIMES)"; exit 1; }
+	@awk -v whole=$$(( $$(cat $(TIMES)/.end) - $$(cat $(TIMES)/.start) )) \
+	     '{ printf "time %-12s %7.1f min elapsed %7.1f CPU min\n", FILENAME, $$1 / 60, ($$2 + $$3) / 60; \
+	        cpu += $$2 + $$3 } \
+	      END { printf "time whole        %7.1f min elapsed %7.1f CPU min\n", whole / 60, cpu / 60; \
 	            printf "time aim           100.0 min elapsed on 2 cores\n" }' \
 	  $$(ls -d $(TIMES)/*) | sed "s|$(TIMES)/||"
 	@logs=$$(ls build/signoff/krill/spec/sigma_*/*/command.log 2>/dev/null); \
@@ -156,6 +185,9 @@ times:
 	                    total += $$3; found++ } \
 	      END { if (!found) { print "the sigma bench printed no CPU time"; exit 1 } \
 	            printf "time sigma bench, whole       %5.1f CPU min\n", total / 60 }' $$logs
+
+$(TIMES):
+	$(MAKE) test
 
 clean:
 	rm -rf build $(VENV)

@@ -353,6 +353,11 @@ def readcol_deck(timeline, preset, q_preset):
     lines += cell_presets(preset, "", (0,))
     lines.append(f".ic v(xsa0.{Q_LATCH})={'{vdd}' if q_preset & 1 else '0'}")
 
+    # The read enables' edges and the capture margin move by up to 40% and 7% at
+    # ngspice's default reltol against a run at 1e-4 with a quarter of the step
+    # cap, so this slice keeps its own tolerance.
+    lines += ["", RULE, "* Tolerance", RULE, ".option reltol=1e-4"]
+
     saves = ["clk", "vdd", "vdda", "q", "rbl", "i(vvdd)", "i(vvdda)"] + ENABLES + read_rows(timeline)
     lines += control("readcol.raw", saves, stop)
     return "\n".join(lines)
@@ -402,6 +407,10 @@ def core_deck():
     nodes = [f"v(xcore.xc{column}.xr{row}.q)={'{vdda}' if words[row] >> column & 1 else '0'}"
              for row in preset for column in schedule.CORE_COLUMNS]
     lines += [".ic " + " ".join(nodes[index:index + PRESETS_PER_LINE]) for index in range(0, len(nodes), PRESETS_PER_LINE)]
+
+    # The write time of a 1 rests near the write stack's pass level and moved by
+    # 10% between ngspice's default reltol and 1e-4, so this bench keeps its own.
+    lines += ["", RULE, "* Tolerance", RULE, ".option reltol=1e-4"]
 
     saves = ["vdd", "vdda", "wsg"] + [f"rbl{column}" for column in sorted(used)]
     saves += [f"xcore.ws{column}" for column in sorted(used)]

@@ -159,7 +159,7 @@ sense latch needed.
      - One step control for every macro and slice bench: Gear's method, KLU, device bypass and a 0.25 ns
        step cap (Design failures, sections 9, 10 and 14)
      - A recorded run of the checker at ss_cold and sf_cold with the cap halved
-     - Open for the write time: with the cap halved no bit moved and access and read energy moved under 1%, but the write time moved 5.1% at ss_cold and 3.2% at sf_cold; at reltol 1e-4 it settles within 0.6% at twice the run time (README, section 7); on the pending list as step_convergence
+     - Open for the write time: with the cap halved no bit moved and access and read energy moved under 1%, but the write time moved 5.1% at ss_cold and 3.2% at sf_cold; at reltol 1e-4 it settles within 0.6% at twice the run time (Verification, section 4); on the pending list as step_convergence
    * - 14
      - The block benches' wire estimates (30 fF on the enables, RC on the row lines, 10 fF on Q) were
        used by no macro bench, and at sf_cold they cost 0.23 ns of read and 0.13 ns of LEN width.
@@ -291,7 +291,7 @@ faults met while they were widened.
        of the rate of failure of 256 cells.
      - Margin unknown beyond about 3 sigma
      - The sigma benches give each failure of the cell as a distance in sigma at its two nearest corners,
-       checked once against 50 of signoff's samples (README, section 6)
+       checked once against 50 of signoff's samples (Verification, section 3)
      - sigma_write, sigma_read, sigma_halfsel and sigma_hold (rows sigma_write1, sigma_write0, sigma_read,
        sigma_halfsel and sigma_hold)
      - Met (whole run: write of 1 at 7.04 sigma at ss_cold, a read at 17.24 sigma at fs_hot, no failure within 20 sigma in the other runs)

@@ -27,6 +27,7 @@ MODEL = ROOT / "model" / "krill_macro_model.sv"
 REPLAY_BENCH = ROOT / "tb" / "krill_model_replay_tb.sv"
 RECORDS_BENCH = ROOT / "tb" / "krill_model_records_tb.sv"
 RECORDS = ("inverse", "walking_one", "walking_zero", "random")
+VIOLATION_CHECKS = ("clock", "setup", "hold")
 SAMPLE_AHEAD = macro_bench.SAMPLE_AHEAD
 
 
@@ -192,6 +193,8 @@ def parameters(slice_, cells, vdd):
         "T_WRITE_NS": max(slice_["t_write_one_ns"], slice_["t_write_zero_ns"]),
         "T_HIGH_MIN_NS": schedule.T_HIGH_MIN * 1e9,
         "T_LOW_MIN_NS": schedule.T_LOW_MIN * 1e9,
+        "T_SETUP_NS": schedule.T_SETUP * 1e9,
+        "T_HOLD_NS": schedule.T_HOLD * 1e9,
         # every column reads a 0 at the base energy, a 1 costs its bitline and sense more
         "E_READ_BASE_PJ": slice_["e_read_shared_pj"] + columns * slice_["e_read_column_0_pj"],
         "E_READ_ONE_PJ": slice_["e_read_column_1_pj"] - slice_["e_read_column_0_pj"],
@@ -281,6 +284,19 @@ def figure(log, name):
     return float(match.group(1))
 
 
+def records_figures(log):
+    figures = {}
+    for record in RECORDS:
+        figures[f"{record}_errors"] = figure(log, f"{record}_errors")
+        figures[f"{record}_energy_nj"] = figure(log, f"{record}_energy_nj")
+    figures["random_accesses"] = figure(log, "random_accesses")
+    for check in VIOLATION_CHECKS:
+        figures[f"{check}_violations_flagged"] = figure(log, f"{check}_violations_flagged")
+    figures["e_read_pj"] = figure(log, "e_read_checker_pj")
+    figures["i_standby_ua"] = figure(log, "i_standby_ua")
+    return figures
+
+
 # ===========================================================================
 # Command
 # ===========================================================================
@@ -317,14 +333,7 @@ def main():
     figures["t_access_ns"], figures["replay_errors"] = model_access(log, timeline)
 
     # long records on the model alone
-    log = verilog("records", folder, [RECORDS_BENCH, MODEL], params)
-    for record in RECORDS:
-        figures[f"{record}_errors"] = figure(log, f"{record}_errors")
-        figures[f"{record}_energy_nj"] = figure(log, f"{record}_energy_nj")
-    figures["random_accesses"] = figure(log, "random_accesses")
-    figures["clock_violations_flagged"] = figure(log, "clock_violations_flagged")
-    figures["e_read_pj"] = figure(log, "e_read_checker_pj")
-    figures["i_standby_ua"] = figure(log, "i_standby_ua")
+    figures.update(records_figures(verilog("records", folder, [RECORDS_BENCH, MODEL], params)))
     figures["t_write_ns"] = values["T_WRITE_NS"]
     figures["i_periphery_ua"] = max(values["I_PERIPHERY_LOW_UA"], values["I_PERIPHERY_HIGH_UA"])
     figures["i_array_ua"] = schedule.WORDS * schedule.BITS * max(values["I_CELL_ONE_UA"], values["I_CELL_ZERO_UA"])

@@ -23,22 +23,39 @@ module krill_macro_model (
     int  reads;
     int  writes;
     int  clock_violations;
+    int  setup_violations;
+    int  hold_violations;
 
     int  accesses;
     int  spoiled_access;
+    int  edges;
 
-    // clock phases are judged to the timescale's precision
+    // clock phases and input windows are judged to the timescale's precision
     localparam real RESOLUTION_NS = 0.001;
 
     real rise_time;
     real fall_time;
     real last_event;
 
-    // the access taken at the last rising edge
+    // input latches, closed by CLK rising
+    typedef struct packed {
+        logic        enable;
+        logic        write;
+        logic [3:0]  address;
+        logic [15:0] data;
+        logic [15:0] mask;
+    } latches_t;
+
+    localparam int PINS = $bits(latches_t);
+
+    // last move of each input pin
+    wire [PINS-1:0] pins = {CE, WE, A, D, M};
+    real            moved [PINS];
+
+    // the access taken at the last rising edge, an input outside its window latched unknown
+    latches_t    latched;
     logic        edge_access;
-    logic        edge_write;
-    logic [3:0]  edge_address;
-    logic [15:0] edge_mask;
+    logic        write_pending;
 
     // ===========================================================================
     // Equations
@@ -77,6 +94,33 @@ module krill_macro_model (
         last_event = now;
     endtask
 
+    // a mask bit that is unknown leaves the cell's bit known only where old and new agree
+    function automatic logic [15:0] merge(input logic [15:0] old, input logic [15:0] data,
+                                          input logic [15:0] mask);
+        for (int column = 0; column < 16; column++)
+            merge[column] = mask[column] ? data[column] : old[column];
+    endfunction
+
+    // a word that the latched address can select, unknown bits taking either value
+    function automatic logic selects(input logic [3:0] address, input int word);
+        selects = 1'b1;
+        for (int bit_index = 0; bit_index < 4; bit_index++)
+            if (!$isunknown(address[bit_index]) && address[bit_index] != word[bit_index])
+                selects = 1'b0;
+    endfunction
+
+    function automatic logic may_read();
+        may_read = latched.enable !== 1'b0 && latched.write !== 1'b1;
+    endfunction
+
+    function automatic logic may_write();
+        may_write = latched.enable !== 1'b0 && latched.write !== 1'b0;
+    endfunction
+
+    function automatic logic sure_access();
+        sure_access = latched.enable === 1'b1 && !$isunknown(latched.write) && !$isunknown(latched.address);
+    endfunction
+
     // ===========================================================================
     // Delayed results
     // ===========================================================================
@@ -94,15 +138,32 @@ module krill_macro_model (
         join_none
     endtask
 
+    // A sure write stores its latched data under its latched mask, so an unknown
+    // data bit spoils its cell only where the mask is high (WS is gated by M). A
+    // write that may not have run, or may have run on another word, leaves every
+    // bit under a mask that may be high unknown in each word that its latched
+    // address can select.
+    task automatic land_write();
+        logic [15:0] data;
+        write_pending = 0;
+        if (!may_write())
+            return;
+        data = (sure_access() && accesses != spoiled_access) ? latched.data : 'x;
+        for (int word = 0; word < 16; word++)
+            if (selects(latched.address, word))
+                cells[word] = merge(cells[word], data, latched.mask);
+    endtask
+
     // WS rises T_WS_NS after the edge, and the cell is past 90% T_WRITE_NS later.
-    task automatic store(input int access, input logic [3:0] address,
-                         input logic [15:0] data, input logic [15:0] mask);
+    // Both come after the hold time, so the write takes its latches as the
+    // hold window left them.
+    task automatic store(input int edge_index);
+        write_pending = 1;
         fork
             begin
                 #(T_WS_NS + T_WRITE_NS);
-                if (access == spoiled_access)
-                    data = 'x;
-                cells[address] = (cells[address] & ~mask) | (data & mask);
+                if (edge_index == edges)
+                    land_write();
             end
         join_none
     endtask
@@ -117,9 +178,13 @@ module krill_macro_model (
         reads = 0;
         writes = 0;
         clock_violations = 0;
+        setup_violations = 0;
+        hold_violations = 0;
         accesses = 0;
         spoiled_access = -1;
+        edges = 0;
         edge_access = 0;
+        write_pending = 0;
         rise_time = -1.0;
         fall_time = -1.0;
         last_event = 0.0;
@@ -134,8 +199,8 @@ module krill_macro_model (
         if (edge_access && rise_time >= 0.0 && fall_time - rise_time < T_HIGH_MIN_NS - RESOLUTION_NS) begin
             clock_violations++;
             spoiled_access = accesses;
-            if (edge_write)
-                cells[edge_address] = (cells[edge_address] & ~edge_mask) | ({16{1'bx}} & edge_mask);
+            if (latched.write)
+                cells[latched.address] = (cells[latched.address] & ~latched.mask) | ({16{1'bx}} & latched.mask);
             else
                 Q = 'x;
         end
@@ -149,34 +214,72 @@ module krill_macro_model (
         low_ok = fall_time < 0.0 || $realtime - fall_time >= T_LOW_MIN_NS - RESOLUTION_NS;
         rise_time = $realtime;
 
-        if (CE === 1'b1) begin
+        // a write still running lands on the latches it took
+        if (write_pending)
+            land_write();
+        edges++;
+        latch_inputs();
+
+        if (latched.enable === 1'b1) begin
             accesses++;
             edge_access = 1;
-            edge_write = WE;
-            edge_address = A;
-            edge_mask = M;
             if (!low_ok) begin
                 clock_violations++;
                 spoiled_access = accesses;
             end
-
-            if (WE === 1'b0) begin
+            if (latched.write === 1'b0) begin
                 reads++;
-                energy_pj += read_energy_pj(cells[A]);
-                if (low_ok)
-                    drive_q(accesses, cells[A]);
-                else
-                    Q = 'x;
-            end else if (WE === 1'b1) begin
+                energy_pj += read_energy_pj(cells[latched.address]);
+            end else if (latched.write === 1'b1) begin
                 writes++;
-                energy_pj += write_energy_pj(D, M);
-                store(accesses, A, D, M);
-            end else begin
-                Q = 'x;
-                cells[A] = 'x;
+                energy_pj += write_energy_pj(latched.data, latched.mask);
             end
-        end else if (CE !== 1'b0) begin
-            Q = 'x;
+        end
+
+        if (may_read()) begin
+            if (sure_access() && low_ok)
+                drive_q(accesses, cells[latched.address]);
+            else
+                Q = 'x;
+        end
+        if (may_write())
+            store(edges);
+    end
+
+    // ===========================================================================
+    // Setup and hold
+    // ===========================================================================
+    // A latch that closes on a moving input holds an unknown value. A late WE
+    // under a settled low CE starts nothing, because CE gates both sequences.
+    function automatic void unsettle(input int pin);
+        latched[pin] = 1'bx;
+    endfunction
+
+    task automatic latch_inputs();
+        latched = {CE, WE, A, D, M};
+        for (int pin = 0; pin < PINS; pin++)
+            if ($realtime - moved[pin] < T_SETUP_NS - RESOLUTION_NS) begin
+                setup_violations++;
+                unsettle(pin);
+            end
+    endtask
+
+    // An input that moves inside the hold time spoils what the access has not
+    // delivered yet, and again whatever it may have delivered.
+    for (genvar pin = 0; pin < PINS; pin++) begin : window
+        always @(pins[pin]) begin
+            if (rise_time >= 0.0 && $realtime - rise_time < T_HOLD_NS - RESOLUTION_NS) begin
+                hold_violations++;
+                unsettle(pin);
+                if (may_read() && !sure_access()) begin
+                    Q = 'x;
+                    if (edge_access)
+                        spoiled_access = accesses;
+                end
+                if (!write_pending)
+                    land_write();
+            end
+            moved[pin] = $realtime;
         end
     end
 

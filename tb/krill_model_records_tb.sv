@@ -89,6 +89,7 @@ module krill_model_records_tb;
     endtask
 
     logic [15:0] pattern;
+    logic [15:0] written;
     real         standby;
     int          violations;
 
@@ -165,6 +166,39 @@ module krill_model_records_tb;
         #(PERIOD_NS / 2) clk = 1'b0;
         #(PERIOD_NS / 2);
         $display("clock_violations_flagged = %0d", (dut.clock_violations - violations == 1) && $isunknown(q));
+
+        // Each planted window violation must be the only one of its kind in the
+        // whole run, so a record that moves an input inside a window fails it too.
+        // A read whose address bit moves inside the setup time must read as unknown.
+        errors = 0;
+        read_word(4'd2);
+        ce = 1'b1;
+        we = 1'b0;
+        a = 4'd3;
+        #(PERIOD_NS / 2 - dut.T_SETUP_NS / 2) a = 4'd2;
+        #(dut.T_SETUP_NS / 2) clk = 1'b1;
+        #(PERIOD_NS / 2) clk = 1'b0;
+        $display("setup_violations_flagged = %0d",
+                 dut.setup_violations == 1 && dut.hold_violations == 0 && errors == 0 && q === 16'hxxxx);
+
+        // A masked write whose data bit moves inside the hold time must leave
+        // that bit unknown and the rest of the word as written.
+        we = 1'b1;
+        a = 4'd4;
+        d = 16'h5a5a;
+        m = 16'h00ff;
+        written = (golden[4] & ~m) | (d & m);
+        #(PERIOD_NS / 2) clk = 1'b1;
+        #(dut.T_HOLD_NS / 2) d[2] = ~d[2];
+        #(PERIOD_NS / 2 - dut.T_HOLD_NS / 2) clk = 1'b0;
+        we = 1'b0;
+        d = 16'h0000;
+        m = 16'h0000;
+        #(PERIOD_NS / 2) clk = 1'b1;
+        #(PERIOD_NS / 2) clk = 1'b0;
+        $display("hold_violations_flagged = %0d",
+                 dut.setup_violations == 1 && dut.hold_violations == 1
+                 && q[2] === 1'bx && (q & 16'hfffb) === (written & 16'hfffb));
         $finish;
     end
 

@@ -10,7 +10,7 @@ import pytest
 import rawfile
 import schedule
 from macro_cases import LN10, VDD
-from model_cases import SliceCase, cell_vectors
+from model_cases import SliceCase, cell_vectors, records_log
 from rawwrite import truncate, write_raw
 from waves import MeasureError
 
@@ -149,3 +149,20 @@ def test_model_wrong_word_counted_and_timed_to_the_edge():
 def test_model_silent_replay_fails():
     with pytest.raises(characterise.CharacteriseError):
         characterise.model_access("nothing printed", schedule.model_read()[0])
+
+
+# ===========================================================================
+# Model records
+# ===========================================================================
+def test_records_read_each_violation_flag():
+    figures = characterise.records_figures(records_log({"setup": 1, "hold": 0}))
+    assert figures["clock_violations_flagged"] == 1
+    assert figures["setup_violations_flagged"] == 1
+    assert figures["hold_violations_flagged"] == 0
+    assert figures["random_accesses"] == 12000
+
+
+@pytest.mark.parametrize("check", ["clock", "setup", "hold"])
+def test_records_missing_flag_fails(check):
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.records_figures(records_log(missing=(f"{check}_violations_flagged",)))

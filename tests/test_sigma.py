@@ -203,3 +203,25 @@ def test_table_is_read_in_volts(tmp_path, monkeypatch):
     table.write_text("# note\nmodel,w_um,l_um,sigma_mv\nsky130_fd_pr__nfet_01v8_lvt,1,0.15,14.5\n")
     monkeypatch.setattr(sigma, "TABLE", table)
     assert sigma.device_sigmas() == {("sky130_fd_pr__nfet_01v8_lvt", 1.0, 0.15): pytest.approx(0.0145)}
+
+
+# ===========================================================================
+# Line loads of the chosen cell
+# ===========================================================================
+def line_core():
+    lines = [".subckt krill_core WL7 WL15 RWL7 RWL15 VDDA VSS",
+             "C1 WL7 VSS 9e-15", "C2 WL15 VSS 7e-15", "C3 WL7 xc2_xr7_q 8e-17", "C4 WL7 xc3_xr7_q 5e-17",
+             "C5 RWL7 VSS 6e-15", "C6 ws2 VSS 4e-15", "C7 wsdn2 VSS 3e-15", "C8 WBL2 VSS 5e-15",
+             "C9 RBL2 VSS 5e-15", "C10 ws15 VSS 1e-15", ".ends krill_core"]
+    return sigma.spice.subckts("\n".join(lines))["krill_core"]
+
+
+def test_line_loads_of_the_chosen_cell_leave_out_its_own_couplings():
+    loads = sigma.line_loads(line_core(), (2, 7))
+    assert loads["WL"] == pytest.approx(9.05e-15)
+    assert loads["WS"] == pytest.approx(4e-15)
+
+
+def test_line_loads_of_a_cell_the_core_lacks_fail():
+    with pytest.raises(sigma.SigmaError):
+        sigma.line_loads(line_core(), (3, 7))

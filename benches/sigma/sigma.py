@@ -4,9 +4,11 @@
 # ---------------------------------------------------------------------------
 """Run by signoff as the command of the sigma benches, once for each corner:
 python3 benches/sigma/sigma.py [--kinds write,read,halfsel,hold] [--nominal]
+[--cell COLUMN,ROW]
 
 With --nominal it prints each case's figures with no gate offset, which under
-signoff's mismatch samples gives the spread that the search predicts.
+signoff's mismatch samples gives the spread that the search predicts. --cell
+takes another cell of the extracted core in place of the far cell.
 """
 
 import argparse
@@ -97,14 +99,15 @@ def device_sigmas():
     return table
 
 
-def build_cells(netlist, folder):
+def build_cells(netlist, folder, place=spice.FAR_CELL):
     """The moved cell and sense stage, their halves and the lumped rows,
-    written to one include beside the netlist's own subcircuits."""
+    written to one include beside the netlist's own subcircuits. place is
+    the (column, row) of the extracted cell."""
     blocks = spice.read_netlist(netlist)
     schematic = spice.flat(blocks, "krill_bitcell")
     if "krill_core" not in blocks:
         raise SigmaError("the netlist has no krill_core, so the drawn cell's loads are unknown")
-    cell, capacitors = spice.drawn_cell(blocks["krill_core"], schematic, *spice.FAR_CELL)
+    cell, capacitors = spice.drawn_cell(blocks["krill_core"], schematic, *place)
     sense = spice.flat(blocks, "krill_sense")
 
     lines = []
@@ -137,8 +140,9 @@ def build_cells(netlist, folder):
                 raise SigmaError(f"no sigma for {item.size}: run benches/sigma/device_sigma.py again")
             devices[spice.offset_name(item, prefix)] = (sigmas[item.size], item.pmos)
     halves = {half: {spice.offset_name(item) for item in cell if item.owner == half} for half in circuits.HALF_PORTS}
+    loads = line_loads(blocks["krill_core"], place)
     cells = circuits.Cells([library, own], {spice.offset_name(item) for item in cell},
-                           {spice.offset_name(item, "s") for item in sense}, line_loads(blocks["krill_core"]), halves)
+                           {spice.offset_name(item, "s") for item in sense}, loads, halves)
     sets = {
         "write": [spice.offset_name(item) for item in cell if item.name not in READ_CELL],
         "read": [spice.offset_name(item) for item in cell if item.name in READ_CELL]
@@ -148,10 +152,10 @@ def build_cells(netlist, folder):
     return cells, devices, sets
 
 
-def line_loads(core):
-    """Wire capacitance of the far cell's lines in the drawn core, without the
-    couplings to the far cell's own nets, which the moved cell carries."""
-    column, row = spice.FAR_CELL
+def line_loads(core, place=spice.FAR_CELL):
+    """Wire capacitance of the cell's lines in the drawn core, without the
+    couplings to the cell's own nets, which the moved cell carries."""
+    column, row = place
     nets = {"WL": f"wl{row}", "RWL": f"rwl{row}", "WS": f"ws{column}", "WSDN": f"wsdn{column}",
             "WBL": f"wbl{column}", "RBL": f"rbl{column}"}
     own = f"xc{column}_xr{row}_"
@@ -521,6 +525,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--nominal", action="store_true", help="figures with no offset, for mismatch samples")
     parser.add_argument("--kinds", default=",".join(DECKS), help="decks to run, of " + ", ".join(DECKS))
+    parser.add_argument("--cell", default="{},{}".format(*spice.FAR_CELL), help="COLUMN,ROW of the extracted cell")
     args = parser.parse_args()
     header = signoff_file("SIGNOFF_HEADER")
     netlist = signoff_file("SIGNOFF_NETLIST")
@@ -532,7 +537,10 @@ def main():
     kinds = args.kinds.split(",")
     if not kinds or any(kind not in DECKS for kind in kinds):
         raise SigmaError(f"--kinds takes {', '.join(DECKS)}")
-    cells, devices, sets = build_cells(netlist, folder)
+    place = tuple(int(value) for value in args.cell.split(","))
+    if len(place) != 2:
+        raise SigmaError("--cell takes COLUMN,ROW")
+    cells, devices, sets = build_cells(netlist, folder, place)
     search = Search(Runner(folder, header, cells), devices)
     if args.nominal:
         figures = nominal_run(search, kinds)

@@ -83,3 +83,19 @@ def cell_vectors(currents, flipped=False):
         held = column ^ flipped
         vectors[f"xc{column}.xr0.q"] = np.full_like(time, VDD * held)
     return vectors
+
+
+def records_log(flags=None, missing=()):
+    """Lines of a clean records run, with the given violation flags (1 by
+    default) and without the lines named in missing."""
+    flags = {"clock": 1, "setup": 1, "hold": 1, **(flags or {})}
+    lines = {}
+    for record in ("inverse", "walking_one", "walking_zero", "random"):
+        lines[f"{record}_errors"] = "0"
+        lines[f"{record}_energy_nj"] = "1.000000"
+    lines["random_accesses"] = "12000"
+    lines["e_read_checker_pj"] = "3.772656"
+    lines["i_standby_ua"] = "0.019071"
+    for check, flag in flags.items():
+        lines[f"{check}_violations_flagged"] = str(flag)
+    return "\n".join(f"{name} = {value}" for name, value in lines.items() if name not in missing) + "\n"

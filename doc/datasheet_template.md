@@ -134,6 +134,20 @@ Read energy is taken at 20 MHz and tt, per 16-bit word, over the 16 reads of the
 leakage is the largest of all zeros and all ones, each with the clock stopped low and high after a write
 and after a read.
 
+The checker, the standby bench and the half-select slice run at ngspice's reltol of 1e-3, because a
+tighter tolerance would not fit the sign-off's time. Each was run once outside CI at its worst corner at
+reltol 1e-4 with the same samples, and the table below sets those reference figures beside the figures of
+the table above (Verification, section 4). The read column and the core's bench run at reltol 1e-4 and lie
+within 2% of their own references.
+
+| Figure | Corner | Above, reltol 1e-3 | Reference, reltol 1e-4 | Limit |
+|---|---|---|---|---|
+| Write time | ss_cold | 1.19 ns | 1.16 ns | 2 ns |
+| Read access | ss_cold | 2.64 ns | 2.60 ns | 5 ns |
+| Standby leakage | ff_hot | 0.0657 uA | 0.0648 uA | 2 uA |
+| Half-select move, largest of 20 samples | sf_cold | 55.5 mV | 55.3 mV | 150 mV |
+| Write time of the half-select slice, largest of 20 samples | ss_cold | 1.25 ns | 1.33 ns | 2 ns |
+
 ## 8. Margin of the cell in sigma
 
 Each failure of the cell is given as a distance in sigma from nominal. The far cell of the extracted core,
@@ -143,7 +157,7 @@ threshold by a multiple of its own sigma from the kit's mismatch model. First-or
 worst direction, and a search along it gives the distance, an upper bound on the least distance to a
 failure. Where no failure lies within 20 sigma the table shows "> 20". The table holds every place where
 the run of section 7 ran a sigma bench: each mechanism is judged at the two corners where it lies nearest
-in a run of all five corners outside CI, whose table is in the README (section 6, Margin in sigma).
+in a run of all five corners outside CI, whose table is in the verification document (Verification, section 3, Margin in sigma).
 
 <!-- sigma -->
 
@@ -195,6 +209,7 @@ The model's equations are the following.
 | Write energy | E_WRITE_BASE_PJ + (unmasked ones) x E_WRITE_ONE_PJ + (unmasked zeros) x E_WRITE_ZERO_PJ |
 | Standby current | I_PERIPHERY (at the CLK level) + (stored ones) x I_CELL_ONE_UA + (stored zeros) x I_CELL_ZERO_UA |
 | Clock check | an access after a low phase under T_LOW_MIN_NS, or followed by a high phase under T_HIGH_MIN_NS, is counted and its data made unknown |
+| Setup and hold checks | an input pin that moves less than T_SETUP_NS before or T_HOLD_NS after CLK rising is counted, as setup or hold, and latched as unknown |
 
 The parameters of the last run are below.
 

@@ -175,11 +175,11 @@ The next two whole runs, of the same benches with identical figures on the machi
 took 352.1 and 414.5 CPU minutes and 73.3 and 85.1 minutes on six jobs. One half-select sample took 61 s
 alone there against about 50 s before, and 97 and 93 s beside five other runs, so the runs now slow one
 another far more through memory and cache. No bench was changed for it. A two-core machine is
-estimated at 136 to 207 minutes (README, section 12), over CI's cut-off at 120 minutes.
+estimated at 136 to 207 minutes (Verification, section 9), over CI's cut-off at 120 minutes.
 
 The aim then became 100 minutes pinned to two cores, as CI is cut off at 120 minutes and may have only
 two. Pinned so, the tree above took 74.5 minutes and 147.7 CPU minutes, and the tree with the redrawn
-cell, the sharp read enables and the sigma benches 96.3 minutes and 190.5 CPU minutes (README, section 12),
+cell, the sharp read enables and the sigma benches 96.3 minutes and 190.5 CPU minutes (Verification, section 9),
 inside the aim. A second whole run of the same circuit and benches, with every figure equal, took 99.8
 minutes and 197.3 CPU minutes. Both met the aim and the overrun left the pending list, but the
 machine's spread of 3.5 minutes is as large as the room left, so the benches must be shortened before
@@ -336,3 +336,37 @@ comes at 2 ns, and each cycle is watched from 1 ns before its edge, after the pr
 The planted footer fault (`bitcell_footer_pins.patch`) no longer applied once MNF was widened to 1.5 um
 in section 22, since its context named the old line. The patch now swaps the pins on the widened line,
 and the whole run caught it at 56.9 mV of hold margin.
+
+## 31. Read column and core bench not settled at reltol 1e-3
+
+Each bench was run once outside CI at its worst corner against a run with tighter step control
+(Verification, section 4). The read column at sf_cold, against the same 20 samples at reltol 1e-4,
+moved its capture margin by up to 7%, its LEN width by up to 7% and its enable edges by up to 40% in one
+sample, and its least capture margin from 1.088 to 1.042 ns. The core's bench at ss_cold gave a write time
+of 1.019 ns at reltol 1e-3 against 1.146 ns at reltol 1e-4 with a quarter of its step cap, the rest near
+the write stack's pass level of section 29. Both benches now carry `.option reltol=1e-4` in their decks,
+and lie within 1.9% of runs with a quarter of their step caps. Both are short, so the cost is about a
+minute of the whole run.
+
+## 32. Half-select spread set by the integration
+
+Against the same 20 samples at reltol 1e-4, the half-select slice at sf_cold moved one sample's largest
+move by 12% and its write time by 7.9%, and the spread of the move over the samples was 1.28 mV against
+0.37 mV in the reference. At reltol 1e-3 the spread of that figure is therefore mostly the integration's.
+The largest move, the row's figure, lay within 0.5% of the reference. The slice at reltol 1e-4 takes 2.3
+times as long, about 65 more CPU minutes over its 100 samples, which the two-core budget cannot hold, so
+the slice keeps reltol 1e-3 and its figures are stated with their errors, each at least three times
+inside its limit.
+
+## 33. Set-up of the macro runs
+
+The macro benches that preset every cell (checker, address, standby and retention) spend about 33 s more
+on their operating point than a deck without presets: a checker cut to 5 ns at tt took 56 s with its 272
+preset nodes and 23 s without (`signoff sim` of copies of the deck, ngspice's rusage). For each preset
+node ngspice clears the node's row against every node of the circuit at each Newton step of the operating
+point. Two ways round it were tried on the same copy. `.nodeset` in place of `.ic` cost nothing, but the
+operating point's gmin stepping left every cell holding a 1, so the presets were lost. Direct Newton
+iteration (`.option noopiter=0`) found the operating point in about 90 iterations at tt and ss_cold
+(40 s in all at tt), but fell back to gmin stepping at ff_hot and fs_hot and took 134 s there. Neither was
+kept. The core's configuration now runs beside the macro's in `make test`, which fills the cores that the
+macro's last runs leave idle.

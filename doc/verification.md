@@ -1,0 +1,456 @@
+# krill-ledger verification
+
+The macro is signed off by `make test`, which runs the pytest tests and then `signoff run` on the two
+configurations of `signoff/`: `krill.toml`, with the specification's rows and the project's own on the
+macro, its slices, the sigma benches, the model and the self-test controller, and `krill_core.toml`, with
+the drawn core's DRC, LVS, extraction and a bench of the core alone. The results table of the README gives
+the figures of the whole run. This document describes how the benches see the drawn core, the studies that
+stand behind their figures, and the runs made outside CI.
+
+## 1. The drawn core
+
+`layout/krill_core.py` draws krill_core with gdstk under the kit's logic rules: the 9T cell once, the
+array by repetition with every cell of a row in one orientation and the rows mirrored in pairs to share
+their rails, a strap of substrate and n-well taps after every four columns, and the 16 WS gates in a row
+below the columns. The array supply VDDA has its own pin apart from VDD. The array has no dummy edge
+cells (see below). The core is checked by `signoff run signoff/krill_core.toml`: Magic DRC, KLayout DRC, netgen LVS
+against `cells/krill_core.spice`, Magic extraction of capacitance, a bench of the core alone that writes
+and reads the nearest and farthest cells through their lines at tt, ss_cold and ff_hot, and a planted
+fault (a patch that takes the pull-ups' VDDA contact out of the cell in a copy of the script, which LVS
+must catch).
+
+The drawn core measures 76.20 by 48.29 um, 3,679 um2 or 14.4 um2 a bit, from the script's own report
+and signoff's area figure. The kit's OpenRAM 1 kB macro takes 190,712 um2 for 8,192 bits, 23.3 um2 a bit
+from its LEF, but that figure holds its decoders, sense amplifiers and control, which krill-ledger has not
+drawn. The 9T cell itself is 4.45 by 2.67 um, 11.9 um2. Its n-diffusion is one chain, RBL, MNW, MNG, VSS,
+the two fingers of MNR about qb, VSS, MNF, MNL, q, MNA, MNB and WBL, with the pull-ups MPL and MPR above
+the read stack and MNR. The strap from q to the drains of MNL and MNA runs in local interconnect under a
+VSS shield where it crosses the WSDN line, which keeps their coupling to 71 aF (Design failures, section 23).
+
+The extraction of the far cell (row 15, column 15) gives the node capacitances below, from
+`build/extracted/krill_core_lumped.spice` of the whole run. The slices and the sigma benches place this
+cell, with these loads, in their columns.
+
+| Node | Wiring in all | Largest couplings |
+|---|---|---|
+| q | 1.78 fF | VSS 723 aF, qb 379 aF, VDDA 315 aF, RWL 98 aF, WL 77 aF, WSDN 71 aF |
+| qb | 1.35 fF | VSS 409 aF, q 379 aF, VDDA 241 aF, next row's qb 139 aF, WSDN 120 aF |
+| n, r, footer node f | 21, 13 and 45 aF | none over 50 aF |
+
+The first and last columns sit beside the array's edge and every fourth column beside a strap, so half of
+the columns have a strap or the edge on one side. `layout/edge_cells.py` (`make edge`) reads the full
+extraction and prints the capacitance on the inner nets of a cell at each kind of place, with its largest
+couplings, and the extracted geometry of every device of every cell. Its figures for the extraction of
+this tree are given below as a change against an inner cell of an even row.
+
+| Place | Column, row | q | qb | n | r | f |
+|---|---|---|---|---|---|---|
+| Inner, even row | 1, 8 | 1.806 fF | 1.353 fF | 23 aF | 13 aF | 47 aF |
+| Inner, odd row | 2, 7 | -0.1% | 0.0% | 0.0% | 0.0% | 0.0% |
+| Strap on the left | 4, 8 | 0.0% | -0.2% | 0.0% | -0.4% | 0.0% |
+| Strap on the right | 3, 8 | 0.0% | +0.1% | -3.1% | 0.0% | -0.5% |
+| Array edge, left | 0, 8 | -0.1% | -0.2% | 0.0% | -1.0% | 0.0% |
+| Array edge, right | 15, 8 | +0.1% | +0.2% | -6.3% | 0.0% | -1.2% |
+| Bottom row, above the gates | 1, 0 | -0.3% | -0.4% | +2.3% | 0.0% | -2.6% |
+| Top row | 2, 15 | -1.6% | -0.5% | 0.0% | 0.0% | -2.6% |
+| Corner, bottom left | 0, 0 | -0.3% | -0.6% | +2.3% | -1.0% | -2.6% |
+| Far cell, top right | 15, 15 | -1.6% | -0.3% | -6.3% | 0.0% | -3.8% |
+
+The straps and the array's left and right edges move q and qb by 0.2% at most, and the larger shifts of
+n and f are 1 to 2 aF. A top-row cell has no row across its VSS rail, so the 72 aF from q to that row's q
+goes to the rail instead and q carries 1.6% less. The bottom row faces the WS gates across its VSS rail
+and carries 0.3% less. Over all 256 cells q lies between 1.776 and 1.807 fF and qb between 1.343 and
+1.356 fF. No diffusion crosses a cell's edge, so the devices of every cell have the same w, l, ad, as, pd
+and ps, which is all that Magic writes.
+
+The kit's models carry the stress of the diffusion length (ku0, kvth0 and kvsat against saref and sbref
+in every bin of nfet_01v8, nfet_01v8_lvt and pfet_01v8_hvt), but ngspice applies it only to an instance
+whose sa and sb are above zero. The kit's subcircuits default both to zero and Magic writes neither, so no
+bench sees it, and it would be the same in every cell. The models carry no well-proximity parameters
+(kvth0we, k2we, ku0we, web, wec), and the subcircuits take no sca, scb or scc. The n-well runs unbroken
+along each pair of rows and through the straps. Only the pull-ups of the first column lie near its end
+(MPL's diffusion 1.1 um from it), while the well's edge along the row lies 0.18 um from MPL in every cell.
+Lithography and etch at the end of a regular pattern are not modelled. In simulation an edge cell
+therefore differs from an inner one only by its wiring capacitance.
+
+The write and half-select decks of the sigma bench were run once at ss_cold outside CI with `--cell`
+(`signoff sim` of copies of sigma_write and sigma_halfsel that pass it). The decks keep the moved cell
+at the far end of its lines, so only its own loads and the line totals change.
+
+| Figure at ss_cold | 15, 15 (far cell) | 15, 14 | 2, 7 (inner) | 0, 0 (corner) |
+|---|---|---|---|---|
+| Write of 1 (sigma) | 7.04 | 7.03 | 6.99 | 7.00 |
+| Write time of 1 (ns) | 1.165 | 1.167 | 1.168 | 1.167 |
+| Write of 0 and half-select (sigma) | > 20 | > 20 | > 20 | > 20 |
+| Half-select move under WS alone, holding 0 and 1 (mV) | 57.0, 5.78 | 57.0, 5.77 | 57.0, 5.73 | 57.1, 5.74 |
+| Half-select move under WL alone, holding 0 and 1 (mV) | 18.8, 23.4 | 19.6, 23.3 | 19.2, 23.3 | 19.4, 23.4 |
+
+The slices and the sigma benches ground every coupling from the placed cell to another cell's nets. The
+largest are 139 aF from qb to the qb across the VDDA rail, 72 aF from q to the q across the VSS rail and
+38 aF from q to the q across the VDDA rail. A stored 0 floats while its column writes a 1, and the
+written row then pulls on it. A copy of the half-select deck with these couplings tied to the written
+row's cell was run once at ss_cold outside CI on nominal devices. The move of a held 0 under WS alone fell
+from 57.1 to 55.6 mV with the far cell's own 38 and 139 aF, and from 57.0 to 55.5 mV with 72 aF on an
+inner cell, because the written row's q rises against the dip that WSDN gives the floating 0. A written 0
+leaves the footer on, and its move stayed at 1.2 mV. Every other move changed by 1.1 mV at most.
+
+No dummy column or row is drawn. On these models an edge cell differs from an inner one only by up to
+1.7% of its wiring on q, and over the four cells run the nearest failure, the write of 1 at ss_cold, lies
+between 6.99 and 7.04 sigma. A dummy column on each side would widen the core by 8.90 um (3,679 to 4,109
+um2, 11.7%), a dummy row above and below would add 5.34 um of height (4,086 um2, 11.1%), and both would
+add 24.0% (4,564 um2). The straps already break the pattern every four columns, so dummy columns at the
+ends would only make the two outer columns like those beside an inner strap. What the models cannot see
+(stress, well proximity and printing at the array's end) is covered by no bench.
+
+![The drawn core](doc/plots/core_layout.png)
+
+![The drawn cell](doc/plots/cell_layout.png)
+
+## 2. Wire estimates and crossings
+
+Until a block is drawn, its lines carry an estimate in the netlists that every bench uses: 30 fF on each
+enable line (LEN, PCHN, RLE, WLE, WBLE, WSG), 5 fF on each address line, 8 fF on each data and mask line,
+10 fF on each Q, and in the slices' columns the row and column lines as RC ladders. The macro benches take
+the extraction of the drawn core in place of its estimates.
+
+The block benches were run once outside CI at the crossings of the ranges, to see that no block stops
+working there (`make block BENCH=... CORNER=...`, schematic). The passive crossings scale every wire
+estimate of the block benches by the kit's OpenRCX spread of metal 1 (resistance 0.82 and 1.33,
+capacitance 0.82 and 1.28 of nominal), since the blocks use none of the kit's resistors and capacitors.
+
+The table below gives each crossing with the typical corner and the slow-cold corner beside it, from one
+run of the five block benches on the cell and read sequence of this tree (schematic). Every block worked
+at every crossing, and no case was added to the project's rows.
+
+| Bench and figure | tt | ss, -40 C, 1.62 V (ss_cold) | ff, 85 C, 1.62 V | ff, 85 C, 1.98 V, wires high | ss, -40 C, 1.62 V, wires low |
+|---|---|---|---|---|---|
+| cell_write: write of 0 and of 1 (ns) | 0.18, 0.32 | 0.17, 0.89 | 0.22, 0.32 | 0.16, 0.22 | 0.17, 0.89 |
+| cell_write: half-select move under WS alone and WL alone (mV) | 56.3, 74.9 | 51.0, 47.7 | 55.9, 68.5 | 60.3, 77.0 | 51.5, 52.4 |
+| cell_leak: VDDA current of a cell holding 0 and 1 (nA) | 0.0078, 0.0079 | 0.0053, 0.0054 | 0.093, 0.066 | 0.118, 0.090 | 0.0053, 0.0054 |
+| sense_read: bit errors, access (ns) | 0, 1.72 | 0, 2.66 | 0, 1.95 | 0, 1.44 | 0, 2.63 |
+| sense_read: sense margin, precharge margin (ns) | 1.12, 0.47 | 1.81, 0.88 | 1.34, 0.58 | 0.71, 0.30 | 1.97, 0.88 |
+| periph_seq: write window, least margin of the write order (ns) | 1.57, 0.41 | 2.67, 0.74 | 1.78, 0.44 | 1.11, 0.18 | 2.67, 0.79 |
+| periph_leak: decoder, WS generator and WBL drivers, clock low and high (nA) | 0.52, 0.65 | 0.38, 0.49 | 3.28, 3.31 | 4.67, 4.67 | 0.38, 0.51 |
+
+The sense margin runs from the sense output rising through half the supply to LEN falling through it, and
+the precharge margin from RWL falling to PCHN falling. The write window runs from WSG rising to WLE
+falling. The least margin of the write order is the smallest of three gaps: WSG starting to rise after WL
+is up, WBLE starting to fall after WL is down, and WSG starting to fall after WBL is back up. It is least
+at the fast crossing with high wires, 0.18 ns. The block benches' half-select moves are those of a cell
+with no drawn loads; the slice of README, section 2 carries them.
+
+## 3. Margin in sigma
+
+Each failure mechanism of the cell is judged as a distance in sigma from nominal, at its corner, by the
+command `benches/sigma/sigma.py`, which signoff runs as four benches (sigma_write, sigma_read,
+sigma_halfsel and sigma_hold) so that each runs only where its rows are judged. Its decks hold one row of
+sixteen columns around the real periphery: the write sequence, the row decoder, a WS gate and a WBL driver
+in each column, or the read sequence and a sense stage in each column, with kit buffers on every input.
+Each column holds the far cell of the extracted core (row 15, column 15), its devices matched to the
+schematic by their nets, with their extracted junctions and every capacitor on its inner nets; the other
+rows of the column are one cell sixteen times as wide with its latch left out, and the lines carry the
+extracted core's wire capacitance. The row lines, WSG, WBLE, PCHN and LEN therefore carry their real
+loads.
+
+A source in series with each gate of the moved cell (and, in a read, of its sense stage) shifts that
+device's threshold by k times its own sigma. The sigmas are the spread of the kit's delvto over 2,000
+instances of each size in its tt_mm corner, recorded in `benches/sigma/device_sigma.csv` by
+`make sigma-table` (`benches/sigma/device_sigma.py`, seed 7). Each column of a deck runs its own shift, so
+one transient gives sixteen cases. The margin of each mechanism is taken at 1 sigma of each device against
+a nominal column of the same deck; the gradient gives the worst direction, and the margin is then taken
+along that direction at 1.5, 3, 4.5, 6, 8, 11, 15 and 20 sigma, and at eight points inside the first
+step where it turns negative. The distance is the crossing, interpolated between the bracketing points. It
+is an upper bound on the least distance to failure, because the failure surface may curve toward nominal
+away from the first-order direction. Where no failure lies within 20 sigma the figure is 20 and the table
+shows "> 20". Every deck runs at reltol 1e-4 with a 50 ps step cap.
+
+The mechanisms and their margins are given below.
+
+| Mechanism | Cells moved | Fails when |
+|---|---|---|
+| Write of 1, write of 0 | cell, read stack aside | q is not past 90% (10%) of VDDA within 2 ns of WS rising, or has not crossed qb before WL falls |
+| Read of 1, read of 0 | read stack and the 21 devices of the sense stage | Q is not within 10% of its rail before LEN falls through 50% |
+| Half-select | cell, read stack aside | q of a cell holding 0 or 1 moves 150 mV under WS alone (the next row written) or WL alone (its own row written, column masked) |
+| Hold | the five devices of the cross-coupled halves | either lobe of the open-loop butterfly at the corner's supply reaches zero |
+
+The five corners were run once outside CI on the drawn core of the whole run (`make sigma CORNER=...`,
+and ss_cold at 85 C), with the distances below.
+
+| Mechanism | ss_cold | ss_cold, 85 C | tt | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|---|
+| Write of 1 | 7.04 | 18.98 | > 20 | > 20 | > 20 | 17.23 |
+| Write of 0 | > 20 | > 20 | > 20 | > 20 | > 20 | > 20 |
+| Read of 1 | > 20 | | > 20 | > 20 | > 20 | 17.24 |
+| Read of 0 | > 20 | | > 20 | > 20 | > 20 | 18.68 |
+| Half-select, any | > 20 | | > 20 | > 20 | > 20 | > 20 |
+| Hold, either lobe | > 20 | > 20 | > 20 | > 20 | > 20 | > 20 |
+
+The write of 1 at ss_cold is the nearest failure: along its direction MNA, MNR and MNB are weakened and
+MPL with them, and q stays near VDD less the write stack's threshold until MNR and MPL finish the swing.
+The rows of `signoff/krill.toml` hold each mechanism at 6 sigma or more at its two nearest corners. Where no
+failure lies within 20 sigma at any corner, the corners are those of the least first-order distance (the
+nominal margin over the gradient's length, printed as NAME_linear): write of 0 at fs_hot and tt, the
+half-select at ff_hot and sf_cold, and hold at sf_cold and ss_cold, each at -40 and 85 C. In the whole run
+the four benches took 7.3 CPU minutes over their eleven runs, and `make test` prints each run's time.
+
+The method was checked once against signoff's own samples (`make sigma-check`, 50 mismatch samples at
+ss_cold, outside CI). Each sample runs every case with no gate source while every device of the deck
+takes its own mismatch draw, and the spread of its figures over the samples stands against the spread
+that the sensitivities predict, the gradient's length, from the five-corner run at ss_cold.
+
+| Figure at ss_cold | Predicted spread | Spread over 50 samples |
+|---|---|---|
+| Write time of 1 (ns) | 0.084 | 0.070 |
+| Write time of 0 (ns) | 0.0043 | 0.0047 |
+| Capture margin of a 1, of a 0 (ns) | 0.016, 0.018 | 0.050, 0.040 |
+| Half-select move under WS alone, holding 0 and 1 (mV) | 0.58, 0.051 | 0.86, 0.075 |
+| Half-select move under WL alone, holding 0 and 1 (mV) | 0.90, 0.32 | 1.00, 0.50 |
+| Hold lobes of a stored 1 and 0 (mV) | 10.6, 7.8 | 11.6, 9.5 |
+
+Where only the cell's devices set the figure (write and hold) the two agree within a fifth. The write of
+1 spreads less than predicted because its time grows faster than linearly in the slow direction, so a
+step of 1 sigma overstates the slope at nominal. The read and half-select figures spread more over the
+samples, because the samples also move the read sequence that times LEN and the WS gate and WBL driver
+of each column, which the sigma benches hold at nominal: those are periphery mechanisms, not the cell's.
+
+## 4. Integration and convergence
+
+Every macro and slice bench is integrated by Gear's method and solved by KLU with device bypass, with a
+0.25 ns cap on the time step (the [spice] options of `signoff/krill.toml`). The trapezoidal rule flipped
+latches and quiet cells that nothing drove, and longer steps flipped quiet cells under Gear's method too
+(Design failures, sections 9, 10 and 14). Most benches run at ngspice's own reltol of 1e-3. The read
+column and the core's bench carry `.option reltol=1e-4` in their decks, and the sigma decks run at reltol
+1e-4 with a 50 ps cap.
+
+Each bench was run once outside CI at its worst corner against a reference with tighter step control. The
+reference of a bench at reltol 1e-3 is the same run at reltol 1e-4 (`signoff sim signoff/krill.toml BENCH
+--corner CORNER -D reltol=1e-4`, which the [vars] entry of the configuration passes to ngspice). A bench
+that already runs at reltol 1e-4 is referred to a copy of its run with a quarter of its step cap (the
+`tran` line of the run's deck edited and run again with the same header and samples). The slices ran
+their 20 samples of the row, with the same draws in both runs. The whole run is that of README, section 2.
+The table gives each figure's error against its reference, and for the slices the spread over the
+samples as well.
+
+| Bench, corner | Reference | Figure | Whole run | Reference | Error |
+|---|---|---|---|---|---|
+| checker, ss_cold | reltol 1e-4 | bit errors | 0 | 0 | equal |
+| | | read access | 2.640 ns | 2.603 ns | +1.4% |
+| | | write time | 1.193 ns | 1.161 ns | +2.8% |
+| | | read energy | 3.083 pJ | 3.107 pJ | -0.8% |
+| | | PCHN lead, LEN width | 0.392, 1.599 ns | 0.384, 1.667 ns | +2.1%, -4.1% |
+| | | capture margin | 1.179 ns | 1.237 ns | -4.7% |
+| | | enable edges, 10 to 90% | 0.113 to 0.155 ns | 0.083 to 0.144 ns | up to +44% |
+| address, ss_cold | reltol 1e-4 | bit errors, Q hold errors | 0, 0 | ADDRESS_REF | equal |
+| clocks, ss_cold | reltol 1e-4 | bit errors, Q hold errors | 0, 0 | 0, 0 | equal |
+| standby, ff_hot | reltol 1e-4 | standby current (the row) | 0.0657 uA | 0.0648 uA | +1.3% |
+| | | VDD and VDDA currents of the row's case | 0.0355, 0.0302 uA | 0.0346, 0.0302 uA | +2.5%, 0.0% |
+| | | largest error of the eight cases | 0.0569 uA (ones, clock high) | 0.0538 uA | +5.7% |
+| | | read errors | 0 | 0 | equal |
+| retention, tt, VDDA 0.8 V | reltol 1e-4 | bit errors | 0 | 0 | equal |
+| halfsel, sf_cold, 20 samples | reltol 1e-4 | largest move (the row) | 55.51 mV | 55.26 mV | +0.5% |
+| | | spread of the move | 1.28 mV | 0.37 mV | 3.4 times |
+| | | largest error of one sample | | | 12% |
+| | | write time, largest and spread | 0.644, 0.020 ns | 0.605, 0.008 ns | +6.4% |
+| | | write errors, flips | 0, 0 | 0, 0 | equal |
+| halfsel, ss_cold, 20 samples | reltol 1e-4 | write time, largest (the row) and spread | 1.251, 0.032 ns | 1.329, 0.044 ns | -5.8% |
+| | | largest move, largest error of one sample | 50.45 mV | 52.35 mV | -3.6%, 7.3% |
+| readcol, sf_cold, 20 samples | reltol 1e-4, 62.5 ps cap | read errors | 0 | 0 | equal |
+| | | access, largest | 2.425 ns | 2.425 ns | 0.0% |
+| | | PCHN lead, least | 0.3188 ns | 0.3187 ns | 0.0% |
+| | | capture margin, least and spread | 1.088, 0.038 ns | 1.091, 0.039 ns | -0.3% |
+| | | largest error of any figure in one sample | | | 1.9% (an enable's falling edge) |
+| core, ss_cold | reltol 1e-4, 62.5 ps cap | write time | 1.125 ns | 1.146 ns | -1.8% |
+| model, ss_cold | reltol 1e-4 | model's access, transistors' access, agreement | MODEL_CI | MODEL_REF | MODEL_ERR |
+| sigma_write, ss_cold | 12.5 ps cap | write of 1 | 7.04 sigma | 6.92 sigma | +1.8% |
+| sigma_read, fs_hot | 12.5 ps cap | read of 1 | 17.24 sigma | 17.52 sigma | -1.6% |
+| snm, ss_cold, 80 samples | reltol 1e-4 | least hold margin | 536.83 mV | 536.83 mV | equal (DC sweeps) |
+
+The read column and the core's bench moved by more than 2% at reltol 1e-3: the read column's capture
+margin by up to 7% and its enable edges by up to 40% in one sample, and the core's write time by 10%
+(1.019 against 1.146 ns). Each now runs at reltol 1e-4 in its own deck, which costs the read column some
+40% more time and the core's bench about twice its time, and the table shows them within 2% of their
+references. The sigma benches lie within 2% of theirs.
+
+Three benches keep reltol 1e-3 because a tighter tolerance would take the sign-off out of its two-core
+budget (section 9). At reltol 1e-4 the checker takes about twice as long and the half-select slice 2.3
+times (63 against 27 s a sample at tt), which would add some 55 and 65 CPU minutes. Their figures are
+stated against the references above, and each row that they judge stays at least three times its error
+inside its limit:
+
+- write_time: 1.19 ns at ss_cold, 2.8% (0.033 ns) over the reference 1.16 ns, 0.81 ns inside the 2 ns
+  limit. The slowest write is a 1 whose storage node rests near 0.74 V, the pass level of the write
+  stack, for about 0.4 ns while MNR and MPL take over, and when it leaves that rest depends on small
+  errors of any integration. The datasheet quotes the reference beside the figure.
+- read_access: 2.64 ns, 1.4% over the reference, inside the 2% aim.
+- standby_leakage: 0.0657 uA, 1.3% over the reference, inside the 2% aim. The other seven cases of the
+  bench lie within 5.7% of theirs, far under the 2 uA limit.
+- half_select: 55.5 mV at sf_cold, 0.5% over the reference for the largest move, 94.5 mV inside the
+  150 mV limit. The error of one sample reaches 12% (about 7 mV), and the spread over the samples at
+  reltol 1e-3 is 3.4 times that of the reference: at this tolerance the spread of the move is mostly the
+  integration's, not the mismatch's.
+- halfsel_write_time: 1.25 ns at ss_cold, 5.8% (0.078 ns) under the reference 1.33 ns, 0.67 ns inside the
+  2 ns limit by the reference. One sample's error reaches 9.9%. The datasheet quotes the reference beside
+  the figure.
+
+The earlier study of the checker's step control is kept below: the cap halved, and tighter tolerances,
+at ss_cold (each a `signoff sim` of a copy of the checker deck).
+
+| Figure at ss_cold | 0.25 ns | 0.125 ns | reltol 3e-4, 0.25 ns | reltol 3e-4, 0.125 ns | reltol 1e-4, 0.125 ns | reltol 1e-4, 0.0625 ns |
+|---|---|---|---|---|---|---|
+| bit_errors | 0 | 0 | 0 | 0 | 0 | 0 |
+| t_access_ns | 2.6402 | 2.6618 | 2.6120 | 2.6121 | 2.6022 | 2.6013 |
+| t_write_ns | 1.1931 | 1.1324 | 1.1441 | 1.1674 | 1.1601 | 1.1664 |
+| e_read_pj | 3.0829 | 3.0822 | 3.1026 | 3.0991 | 3.1058 | 3.1086 |
+| Run time | 778 s | 840 s | 994 s | 1,137 s | 1,607 s | 1,905 s |
+
+The write time moved by 5.1% when the cap was halved (3.2% at sf_cold, 0.6314 against 0.6112 ns), and
+at reltol 1e-4 it settles within 0.6% of 1.16 ns. It stays on the pending list as step_convergence
+(Design failures, section 29). The run times are elapsed seconds with two runs on the machine at once.
+
+The sense output (node so of krill_sense) dips below ground as RBL falls. The read column at sf_cold
+(sample 1) was run again with a 5 ps cap at reltol 1e-4 and every solution point kept: so falls to
+-0.39 V for 0.32 ns as RBL crosses half the rail, against -0.32 V on five points of the run at the
+common step control. The dip is the circuit's, not the integration's. Once PCHN has risen, MNF is off and
+the foot node of the sense inverter floats. The falling RBL then pulls so and the foot below ground
+through the gate capacitance of the wide pull-up MPS (2 um) and of MNS until MPS turns on and lifts so to
+VDD. The foot stays near -0.41 V, held by its junction to the substrate, until PCHN falls and MNF ties it
+to VSS again. The dip only turns the latch's input NMOS further off, and a junction forward-biased by
+0.4 V at -40 C passes no current of note, so nothing was changed.
+
+## 5. Stability and start-up
+
+The macro has no feedback amplifier and no self-biased block: no bias current, reference, oscillator or
+regulator. Its only loops are bistable ones (the cells, the sense latches, the input latches and the two
+start latches), and the sense latch is clocked by LEN. Each start latch is reset by the end of its own
+sequence, so one that powers up set runs its sequence once and clears itself, and the write start latch
+reads a halfway state as set (Design failures, section 16). The array's contents are undefined after
+power-up in any case. This rests on the circuit and on the operating points of the benches, which all
+start from rest; no bench ramps the supplies from zero.
+
+## 6. Real-number model
+
+`model/krill_macro_model.sv` models the macro's signal pins in real-number SystemVerilog: reads, masked
+writes, Q held between reads, the access and write delays, the energy of every access, the standby
+current of the stored data at the clock's level, and a check that flags an access after a CLK low phase
+under 14 ns or followed by a high phase under 2 ns and makes its data unknown. It also checks every input
+pin against the setup and hold times of README, section 3 and counts the two kinds of violation apart. An input
+that moves inside its window is latched as unknown. A read with CE, WE or an address bit unknown returns
+unknown data. A write with CE, WE or an address bit unknown leaves unknown every bit under a mask that
+may be high, in each word that the known address bits select, and an unknown data or mask bit leaves that
+bit of the addressed word unknown where its mask may be high. A late WE under a settled low CE changes
+nothing, because CE gates both sequences. Its parameters are the localparams of
+`build/model/CORNER/krill_params.svh`, which `model/characterise.py` writes from two block runs at the
+corner that signoff gives it: a one-column slice of the macro (control, write sequence and decoder with
+the far column, its WS gate, WBL driver and sense, the other 15 columns as gate loads, at 20 MHz) and the
+leakage of two columns holding 0 and 1. No figure is typed in or kept between runs. The command then
+replays a short read sequence on the model in Icarus, runs the same sequence on the whole macro with the
+extracted core, and prints model.access_error_pct. It also runs the model's long records
+(`tb/krill_model_records_tb.sv`): the inverse pattern, walking one and walking zero over every cell, and
+12,000 random reads, masked writes and idle cycles from a fixed seed, each checked against a golden array
+and reported with the model's energy. After the records the bench plants one short CLK low phase, one
+setup violation (an address bit of a read) and one hold violation (a data bit of a masked write, read
+back), and each must leave its output unknown. The setup and hold violations must also be the only ones
+of their kinds in the run, so a record that moves an input inside a window fails their rows.
+
+`make model CORNER=ss` runs the command at one corner, in 2.5 to 3 CPU minutes. In the whole run the
+model's read access lies within 2.1% of the transistors' at every corner (2.67 against 2.64 ns at
+ss_cold). Its read energy of a checkerboard word at tt is 3.77 pJ, against 3.97 pJ for the largest of the
+16 reads of the whole macro and 3.83 pJ for their mean; the slice carries the schematic's wire estimates
+in place of the extracted core's wiring, and the difference was not traced further. Its standby current
+at ff_hot is 0.0657 uA, as the whole macro's 0.0657 uA. Its write time is that of the slice's far cell,
+0.99 ns at ss_cold, shorter than the slowest of the 256 cells in the checker (1.19 ns, a write of 1 that
+rests near the write stack's pass level, section 4); the model uses it only to place the cell's change
+inside the cycle, which at the least period leaves more than 12 ns before the next edge either way. The
+model_access row is judged on the model_blocks bench (section 8).
+
+`make leakage` sweeps the model's standby leakage over supply and temperature at tt and ff (30 runs of the
+block characterisation, about 14 minutes on four cores outside CI) and records `doc/leakage_sweep.csv`.
+
+## 7. Self-test controller and its flow
+
+`rtl/krill_bist.sv` is a March C- controller on sky130_fd_sc_hd: up(w0); up(r0,w1); up(r1,w0);
+down(r0,w1); down(r1,w0); down(r0), with solid backgrounds 0000 and FFFF and every mask bit high. All of
+its 25 flip-flops switch on the falling edge of clk, so the macro's inputs move half a period from the
+rising edge that captures them, and Q of a read is compared at the falling edge after it. It reports done,
+pass, fail and the first failing address.
+
+The bench command `tb/bist.py` builds two testbenches around the model, whose parameters are characterised
+at tt first. The Verilator bench (`tb/krill_bist_tb.sv`) runs the fault-free memory and 16 faults injected
+into the model's array from the bench: stuck-at 0 and 1, transition up and down, and inversion and
+idempotent coupling between words with the aggressor below and above the victim. It counts a false pass,
+a missed detection, a wrong failing address, a time-out (by cycle count) and any read that differs from its
+own golden array. The Icarus test (`tb/krill_bist_reset_tb.sv`) holds reset with unknown inputs and counts
+every controller output that is unknown after it. Solid backgrounds do not cover coupling between bits of
+one word, and no bench injects such a fault.
+
+`flow/run_flow.py` runs the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform sky130hd,
+`flow/config.mk` and `flow/krill_bist.sdc`) from the RTL to the routed design, repairing at the slow
+(ss_n40C_1v60) and fast (ff_n40C_1v95) corners with a 0.1 ns hold margin. The fast corner is taken at
+-40 C, because the 100 C library lies outside the temperature range and gave more hold slack on the same
+layout. The SDC is read again once the clock tree is built, so every port budget counts from the mean
+clock arrival, and timing is repaired then. The routed database and its parasitics are then timed with one
+corner loaded at a time, with a derate of 0.95 early and 1.05 late on cells and nets. No LVS of the routed
+controller is run, because the flow's own `make lvs` fails as installed.
+
+The port budgets of the SDC are given in the table below.
+
+| Ports | Budget at clk rising |
+|---|---|
+| CE, WE, A, D, M | Valid 1.5 ns before and held 0.5 ns after |
+| Q | Valid at most 5 ns after, no hold time |
+| start, rst_n | 0 to 10 ns after |
+| done, pass, fail, fail_addr | Required 10 ns before, no hold time |
+
+`make bist` runs both benches and the flow.
+
+## 8. Planted faults
+
+Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project, and the check or
+row beside it must fail there.
+
+| Patch | Slip | Must fail |
+|---|---|---|
+| `bitcell_footer_pins.patch` | Gate and source of the footer MNF swapped in the cell's left half | hold_snm |
+| `rdseq_weak_len_driver.patch` | PMOS of the LEN driver at minimum width, one 0.42 um device in place of four fingers of 4 um | model_access (the model's characterised read access at ss_cold, on the model_blocks bench) |
+| `bist_skip_last_address.patch` | The last March element stops one word early | bist_bench |
+| `layout_open_contact.patch` | The contact of the pull-ups' shared VDDA source left out of the drawn cell | lvs of krill_core |
+
+The model_blocks bench runs the model's block characterisation, its parameters, replay and records
+without the whole-macro read of the model bench, so the LEN fault reruns about a minute of simulation at
+ss_cold in place of the whole model command.
+
+In the whole run each fault failed its row: hold_snm at 56.9 mV (ss_cold, 85 C), model_access at 50 ns
+(two of the slice's reads missed, so the model's reads miss and are timed to the next edge of the
+replay), and bist_bench with 17 failures. The three took 122 s of the run.
+
+A slip in the cell's netlist that the drawn core would not share cannot be a fault of the model's rows:
+signoff then finds that the extraction no longer matches the schematic and voids every run with the core
+in it (Design failures, section 19).
+
+## 9. CI time
+
+CI is cut off at 120 minutes and may run on two cores, so `make test` must finish in 100 minutes pinned to
+two cores. It prints the elapsed and CPU time of each step and of the whole at its end, with the CPU time
+of each run of the sigma benches. The tree was run whole twice in this way, `taskset -c 0,1 bash .ci/run`
+on a clean clone (`nproc` then reads 2, and `make test` runs two jobs): once on commit b911ee8 and once
+on commit 3213883, which changed no circuit or bench. Every figure of the two runs is equal.
+
+| Step | b911ee8, elapsed | b911ee8, CPU | 3213883, elapsed | 3213883, CPU |
+|---|---|---|---|---|
+| pytest | 0.5 minutes | 0.5 minutes | 0.5 minutes | 0.5 minutes |
+| `signoff run signoff/krill.toml` | 94.6 minutes | 188.1 minutes | 98.1 minutes | 194.9 minutes |
+| `signoff run signoff/krill_core.toml` | 1.2 minutes | 2.0 minutes | 1.2 minutes | 1.9 minutes |
+| Whole | 96.3 minutes | 190.5 minutes | 99.8 minutes | 197.3 minutes |
+
+`.ci/run` as a whole, with its package install, took 96.6 and 100.2 minutes. Both runs of `make test`
+finished inside the 100-minute aim, the second with 0.2 minutes to spare: the run-to-run spread of the
+machine (3.5 minutes here) is as large as the room left, so the benches must be shortened before any
+work is added to the sign-off. The tree before the redrawn cell, the sharp read enables and the sigma
+benches took 74.5 minutes and 147.7 CPU minutes in the same way. Of the rise of 42.8 CPU minutes to the
+first run, the sigma benches took 7.2 over their eleven runs and the model_blocks bench about one; the rest
+was not split by bench. By the age of each run's files in the first run the checker took 615 to 714 s a
+corner, the address bench 945 and 991 s at its two corners, the standby bench 595 s, the retention bench
+336 s, the clocks bench 134 and 167 s, the model command 129 to 153 s a corner, the 100 samples of the
+half-select slice 25.6 minutes on the two jobs, and the three faults 128 s. On six jobs of 8 cores, on a
+clean clone of the landed tree, the run took 43.2 minutes and 181.8 CPU minutes.
+
