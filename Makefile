@@ -2,16 +2,19 @@
 # Makefile  Simulation, tests and sign-off of krill-ledger
 # ---------------------------------------------------------------------------
 
-PYTHON   ?= python3
-VENV     := .venv
-VPYTHON  := $(VENV)/bin/python
-PATTERN  ?= checker
-CORNER   ?= tt
-CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-TIMES    := build/times
-MAIN     := krill
-SIDE     := $(filter-out $(MAIN),$(basename $(notdir $(CONFIGS))))
-REPORT   := build/signoff/krill/report.json
+PYTHON    ?= python3
+VENV      := .venv
+VPYTHON   := $(VENV)/bin/python
+PATTERN   ?= checker
+CORNER    ?= tt
+CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+TIMES     := build/times
+MAIN      := krill
+SIDE      := $(filter-out $(MAIN),$(basename $(notdir $(CONFIGS))))
+REPORT    := build/signoff/krill/report.json
+GDS       := build/layout/krill_core.gds
+EXTRACTED := build/extracted/krill_core.spice
+LUMPED    := build/extracted/krill_core_lumped.spice
 
 # A whole-macro run takes about 3 GB, so the runs in parallel are limited by
 # memory as well as by cores.
@@ -57,10 +60,6 @@ block: venv
 # ---------------------------------------------------------------------------
 # Drawn core
 # ---------------------------------------------------------------------------
-
-GDS       := build/layout/krill_core.gds
-EXTRACTED := build/extracted/krill_core.spice
-LUMPED    := build/extracted/krill_core_lumped.spice
 
 gds: $(GDS)
 

@@ -295,3 +295,78 @@ faults met while they were widened.
      - sigma_write, sigma_read, sigma_halfsel and sigma_hold (rows sigma_write1, sigma_write0, sigma_read,
        sigma_halfsel and sigma_hold)
      - Met (whole run: write of 1 at 7.04 sigma at ss_cold, a read at 17.24 sigma at fs_hot, no failure within 20 sigma in the other runs)
+
+
+6. Review of convergence and the lesser cases
+=============================================
+
+A reading of the signed-off tree asked how far the integration moves each figure, whether the sign-off
+fits a two-core machine inside CI's cut-off, and closed the lesser cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 18 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - 27
+     - No figure was shown against a run with tighter step control, apart from the checker's write time.
+       At reltol 1e-3 the read column's capture margin moved 7% and its enable edges up to 40%, the
+       core's write time 10%, and the half-select slice's spread over samples was mostly the
+       integration's.
+     - Figures whose error is unknown, two of the project's rows off by more than 2%
+     - The read column and the core's bench run at reltol 1e-4 in their own decks. The checker, the
+       standby bench and the half-select slice keep reltol 1e-3 within the budget, their errors stated and
+       the references quoted in the datasheet (Design failures, sections 31 and 32)
+     - One reference run of every bench at its worst corner outside CI (Verification, section 4)
+     - Met for the read column and the core's bench (within 1.9%) and the sigma benches (within 1.8%).
+       Stated for the others, each row at least three times its error inside its limit. The checker's
+       write time stays on the pending list as step_convergence
+   * - 28
+     - The whole make test took 96.3 to 99.8 minutes pinned to two cores, a spread as large as the room
+       left under 100 minutes.
+     - CI over its cut-off on a slower day of a two-core machine
+     - The core's configuration runs beside the macro's, and the tighter tolerances of row 27 are kept to
+       the two short benches (Design failures, section 33)
+     - `.ci/run` on a clean clone pinned to two cores, make times
+     - CI_STATUS
+   * - 29
+     - The model checked the CLK phases but not the setup and hold of CE, WE, A, D and M, so a violating
+       input read back as valid data.
+     - The model passes what the macro may not
+     - Setup 1.5 ns and hold 0.5 ns checks on every input pin, the affected access made unknown; the
+       records bench plants one of each
+     - model bench (rows model_setup_flag and model_hold_flag)
+     - MODEL_STATUS
+   * - 30
+     - The sense output dipped to -0.3 V on one solution point as RBL fell.
+     - Integration fault or a stress of the circuit, unknown
+     - None needed: a 5 ps step shows -0.39 V over 0.32 ns, the coupling of the falling RBL through the
+       gates of MPS and MNS onto so and the floating foot (Verification, section 4)
+     - readcol at sf_cold, sample 1, at 5 ps and reltol 1e-4, outside CI
+     - Closed by analysis: the circuit's, harmless to the latch
+   * - 31
+     - Half of the columns sit beside a tap strap or the array's edge with no dummy.
+     - Edge cells unlike the cells that the benches judge
+     - None needed: edge cells differ by at most 1.7% of their wiring on q, and the models carry no
+       layout-dependent effect that an edge would change (Verification, section 1)
+     - make edge on the full extraction; sigma_write and sigma_halfsel at ss_cold on four cells, outside CI
+     - Closed: write of 1 between 6.99 and 7.04 sigma over the four cells, no dummy drawn
+   * - 32
+     - No bench ramped the supplies from zero.
+     - Power-up behaviour unknown
+     - POWERUP_FIX
+     - POWERUP_TEST
+     - POWERUP_STATUS
+   * - 33
+     - make sim, the README's first command, failed on a fresh clone because it did not build the
+       extraction.
+     - A new user's first command fails
+     - Every make target depends on what it needs: the environment, the drawn core and its extraction,
+       and for make datasheet and make times a whole run
+     - make sim on a fresh clone with an empty HOME
+     - FRESH_STATUS
