@@ -29,7 +29,7 @@ corner_fs := fs_hot
 corner_name = $(or $(corner_$(CORNER)),$(CORNER))
 
 .PHONY: sim block test pytest signoff run-commit benches layout gds venv clean times model bist datasheet leakage \
-        sigma sigma-check sigma-table edge
+        sigma sigma-check sigma-table edge powerup
 
 # ---------------------------------------------------------------------------
 # Python environment
@@ -105,6 +105,11 @@ sigma: venv $(LUMPED)
 # checks the one that the sensitivities predict; outside CI
 sigma-check: venv $(LUMPED)
 	signoff sim benches/sigma/check.toml sigma_samples --corner ss_cold -j $(JOBS)
+
+# the whole macro with its supplies raised from 0 V in 1 us, then written and
+# read; outside CI
+powerup: venv $(LUMPED)
+	signoff sim benches/powerup/powerup.toml powerup --corner $(corner_name)
 
 # threshold sigma of each device size from the kit, benches/sigma/device_sigma.csv;
 # outside CI, after a device of the cell or the sense stage changes size

@@ -24,6 +24,8 @@ TITLES = {
     "clocks": "Writes and reads at the least CLK high and low times",
     "standby": "Standby current after a write and a read, clock high and low",
     "retention": "Read-back after the array supply held at vret",
+    "powerup": "Supplies ramped from 0 V in 1 us, then written and read",
+    "powerup_slow": "Supplies ramped from 0 V in 10 us, then written and read",
     "halfsel": "Half-select slice of two drawn columns and 16 rows",
     "readcol": "One read column of drawn cells with its read sequence",
     "core": "Writes and reads of the core's far and near cells",
@@ -75,6 +77,11 @@ PRESETS_PER_LINE = 2
 # Read enables, timed by the read-column and checker measures
 ENABLES = ["rle", "pchn", "len"]
 
+# Sequence nets saved by the power-up benches, to trace a pulse that fires
+POWERUP_TRACE = ["xctrl.xrd.rrun", "xctrl.xrd.rrunb", "xctrl.xrd.setb", "xctrl.xrd.pch_offb", "xctrl.xrd.x",
+                 "xctrl.rbusy", "xwsgen.wrun", "xwsgen.wrunb", "xwsgen.setb", "xwsgen.wsg_offb", "xwsgen.x",
+                 "wbusy", "xctrl.open", "xctrl.cel", "xctrl.wel", "wen_l", "wle", "wsg", "wble"] + ENABLES
+
 
 # ===========================================================================
 # Deck pieces
@@ -122,6 +129,14 @@ def header(name):
 
 def supplies(vdda="vvdda  vdda  0 {vdda}"):
     return [RULE, "* Supplies", RULE, "vvdd   vdd   0 {vdd}", vdda, "vvddio vddio 0 {vdd}", ""]
+
+
+def ramped_supplies(ramp):
+    """Every supply raised together from 0 V, linearly over ramp."""
+    def source(name, level):
+        return f"v{name:<6} {name:<5} 0 pwl(0 0 {ramp:.6g} {{{level}}})"
+    return [RULE, "* Supplies, raised from 0 V", RULE,
+            source("vdd", "vdd"), source("vdda", "vdda"), source("vddio", "vdd"), ""]
 
 
 def cell_presets(words, prefix, columns, level=None):
@@ -193,11 +208,14 @@ def macro_body():
     return lines
 
 
-def macro_deck(name, timeline, vdda=None, presets=(), saves=(), params=()):
+def macro_deck(name, timeline, vdda=None, presets=(), saves=(), params=(), ramp=None):
     stop = timeline.time + TAIL
     lines = header(name)
     lines += list(params)
-    lines += supplies(vdda) if vdda else supplies()
+    if ramp:
+        lines += ramped_supplies(ramp)
+    else:
+        lines += supplies(vdda) if vdda else supplies()
 
     names = ["clk", "ce", "we"] + [f"a{bit}" for bit in range(4)]
     names += [f"d{bit}" for bit in range(schedule.BITS)] + [f"m{bit}" for bit in range(schedule.BITS)]
@@ -257,6 +275,17 @@ def macro_benches():
     decks["retention"] = macro_deck("retention", timeline, vdda=vdda, params=[".param vret=0.8", ""],
                                     presets=cell_presets(preset, macro_core, every_bit)
                                     + q_presets("", q_preset, every_bit))
+
+    # No presets: every node starts at 0 V with the supplies, so the operating
+    # point needs no .ic and the latches and cells choose their own states.
+    for name, bench in (("powerup", schedule.powerup), ("powerup_slow", schedule.powerup_slow)):
+        timeline, _, _ = bench()
+        saves = [f"wl{row}" for row in range(schedule.WORDS)] + [f"rwl{row}" for row in range(schedule.WORDS)]
+        saves += [f"{macro_core}ws{column}" for column in every_bit] + [f"rbl{column}" for column in every_bit]
+        saves += POWERUP_TRACE
+        saves += [f"{macro_core}xc{column}.xr{row}.q" for row in schedule.POWERUP_WORDS for column in every_bit]
+        decks[name] = macro_deck(name, timeline, saves=saves, ramp=timeline.windows[0].stop,
+                                 presets=["* none, every node starts at 0 V with the supplies"])
     return decks
 
 

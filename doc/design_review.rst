@@ -359,9 +359,11 @@ fits a two-core machine inside CI's cut-off, and closed the lesser cases below.
    * - 32
      - No bench ramped the supplies from zero.
      - Power-up behaviour unknown
-     - POWERUP_FIX
-     - POWERUP_TEST
-     - POWERUP_STATUS
+     - None needed: the start latches clear themselves as VDD rises. A power-up bench ramps VDD and VDDA
+       together from 0 V with CLK and CE low, then writes and reads (Verification, section 5)
+     - powerup at ss_cold and ff_hot (1 us ramp) and powerup_slow at ss_cold (10 us), outside CI
+     - Met (one run each, extracted core: no WL, RWL or WS pulse, every sequence idle and every RBL
+       precharged at the end of the settling, 0 bit errors in the first reads)
    * - 33
      - make sim, the README's first command, failed on a fresh clone because it did not build the
        extraction.

@@ -278,6 +278,40 @@ def retention():
     return timeline, preset, inverse(checkerboard(0))
 
 
+POWERUP_RAMP = 1e-6
+POWERUP_SLOW_RAMP = 10e-6
+POWERUP_SETTLE = 100e-9
+POWERUP_WORDS = (3, 12)     # every address bit differs between the two
+POWERUP_DATA = 0x5AC3
+POWERUP_MASK = 0xF3CF       # bits 4, 5, 10 and 11 keep their power-up values
+
+
+def powerup(ramp=POWERUP_RAMP):
+    """Supplies raised from 0 V with CLK and every input low, a settling time,
+    then two masked writes and their reads at the least clock times.
+
+    The second word takes the inverse data under the same mask. The cells'
+    power-up values are undefined, so the initial words are 0 and the measure
+    judges only the bits under the mask.
+    """
+    timeline = Timeline()
+    timeline.windows.append(Window("ramp", 0.0, ramp, 0))
+    timeline.windows.append(Window("settle", ramp, ramp + POWERUP_SETTLE, 0))
+    timeline.wait(ramp + POWERUP_SETTLE)
+    first, second = POWERUP_WORDS
+    timeline.cycle(LEAST_PERIOD, "write", first, POWERUP_DATA, POWERUP_MASK, high=T_HIGH_MIN)
+    timeline.cycle(LEAST_PERIOD, "write", second, inverse(POWERUP_DATA), POWERUP_MASK, high=T_HIGH_MIN)
+    for word in POWERUP_WORDS:
+        timeline.cycle(LEAST_PERIOD, "read", word, high=T_HIGH_MIN)
+    # the last read settles in a low phase of its own
+    timeline.wait(T_LOW_MIN)
+    return timeline, [0] * WORDS, 0
+
+
+def powerup_slow():
+    return powerup(POWERUP_SLOW_RAMP)
+
+
 # ---------------------------------------------------------------------------
 # Two-column half-select slice
 # ---------------------------------------------------------------------------
@@ -411,6 +445,8 @@ BENCHES = {
     "clocks": clocks,
     "standby": standby,
     "retention": retention,
+    "powerup": powerup,
+    "powerup_slow": powerup_slow,
     "halfsel": halfsel,
     "readcol": readcol,
 }

@@ -72,9 +72,9 @@ hold-margin bench is schematic.
 | address_bits, address_q_hold (own) | 0 bit errors | 0 and 0 | tt, ss_cold | extracted core | whole run |
 | clocks_bits, clocks_q_hold (own) | 0 bit errors | 0 and 0 | ss_cold, ff_hot | extracted core | whole run |
 | readcol_errors (own) | 0 over 20 samples | 0 in every sample | sf_cold, ss_cold | drawn cell | whole run |
-| readcol_access (own) | at most 5 ns over 20 samples | 2.70 ns, the largest of 20 samples (2.46 ns at sf_cold) | ss_cold | drawn cell | whole run |
-| readcol_precharge_lead (own) | at least 0.1 ns over 20 samples | 0.323 ns, the least of 20 samples (0.380 ns at ss_cold) | sf_cold | drawn cell | whole run |
-| readcol_capture_margin (own) | at least 0.5 ns over 20 samples | 1.04 ns, the least of 20 samples (1.09 ns at ss_cold) | sf_cold | drawn cell | whole run |
+| readcol_access (own) | at most 5 ns over 20 samples | 2.64 ns, the largest of 20 samples (2.43 ns at sf_cold) | ss_cold | drawn cell | whole run |
+| readcol_precharge_lead (own) | at least 0.1 ns over 20 samples | 0.319 ns, the least of 20 samples (0.377 ns at ss_cold) | sf_cold | drawn cell | whole run |
+| readcol_capture_margin (own) | at least 0.5 ns over 20 samples | 1.09 ns, the least of 20 samples (1.15 ns at ss_cold) | sf_cold | drawn cell | whole run |
 | halfsel_write_errors (own) | 0 cells over 20 samples | 0 at the five corners | all | drawn cell | whole run |
 | halfsel_write_time (own) | at most 2 ns over 20 samples | 1.25 ns, the largest of 20 samples (tt 0.45, ff_hot 0.31, sf_cold 0.64, fs_hot 0.84) | ss_cold | drawn cell | whole run |
 | sigma_write1 (own) | at least 6 sigma | 7.04 sigma (17.25 at fs_hot) | ss_cold | drawn cell | whole run |
@@ -83,10 +83,11 @@ hold-margin bench is schematic.
 | sigma_halfsel (own) | at least 6 sigma | no failure within 20 sigma | sf_cold, ff_hot | drawn cell | whole run |
 | sigma_hold (own) | at least 6 sigma | no failure within 20 sigma | sf_cold, ss_cold, each at -40 and 85 C | drawn cell | whole run |
 | core_bits, core_write_errors (core's own) | 0 | 0 and 0 | tt, ss_cold, ff_hot | extracted core alone | whole run, krill_core.toml |
-| core_write_time (core's own) | at most 2 ns | 1.02 ns (tt 0.44, ff_hot 0.31) | ss_cold | extracted core alone | whole run, krill_core.toml |
+| core_write_time (core's own) | at most 2 ns | 1.12 ns (tt 0.41, ff_hot 0.28) | ss_cold | extracted core alone | whole run, krill_core.toml |
 | model_agreement | at most 15% | 2.02% (tt 0.27, ff_hot 0.54, sf_cold 0.43, fs_hot 0.64) | ss_cold | model against extracted core | whole run |
 | model_access (own) | at most 5 ns | 2.67 ns (the transistors' 2.64 ns) | ss_cold | model, model_blocks bench | whole run |
 | model records (own) | 0 bit errors | 0 in the inverse, walking-one, walking-zero and 12,000-access random records at each corner | all | model | whole run |
+| model_clock_flag, model_setup_flag, model_hold_flag (own) | at least 1 flag each | 1, 1 and 1 at each corner: a short CLK low phase, a late address bit and a late data bit each leave their output unknown | all | model | whole run |
 | bist_bench, bist_reset | 0 failures, 0 unknown outputs | 0 failures over the fault-free run and 16 injected faults, 0 unknown outputs | tt | controller RTL around the model | whole run |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns, at least 0 ns | 0, 12.22 ns at the slow corner, 0.252 ns at the fast corner | slow and fast Liberty | routed controller | whole run |
 | flow_clock, flow_derate | at most 50 ns, at least 5% | 50 ns, 5% | | routed controller | whole run |
@@ -94,8 +95,18 @@ hold-margin bench is schematic.
 The read enables of the checker in the whole run, at its nominal corner runs: every edge of RLE, PCHN and
 LEN takes 0.09 to 0.16 ns (10 to 90%), PCHN leads RWL by 0.19 ns at ff_hot and 0.39 ns at ss_cold, LEN
 stays above 90% for 0.62 ns at ff_hot and 1.60 ns at ss_cold, and Q settles 0.44 ns before LEN falls at
-ff_hot, 1.18 ns at ss_cold (extracted core). The read energy rose from 3.12 to 3.97 pJ with the sharp
-enable stages (Design failures, section 27).
+ff_hot, 1.18 ns at ss_cold (extracted core). The checker runs at reltol 1e-3, which overstates these edges
+by up to 44% and understates the capture margin by 4.7% at ss_cold against a reference run at reltol 1e-4;
+the read column, at reltol 1e-4, gives edges of 0.08 to 0.14 ns over its 40 samples. The read energy rose
+from 3.12 to 3.97 pJ with the sharp enable stages (Design failures, section 27).
+
+Every bench was run once outside CI at its worst corner against a reference with tighter step control
+(Verification, section 4). The read column, the core's bench and the sigma benches lie within 2% of their
+references. The checker, the standby bench, the half-select slice and the model's slice keep reltol 1e-3
+to fit the two-core budget, and the largest errors of their rows are the write time at ss_cold (1.19 ns
+against 1.16 ns), the half-select slice's write time at ss_cold (1.25 against 1.33 ns) and the model's
+access at ss_cold (2.67 against 2.61 ns), each at least three times its error inside its limit. The
+datasheet quotes these references beside the figures.
 
 signoff's table of values names the netlist of every row of `krill.toml` "schematic", since the periphery
 is not drawn. Its notes list each cell that a bench simulated from its netlist, and krill_core is not among
@@ -189,6 +200,7 @@ make must be on PATH, and FLOW_HOME must name OpenROAD-flow-scripts; `.ci/run` i
 | `layout/` | The script that draws the core, the one that grounds its small couplings for the macro benches, and the one that prints the loads of the cells at the array's edges |
 | `benches/` | The macro and slice benches and the model's characterisation decks (typed out by `gen_benches.py`), the core's bench, the hold-margin bench, `drawn.py`, which runs the slices around the extracted far cell, and `measure/`, the scripts that read ngspice's raw files and the signoff netlist |
 | `benches/sigma/` | The sigma command, its decks, the device sigmas with their generator, and `check.toml`, the check of its method against mismatch samples |
+| `benches/powerup/` | `powerup.toml`, the configuration of the power-up benches, outside CI |
 | `benches/blocks/` | Block benches used while designing, with their configuration `blocks.toml` |
 | `signoff/` | The configurations `krill.toml` and `krill_core.toml`, the locked limits and the pending list |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |

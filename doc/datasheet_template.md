@@ -116,6 +116,12 @@ The macro is characterised over the conditions below.
 The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, wires high), ff_hot (1.98 V, 85 C, wires
 low), sf_cold (1.62 V, -40 C) and fs_hot (1.62 V, 85 C).
 
+At power-up CLK and CE must be held low while VDD and VDDA rise together. The first access may start
+100 ns after the supplies have settled. A run of the whole macro at ss_cold and ff_hot with a linear ramp
+from 0 V in 1 us, and at ss_cold in 10 us, fired no WL, RWL or WS pulse, left every sequence idle and
+every RBL precharged, and wrote and read its first words with no bit error (power-up bench outside CI,
+extracted core, Verification, section 5). The array's contents are undefined after power-up.
+
 ## 7. Characteristics
 
 <!-- run -->
@@ -134,11 +140,11 @@ Read energy is taken at 20 MHz and tt, per 16-bit word, over the 16 reads of the
 leakage is the largest of all zeros and all ones, each with the clock stopped low and high after a write
 and after a read.
 
-The checker, the standby bench and the half-select slice run at ngspice's reltol of 1e-3, because a
-tighter tolerance would not fit the sign-off's time. Each was run once outside CI at its worst corner at
-reltol 1e-4 with the same samples, and the table below sets those reference figures beside the figures of
-the table above (Verification, section 4). The read column and the core's bench run at reltol 1e-4 and lie
-within 2% of their own references.
+The checker, the standby bench, the half-select slice and the model's slice run at ngspice's reltol of
+1e-3, because a tighter tolerance would not fit the sign-off's time. Each was run once outside CI at its
+worst corner at reltol 1e-4 with the same samples, and the table below sets those reference figures beside
+the figures of the table above (Verification, section 4). The read column and the core's bench run at
+reltol 1e-4 and lie within 2% of their own references.
 
 | Figure | Corner | Above, reltol 1e-3 | Reference, reltol 1e-4 | Limit |
 |---|---|---|---|---|
@@ -147,6 +153,7 @@ within 2% of their own references.
 | Standby leakage | ff_hot | 0.0657 uA | 0.0648 uA | 2 uA |
 | Half-select move, largest of 20 samples | sf_cold | 55.5 mV | 55.3 mV | 150 mV |
 | Write time of the half-select slice, largest of 20 samples | ss_cold | 1.25 ns | 1.33 ns | 2 ns |
+| Read access of the model | ss_cold | 2.67 ns | 2.61 ns | 5 ns |
 
 ## 8. Margin of the cell in sigma
 

@@ -240,7 +240,7 @@ samples as well.
 | | | PCHN lead, LEN width | 0.392, 1.599 ns | 0.384, 1.667 ns | +2.1%, -4.1% |
 | | | capture margin | 1.179 ns | 1.237 ns | -4.7% |
 | | | enable edges, 10 to 90% | 0.113 to 0.155 ns | 0.083 to 0.144 ns | up to +44% |
-| address, ss_cold | reltol 1e-4 | bit errors, Q hold errors | 0, 0 | ADDRESS_REF | equal |
+| address, ss_cold | reltol 1e-4 | bit errors, Q hold errors | 0, 0 | 0, 0 | equal |
 | clocks, ss_cold | reltol 1e-4 | bit errors, Q hold errors | 0, 0 | 0, 0 | equal |
 | standby, ff_hot | reltol 1e-4 | standby current (the row) | 0.0657 uA | 0.0648 uA | +1.3% |
 | | | VDD and VDDA currents of the row's case | 0.0355, 0.0302 uA | 0.0346, 0.0302 uA | +2.5%, 0.0% |
@@ -260,9 +260,14 @@ samples as well.
 | | | capture margin, least and spread | 1.088, 0.038 ns | 1.091, 0.039 ns | -0.3% |
 | | | largest error of any figure in one sample | | | 1.9% (an enable's falling edge) |
 | core, ss_cold | reltol 1e-4, 62.5 ps cap | write time | 1.125 ns | 1.146 ns | -1.8% |
-| model, ss_cold | reltol 1e-4 | model's access, transistors' access, agreement | MODEL_CI | MODEL_REF | MODEL_ERR |
+| model, ss_cold | reltol 1e-4 | bit errors of the slice, the records and the macro's read | 0 | 0 | equal |
+| | | model's access (from the slice), transistors' access | 2.671, 2.618 ns | 2.608, 2.601 ns | +2.4%, +0.7% |
+| | | agreement (model_agreement) | 2.02% | 0.26% | 1.76 points |
+| | | slice's write time, standby current | 0.992 ns, 0.0116 uA | 0.885 ns, 0.0088 uA | +12%, +31% |
 | sigma_write, ss_cold | 12.5 ps cap | write of 1 | 7.04 sigma | 6.92 sigma | +1.8% |
 | sigma_read, fs_hot | 12.5 ps cap | read of 1 | 17.24 sigma | 17.52 sigma | -1.6% |
+| sigma_halfsel, sf_cold | 12.5 ps cap | distance (the row) | > 20 sigma | > 20 sigma | equal |
+| | | nominal moves under WS and WL alone, holding 0 | 60.5, 16.7 mV | 61.5, 18.5 mV | -1.5%, -9.8% |
 | snm, ss_cold, 80 samples | reltol 1e-4 | least hold margin | 536.83 mV | 536.83 mV | equal (DC sweeps) |
 
 The read column and the core's bench moved by more than 2% at reltol 1e-3: the read column's capture
@@ -271,9 +276,10 @@ margin by up to 7% and its enable edges by up to 40% in one sample, and the core
 40% more time and the core's bench about twice its time, and the table shows them within 2% of their
 references. The sigma benches lie within 2% of theirs.
 
-Three benches keep reltol 1e-3 because a tighter tolerance would take the sign-off out of its two-core
-budget (section 9). At reltol 1e-4 the checker takes about twice as long and the half-select slice 2.3
-times (63 against 27 s a sample at tt), which would add some 55 and 65 CPU minutes. Their figures are
+Four benches keep reltol 1e-3 because a tighter tolerance would take the sign-off out of its two-core
+budget (section 9). At reltol 1e-4 the checker takes about twice as long, the half-select slice 2.3 times
+(63 against 27 s a sample at tt) and the model command 1.9 times (307 against 163 s at ss_cold), which
+would add some 55, 65 and 12 CPU minutes. Their figures are
 stated against the references above, and each row that they judge stays at least three times its error
 inside its limit:
 
@@ -288,6 +294,12 @@ inside its limit:
   150 mV limit. The error of one sample reaches 12% (about 7 mV), and the spread over the samples at
   reltol 1e-3 is 3.4 times that of the reference: at this tolerance the spread of the move is mostly the
   integration's, not the mismatch's.
+- model_agreement and model_access: the model's access at ss_cold, 2.67 ns, lies 2.4% over the
+  reference because the slice that it is characterised on runs at reltol 1e-3, and the agreement of
+  2.02% lies 1.76 points from the reference's 0.26%, far inside 15%. The slice's write time and standby
+  current at ss_cold move by 12% and 31%. The write time only places the cell's change inside the cycle,
+  and the standby current at ss_cold is a few nA, under a fifth of its value at ff_hot, where the model
+  matches the whole macro (section 6).
 - halfsel_write_time: 1.25 ns at ss_cold, 5.8% (0.078 ns) under the reference 1.33 ns, 0.67 ns inside the
   2 ns limit by the reference. One sample's error reaches 9.9%. The datasheet quotes the reference beside
   the figure.
@@ -317,15 +329,59 @@ VDD. The foot stays near -0.41 V, held by its junction to the substrate, until P
 to VSS again. The dip only turns the latch's input NMOS further off, and a junction forward-biased by
 0.4 V at -40 C passes no current of note, so nothing was changed.
 
-## 5. Stability and start-up
+## 5. Stability, start-up and power-up
 
 The macro has no feedback amplifier and no self-biased block: no bias current, reference, oscillator or
 regulator. Its only loops are bistable ones (the cells, the sense latches, the input latches and the two
 start latches), and the sense latch is clocked by LEN. Each start latch is reset by the end of its own
 sequence, so one that powers up set runs its sequence once and clears itself, and the write start latch
 reads a halfway state as set (Design failures, section 16). The array's contents are undefined after
-power-up in any case. This rests on the circuit and on the operating points of the benches, which all
-start from rest; no bench ramps the supplies from zero.
+power-up in any case.
+
+The power-up bench shows this on the whole macro, with the extracted core inside the schematic periphery.
+VDD, VDDA and the input buffers' supply rise together and linearly from 0 V to the corner's supply in
+1 us, with CLK and every input low, and every node starts at 0 V, so the deck holds no preset. The
+supplies are then held for a settling time of 100 ns. Word 3 is then written with 5AC3 and word 12 with
+its inverse, both under the mask F3CF, and both words are read, all at the least clock times, before the
+clock stops low. A pulse is a WL, RWL or WS above half of the instantaneous VDD and above 0.3 V. The
+bench runs outside CI, by `make powerup CORNER=ss` (`benches/powerup/powerup.toml`, which also holds a
+10 us ramp as the bench powerup_slow). Its two corners would add some 9 CPU minutes to the sign-off, which
+the two-core budget cannot hold (section 9).
+
+The figures of one run at each corner are given below. The read is judged only on the bits written
+since power-up.
+
+| Figure | ss_cold | ff_hot | ss_cold, 10 us ramp |
+|---|---|---|---|
+| WL, RWL and WS pulses during the ramp and settling | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+| Highest WL, RWL and WS during the ramp and settling (V) | 0.212, 0.213, 0.203 | 0.135, 0.134, 0.121 | 0.170, 0.192, 0.177 |
+| Every WL, RWL and WS below 10% of VDD from (ns after the ramp ends) | -351.8 | -700.8 | -3,487.3 |
+| WL, RWL or WS left high, RBL not precharged, busy flags at the end of the settling | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+| Bit errors of the written bits | 0 | 0 | 0 |
+| VDD where the read and the write start latch clear (V) | 1.20, 1.33 | 0.61, 0.64 | 1.15, 1.14 |
+| Run time, one thread | 4.8 minutes | 4.4 minutes | 27.3 minutes |
+
+No WL, RWL or WS fired in any of the three runs, so the end of the last pulse (t_last_fall_ns) has
+nothing to time and is not printed. Until VDD reaches about 1 V at ss_cold (0.5 V at ff_hot) every gate
+of the periphery sits near the middle of its swing, and the row lines and WS float up with the supply to at
+most 26% of it. At ff_hot both start latches cleared soon after, at 0.61 and 0.64 V. At ss_cold the delay
+chains came to rest first, by VDD 1.04 V, so each start latch then saw neither its set nor its reset and
+was left near its own switching point: the two halves of the write start latch were still within 45 mV
+of each other at VDD 1.20 V, 100 ns later. The simulation has no noise, so a latch leaves that point only
+as fast as its small asymmetries push it, and in silicon it would leave sooner. Both start latches
+cleared themselves in every run, and neither sequence ran whole.
+
+Near their switching points the latches drive their sequences part of the way. At ss_cold WBLE rose to
+0.73 V (55% of VDD) before the write start latch cleared, and LEN gave one full pulse from 730 to 743 ns
+as the read start latch cleared (from 6,815 to 6,996 ns with the 10 us ramp). WLE, WSG and RLE stayed
+under 0.36 V, so no row line or WS followed, and a LEN pulse only loads the sense latches, whose Q is
+undefined after power-up. The input latches came up holding CE and WE high and took the low inputs once
+both busy flags had fallen, so WEN_L was high from 759 to 775 ns at ss_cold; with CLK low it cannot set
+the write start latch. Every RBL was above 90% of VDD once the read start latch had cleared (739 ns at
+ss_cold, 327 ns at ff_hot). The slow ramp ends in the same state: the lines fall below 10% of VDD at the
+same supply as with the 1 us ramp (1.05 V), and the latches clear within 0.2 V of where they did, so the
+start-up follows VDD and not time. The cells of words 3 and 12 came up holding 0 at ss_cold and 1 at ff_hot. No run raised the supplies with
+the clock running or an input high.
 
 ## 6. Real-number model
 
@@ -333,12 +389,12 @@ start from rest; no bench ramps the supplies from zero.
 writes, Q held between reads, the access and write delays, the energy of every access, the standby
 current of the stored data at the clock's level, and a check that flags an access after a CLK low phase
 under 14 ns or followed by a high phase under 2 ns and makes its data unknown. It also checks every input
-pin against the setup and hold times of README, section 3 and counts the two kinds of violation apart. An input
-that moves inside its window is latched as unknown. A read with CE, WE or an address bit unknown returns
-unknown data. A write with CE, WE or an address bit unknown leaves unknown every bit under a mask that
-may be high, in each word that the known address bits select, and an unknown data or mask bit leaves that
-bit of the addressed word unknown where its mask may be high. A late WE under a settled low CE changes
-nothing, because CE gates both sequences. Its parameters are the localparams of
+pin against the setup and hold times of README, section 3 and counts the two kinds of violation apart. An
+input that moves inside its window is latched as unknown. A read with CE, WE or an address bit unknown
+returns unknown data. A write with CE, WE or an address bit unknown leaves unknown every bit under a mask
+that may be high, in each word that the known address bits select, and an unknown data or mask bit leaves
+that bit of the addressed word unknown where its mask may be high. A late WE under a settled low CE
+changes nothing, because CE gates both sequences. Its parameters are the localparams of
 `build/model/CORNER/krill_params.svh`, which `model/characterise.py` writes from two block runs at the
 corner that signoff gives it: a one-column slice of the macro (control, write sequence and decoder with
 the far column, its WS gate, WBL driver and sense, the other 15 columns as gate loads, at 20 MHz) and the
