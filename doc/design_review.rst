@@ -371,4 +371,5 @@ fits a two-core machine inside CI's cut-off, and closed the lesser cases below.
      - Every make target depends on what it needs: the environment, the drawn core and its extraction,
        and for make datasheet and make times a whole run
      - make sim on a fresh clone with an empty HOME
-     - FRESH_STATUS
+     - Met (make sim on a fresh clone of commit 7d0c87a with an empty HOME built the environment, the core
+       and its extraction and ran the checker at tt in 697 s, 0 bit errors)
