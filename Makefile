@@ -16,6 +16,11 @@ GDS       := build/layout/krill_core.gds
 EXTRACTED := build/extracted/krill_core.spice
 LUMPED    := build/extracted/krill_core_lumped.spice
 
+# Each kit transistor keeps its own model card in ngspice, so a macro run holds
+# about 3 GB. Transparent huge pages for malloc cut its time by about a seventh
+# where the kernel grants them on request.
+export GLIBC_TUNABLES ?= glibc.malloc.hugetlb=1
+
 # A whole-macro run takes about 3 GB, so the runs in parallel are limited by
 # memory as well as by cores.
 JOBS     ?= $(shell awk -v cores=$$(nproc) '/MemAvailable/ { jobs = int($$2 / 3500000); \

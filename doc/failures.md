@@ -370,3 +370,11 @@ iteration (`.option noopiter=0`) found the operating point in about 90 iteration
 (40 s in all at tt), but fell back to gmin stepping at ff_hot and fs_hot and took 134 s there. Neither was
 kept. The core's configuration now runs beside the macro's in `make test`, which fills the cores that the
 macro's last runs leave idle.
+
+The first whole run of this tree pinned to two cores ran every macro bench 10 to 30% slower than the run
+of ed0ef7c with identical figures (the checker 658 to 900 s a corner against 603 to 748 s), with nothing
+else on its cores, and was stopped after 69 minutes. A checker deck cut to 40 ns at tt then ran in 42.9
+and 47.5 s with glibc's malloc asking for transparent huge pages (`GLIBC_TUNABLES=glibc.malloc.hugetlb=1`)
+against 50.6 and 52.1 s without, two runs each on cores of their own, because each kit transistor keeps
+a model card of its own and a macro run touches some 3 GB. The Makefile now exports that setting. A slice
+of 0.6 GB gained 3%.
