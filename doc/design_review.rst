@@ -12,10 +12,10 @@ krill-ledger design review
 The plan was read against the specification by reviewers who took no part in it, each working concrete
 cases through it. The table below holds every fault they could show, with its severity, the fix taken into
 the plan and the test or run that covers it. Status names the run of this tree that was last seen to pass
-or fail the test. The whole run is the `make test` of `.ci/run` on a clean clone of this tree on
-25 December 2026, pinned to two cores. Its macro benches simulate the extracted core inside the schematic periphery, and the
-slices and sigma benches place the far cell of that extraction in schematic columns with the wire
-estimates.
+or fail the test. The whole run is the `make test` of `.ci/run` on a clean clone of this tree (commit
+100143e) on 26 December 2026, pinned to two cores. Its macro benches simulate the extracted core inside
+the schematic periphery, and the slices and sigma benches place the far cell of that extraction in
+schematic columns with the wire estimates.
 
 .. list-table::
    :header-rows: 1
@@ -187,7 +187,7 @@ sense latch needed.
      - Read path not shown under mismatch
      - A bench of one read column with its read sequence, decoder and sense, under mismatch
      - readcol, 20 samples at sf_cold and ss_cold (rows readcol_errors and readcol_access)
-     - Met (whole run, readcol on the drawn cell, 0 errors in 40 samples, 2.70 ns at most)
+     - Met (whole run, readcol on the drawn cell, 0 errors in 40 samples, 2.64 ns at most)
    * - 18
      - The whole sign-off took 321 CPU minutes and 74 minutes on 8 cores.
      - Over the 30-minute aim of CI
@@ -277,7 +277,7 @@ faults met while they were widened.
        (Design failures, section 27)
      - readcol at ss_cold and sf_cold over 20 samples (rows readcol_precharge_lead and
        readcol_capture_margin); the checker prints the edges at every corner
-     - Met (whole run: readcol over 40 samples, PCHN lead 0.323 ns and capture margin 1.04 ns at least, at sf_cold; checker edges 0.09 to 0.16 ns at the five corners)
+     - Met (whole run: readcol over 40 samples, PCHN lead 0.319 ns and capture margin 1.09 ns at least, at sf_cold, edges 0.08 to 0.14 ns; checker edges 0.09 to 0.16 ns at the five corners at reltol 1e-3)
    * - 25
      - The half-select and read-column slices carried the schematic cell with wire estimates, so their
        figures did not judge the drawn cell.
@@ -285,7 +285,7 @@ faults met while they were widened.
      - The slices place the far cell of the extracted core, its devices and every capacitor on its inner
        nets, in their columns (benches/drawn.py)
      - halfsel at the five corners, readcol at ss_cold and sf_cold, 20 samples each
-     - Met (whole run: halfsel 55.5 mV at most and 0 write errors at the five corners; readcol 0 errors, 2.70 ns at most)
+     - Met (whole run: halfsel 55.5 mV at most and 0 write errors at the five corners; readcol 0 errors, 2.64 ns at most)
    * - 26
      - Every margin of the cell was a nominal figure or the worst of 20 or 40 samples, which says nothing
        of the rate of failure of 256 cells.
@@ -333,7 +333,8 @@ fits a two-core machine inside CI's cut-off, and closed the lesser cases below.
      - The core's configuration runs beside the macro's, and the tighter tolerances of row 27 are kept to
        the two short benches (Design failures, section 33)
      - `.ci/run` on a clean clone pinned to two cores, make times
-     - CI_STATUS
+     - Met (whole run of commit 100143e: 93.2 minutes and 184.2 CPU minutes for make test, 93.2 minutes
+       for .ci/run, SIGNOFF PASS on both configurations)
    * - 29
      - The model checked the CLK phases but not the setup and hold of CE, WE, A, D and M, so a violating
        input read back as valid data.
@@ -341,7 +342,7 @@ fits a two-core machine inside CI's cut-off, and closed the lesser cases below.
      - Setup 1.5 ns and hold 0.5 ns checks on every input pin, the affected access made unknown; the
        records bench plants one of each
      - model bench (rows model_setup_flag and model_hold_flag)
-     - MODEL_STATUS
+     - Met (whole run, model at the five corners: each flag 1, with 0 errors in every record)
    * - 30
      - The sense output dipped to -0.3 V on one solution point as RBL fell.
      - Integration fault or a stress of the circuit, unknown

@@ -50,7 +50,8 @@ wordline opens before the precharge is off.
 ## 2. Results
 
 Each figure names its run, with the limits of the specification. The whole run is the `make test` of
-`.ci/run` on a clean clone of this tree (commit 3213883), on 25 December 2026, pinned to two cores. In
+`.ci/run` on a clean clone of this tree (commit 100143e), on 26 December 2026, pinned to two cores, which
+took 93.2 minutes and 184.2 CPU minutes (Verification, section 9). In
 every macro bench (checker, address, clocks, standby, retention) the extracted core (Magic, capacitance
 only, couplings under 50 aF grounded) sits inside the schematic periphery with its wire estimates. The
 half-select and read-column slices and the sigma benches place the far cell of that extraction, its

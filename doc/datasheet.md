@@ -119,9 +119,15 @@ The macro is characterised over the conditions below.
 The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, wires high), ff_hot (1.98 V, 85 C, wires
 low), sf_cold (1.62 V, -40 C) and fs_hot (1.62 V, 85 C).
 
+At power-up CLK and CE must be held low while VDD and VDDA rise together. The first access may start
+100 ns after the supplies have settled. A run of the whole macro at ss_cold and ff_hot with a linear ramp
+from 0 V in 1 us, and at ss_cold in 10 us, fired no WL, RWL or WS pulse, left every sequence idle and
+every RBL precharged, and wrote and read its first words with no bit error (power-up bench outside CI,
+extracted core, Verification, section 5). The array's contents are undefined after power-up.
+
 ## 7. Characteristics
 
-These tables and plots come from the last run of make test, on commit 3213883, in which `signoff run signoff/krill.toml` ended in SIGNOFF PASS and `signoff run signoff/krill_core.toml` ended in SIGNOFF PASS.
+These tables and plots come from the last run of make test, on commit 100143e, in which `signoff run signoff/krill.toml` ended in SIGNOFF PASS and `signoff run signoff/krill_core.toml` ended in SIGNOFF PASS.
 
 The table gives every figure at each corner where it is judged, with its limit. Each figure is the worst
 over its samples and conditions at that corner. The source column names the netlist behind it: the macro
@@ -155,9 +161,9 @@ block runs.
 | clocks_bits | Writes and reads back to back at the least CLK high and low times, no bit error | at most 0 | bits |  | 0 | 0 |  |  | extracted core in the schematic periphery |
 | clocks_q_hold | Q holds between reads at the least CLK high and low times | at most 0 | bits |  | 0 | 0 |  |  | extracted core in the schematic periphery |
 | readcol_errors | One read column reads a 1 and a 0, each after the opposite data, 20 mismatch samples | at most 0 | bits |  | 0 |  | 0 |  | extracted far cell in the schematic slice |
-| readcol_access | Access of one read column, clock edge to Q, 20 mismatch samples | at most 5 | ns |  | 2.696 |  | 2.461 |  | extracted far cell in the schematic slice |
-| readcol_precharge_lead | PCHN above 90% of VDD before RWL of the read row crosses 10%, lead of PCHN, 20 mismatch samples | at least 0.100 | ns |  | 0.3802 |  | 0.323 |  | extracted far cell in the schematic slice |
-| readcol_capture_margin | Q within 10% of its rail before LEN falls through 50%, one read column, 20 mismatch samples | at least 0.500 | ns |  | 1.088 |  | 1.042 |  | extracted far cell in the schematic slice |
+| readcol_access | Access of one read column, clock edge to Q, 20 mismatch samples | at most 5 | ns |  | 2.642 |  | 2.425 |  | extracted far cell in the schematic slice |
+| readcol_precharge_lead | PCHN above 90% of VDD before RWL of the read row crosses 10%, lead of PCHN, 20 mismatch samples | at least 0.100 | ns |  | 0.3772 |  | 0.3188 |  | extracted far cell in the schematic slice |
+| readcol_capture_margin | Q within 10% of its rail before LEN falls through 50%, one read column, 20 mismatch samples | at least 0.500 | ns |  | 1.15 |  | 1.088 |  | extracted far cell in the schematic slice |
 | halfsel_write_errors | Written cells of the half-select slice hold their data, 20 mismatch samples | at most 0 | cells | 0 | 0 | 0 | 0 | 0 | extracted far cell in the schematic slice |
 | halfsel_write_time | Write time of the written cells of the half-select slice, 20 mismatch samples | at most 2 | ns | 0.449 | 1.251 | 0.313 | 0.6437 | 0.8376 | extracted far cell in the schematic slice |
 | sigma_write1 | Write of 1 past 90% within 2 ns of WS and flipped before WL falls, distance from nominal in sigma | at least 6 | sigma |  | 7.042 |  |  | 17.25 | extracted far cell, moved, in the schematic periphery |
@@ -174,13 +180,30 @@ block runs.
 | model_random | Random-traffic record on the model, fixed seed, checked against a golden array | at most 0 | bits | 0 | 0 | 0 | 0 | 0 | model (block runs) against the extracted core |
 | model_random_length | Length of the random-traffic record | at least 10000 | accesses | 12000 | 12000 | 12000 | 12000 | 12000 | model (block runs) against the extracted core |
 | model_clock_flag | The model flags an access after a CLK low phase shorter than its least time | at least 1 | flag | 1 | 1 | 1 | 1 | 1 | model (block runs) against the extracted core |
+| model_setup_flag | The model flags an input that moves inside the setup time before CLK rising | at least 1 | flag | 1 | 1 | 1 | 1 | 1 | model (block runs) against the extracted core |
+| model_hold_flag | The model flags an input that moves inside the hold time after CLK rising | at least 1 | flag | 1 | 1 | 1 | 1 | 1 | model (block runs) against the extracted core |
 | core_bits | Far and near cells of the extracted core read back what was written | at most 0 | bits | 0 | 0 | 0 |  |  | extracted core |
 | core_write_errors | Each write of a 1 and a 0 through the core's lines flips its cell | at most 0 | cells | 0 | 0 | 0 |  |  | extracted core |
-| core_write_time | Write time of the far and near cells, WS rising to the storage node past 90% | at most 2 | ns | 0.438 | 1.019 | 0.3094 |  |  | extracted core |
+| core_write_time | Write time of the far and near cells, WS rising to the storage node past 90% | at most 2 | ns | 0.4093 | 1.125 | 0.2816 |  |  | extracted core |
 
 Read energy is taken at 20 MHz and tt, per 16-bit word, over the 16 reads of the checkerboard. Standby
 leakage is the largest of all zeros and all ones, each with the clock stopped low and high after a write
 and after a read.
+
+The checker, the standby bench, the half-select slice and the model's slice run at ngspice's reltol of
+1e-3, because a tighter tolerance would not fit the sign-off's time. Each was run once outside CI at its
+worst corner at reltol 1e-4 with the same samples, and the table below sets those reference figures beside
+the figures of the table above (Verification, section 4). The read column and the core's bench run at
+reltol 1e-4 and lie within 2% of their own references.
+
+| Figure | Corner | Above, reltol 1e-3 | Reference, reltol 1e-4 | Limit |
+|---|---|---|---|---|
+| Write time | ss_cold | 1.19 ns | 1.16 ns | 2 ns |
+| Read access | ss_cold | 2.64 ns | 2.60 ns | 5 ns |
+| Standby leakage | ff_hot | 0.0657 uA | 0.0648 uA | 2 uA |
+| Half-select move, largest of 20 samples | sf_cold | 55.5 mV | 55.3 mV | 150 mV |
+| Write time of the half-select slice, largest of 20 samples | ss_cold | 1.25 ns | 1.33 ns | 2 ns |
+| Read access of the model | ss_cold | 2.67 ns | 2.61 ns | 5 ns |
 
 ## 8. Margin of the cell in sigma
 
@@ -191,7 +214,7 @@ threshold by a multiple of its own sigma from the kit's mismatch model. First-or
 worst direction, and a search along it gives the distance, an upper bound on the least distance to a
 failure. Where no failure lies within 20 sigma the table shows "> 20". The table holds every place where
 the run of section 7 ran a sigma bench: each mechanism is judged at the two corners where it lies nearest
-in a run of all five corners outside CI, whose table is in the README (section 6, Margin in sigma).
+in a run of all five corners outside CI, whose table is in the verification document (Verification, section 3, Margin in sigma).
 
 | Mechanism | tt | ss_cold | ss_cold, -40 C | ss_cold, 85 C | ff_hot | sf_cold | sf_cold, -40 C | sf_cold, 85 C | fs_hot |
 |---|---|---|---|---|---|---|---|---|---|
@@ -261,6 +284,7 @@ The model's equations are the following.
 | Write energy | E_WRITE_BASE_PJ + (unmasked ones) x E_WRITE_ONE_PJ + (unmasked zeros) x E_WRITE_ZERO_PJ |
 | Standby current | I_PERIPHERY (at the CLK level) + (stored ones) x I_CELL_ONE_UA + (stored zeros) x I_CELL_ZERO_UA |
 | Clock check | an access after a low phase under T_LOW_MIN_NS, or followed by a high phase under T_HIGH_MIN_NS, is counted and its data made unknown |
+| Setup and hold checks | an input pin that moves less than T_SETUP_NS before or T_HOLD_NS after CLK rising is counted, as setup or hold, and latched as unknown |
 
 The parameters of the last run are below.
 
@@ -273,6 +297,8 @@ The parameters of the last run are below.
 | T_WRITE_NS | ns | 0.3521 | 0.9917 | 0.2444 | 0.4641 | 0.6227 |
 | T_HIGH_MIN_NS | ns | 2 | 2 | 2 | 2 | 2 |
 | T_LOW_MIN_NS | ns | 14 | 14 | 14 | 14 | 14 |
+| T_SETUP_NS | ns | 1.50 | 1.50 | 1.50 | 1.50 | 1.50 |
+| T_HOLD_NS | ns | 0.500 | 0.500 | 0.500 | 0.500 | 0.500 |
 | E_READ_BASE_PJ | pJ | 2.866 | 2.196 | 3.783 | 2.17 | 2.381 |
 | E_READ_ONE_PJ | pJ | 0.1133 | 0.08831 | 0.1363 | 0.08515 | 0.09109 |
 | E_WRITE_BASE_PJ | pJ | 3.244 | 2.449 | 4.528 | 2.437 | 2.674 |
@@ -350,4 +376,4 @@ The rows below stand on the pending list, with their reasons.
 
 | Key | Reason |
 |---|---|
-| step_convergence | after three recorded attempts (Design failures, section 29) the checker's write time at ss_cold, 1.19 ns, moves 5.1% when the step cap is halved on the redrawn cell (3.2% at sf_cold) and 2.0% at reltol 3e-4; at reltol 1e-4 it settles within 0.6% at 1.16 ns, but that doubles the checker's run; the CI figure lies 2.6% over that reference, 0.81 ns inside its 2 ns limit (README, section 7) |
+| step_convergence | after three recorded attempts (Design failures, section 29) the checker's write time at ss_cold, 1.19 ns, moves 5.1% when the step cap is halved on the redrawn cell (3.2% at sf_cold) and 2.0% at reltol 3e-4; at reltol 1e-4 it settles within 0.6% at 1.16 ns, but that doubles the checker's run; the CI figure lies 2.6% over that reference, 0.81 ns inside its 2 ns limit (Verification, section 4) |

@@ -377,4 +377,5 @@ else on its cores, and was stopped after 69 minutes. A checker deck cut to 40 ns
 and 47.5 s with glibc's malloc asking for transparent huge pages (`GLIBC_TUNABLES=glibc.malloc.hugetlb=1`)
 against 50.6 and 52.1 s without, two runs each on cores of their own, because each kit transistor keeps
 a model card of its own and a macro run touches some 3 GB. The Makefile now exports that setting. A slice
-of 0.6 GB gained 3%.
+of 0.6 GB gained 3%. The whole run of the tree with the setting, pinned to two cores, took 93.2 minutes and 184.2 CPU minutes
+(Verification, section 9).

@@ -487,26 +487,54 @@ in it (Design failures, section 19).
 
 CI is cut off at 120 minutes and may run on two cores, so `make test` must finish in 100 minutes pinned to
 two cores. It prints the elapsed and CPU time of each step and of the whole at its end, with the CPU time
-of each run of the sigma benches. The tree was run whole twice in this way, `taskset -c 0,1 bash .ci/run`
-on a clean clone (`nproc` then reads 2, and `make test` runs two jobs): once on commit b911ee8 and once
-on commit 3213883, which changed no circuit or bench. Every figure of the two runs is equal.
+of each run of the sigma benches. `make test` runs the pytest tests first, then the two configurations
+side by side: the core's short runs take the cores that the macro's last runs leave idle. The tree was run
+whole in this way, `taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME (`nproc` then reads
+2, and each configuration runs two jobs), on the commits below. Commits 3213883 and ed0ef7c changed no
+circuit or bench, and every figure of the first three runs is equal. Commit 100143e added the model's setup
+and hold checks, the read column's and the core bench's own tolerance, and the core's configuration run
+beside the macro's, and ran with glibc's malloc asking for transparent huge pages (the `GLIBC_TUNABLES`
+setting that the Makefile exports), which took about a seventh off each macro run (Design failures,
+section 33). A first whole run of that tree without the setting ran every macro bench 10 to 30% slower
+than the run of ed0ef7c, with identical figures and nothing else on its cores, and was stopped after 69
+minutes.
 
-| Step | b911ee8, elapsed | b911ee8, CPU | 3213883, elapsed | 3213883, CPU |
+| Step | b911ee8 | 3213883 | ed0ef7c | 100143e |
 |---|---|---|---|---|
-| pytest | 0.5 minutes | 0.5 minutes | 0.5 minutes | 0.5 minutes |
-| `signoff run signoff/krill.toml` | 94.6 minutes | 188.1 minutes | 98.1 minutes | 194.9 minutes |
-| `signoff run signoff/krill_core.toml` | 1.2 minutes | 2.0 minutes | 1.2 minutes | 1.9 minutes |
-| Whole | 96.3 minutes | 190.5 minutes | 99.8 minutes | 197.3 minutes |
+| pytest | 0.5 (0.5) | 0.5 (0.5) | 0.5 (0.5) | 0.5 (0.5) |
+| `signoff run signoff/krill.toml` | 94.6 (188.1) | 98.1 (194.9) | 96.7 (192.1) | 92.3 (180.7) |
+| `signoff run signoff/krill_core.toml` | 1.2 (2.0) | 1.2 (1.9) | 1.4 (2.2) | 3.0 (3.0) |
+| Whole `make test` | 96.3 (190.5) | 99.8 (197.3) | 98.6 (194.8) | 93.2 (184.2) |
+| `.ci/run` with its package install | 96.6 | 100.2 | 98.9 | 93.2 |
 
-`.ci/run` as a whole, with its package install, took 96.6 and 100.2 minutes. Both runs of `make test`
-finished inside the 100-minute aim, the second with 0.2 minutes to spare: the run-to-run spread of the
-machine (3.5 minutes here) is as large as the room left, so the benches must be shortened before any
-work is added to the sign-off. The tree before the redrawn cell, the sharp read enables and the sigma
-benches took 74.5 minutes and 147.7 CPU minutes in the same way. Of the rise of 42.8 CPU minutes to the
-first run, the sigma benches took 7.2 over their eleven runs and the model_blocks bench about one; the rest
-was not split by bench. By the age of each run's files in the first run the checker took 615 to 714 s a
-corner, the address bench 945 and 991 s at its two corners, the standby bench 595 s, the retention bench
-336 s, the clocks bench 134 and 167 s, the model command 129 to 153 s a corner, the 100 samples of the
-half-select slice 25.6 minutes on the two jobs, and the three faults 128 s. On six jobs of 8 cores, on a
-clean clone of the landed tree, the run took 43.2 minutes and 181.8 CPU minutes.
+The figures are minutes elapsed, with CPU minutes in parentheses. In the last run the core's
+configuration ran beside the macro's, so its elapsed time is part of the macro's. Every figure of the last
+run equals that of the run of ed0ef7c, apart from the read column's and the core bench's, which now run at
+reltol 1e-4, and the model's two new flags.
 
+By the age of each run's files in the run of ed0ef7c, the benches took the CPU time below. The sigma
+benches printed their own.
+
+| Bench | Runs | CPU seconds |
+|---|---|---|
+| checker | 5 corners | 3,336 |
+| halfsel | 100 samples | 3,055 |
+| address | 2 corners | 1,895 |
+| model | 5 corners | 802 |
+| standby | 1 | 618 |
+| sigma benches | 11 | 430 |
+| retention | 1 | 362 |
+| clocks | 2 corners | 298 |
+| readcol | 40 samples | 184 |
+| flow | 1 | 129 |
+| faults | 3 | 125 |
+| snm | 80 samples | 105 |
+| bist, model_blocks | 1 each | 58, 38 |
+
+The checker and the half-select slice take three fifths of the run. Neither can be shortened without
+changing its pattern, a corner or a sample, and neither can take a tighter tolerance (section 4). A macro
+run spends about 22 s setting up its kit devices, and the four benches that preset every cell spend some
+33 s more on their operating point (Design failures, section 33). Running the power-up bench in CI would
+add some 9 CPU minutes, so it runs outside CI (section 5). The tree before the redrawn cell, the sharp
+read enables and the sigma benches took 74.5 minutes and 147.7 CPU minutes in the same way. On six jobs of
+8 cores, on a clean clone of that tree, the run took 43.2 minutes and 181.8 CPU minutes.
