@@ -379,3 +379,21 @@ against 50.6 and 52.1 s without, two runs each on cores of their own, because ea
 a model card of its own and a macro run touches some 3 GB. The Makefile now exports that setting. A slice
 of 0.6 GB gained 3%. The whole run of the tree with the setting, pinned to two cores, took 93.2 minutes and 184.2 CPU minutes
 (Verification, section 9).
+
+## 34. make sim on a fresh clone
+
+`make sim`, the README's first command, failed on a fresh clone with "there is no file
+build/extracted/krill_core_lumped.spice", because the target did not name the extraction. The first
+repair added `$(LUMPED)` to the target, and a fresh clone still failed the same way: the file names of the
+drawn core were set below the sim rule, and make expands a rule's prerequisites as it reads the rule, so
+the prerequisite was empty. The names now stand with the other settings at the top of the Makefile, and
+`make sim` on a fresh clone with an empty HOME built the environment, the core and its extraction and ran
+the checker at tt.
+
+## 35. Late WE taken as an access
+
+The first cut of the model's setup check made a late WE with CE settled low open the cycle as a possible
+read and write, so a violation on an idle cycle spoiled the array's contents in the model. krill_ctrl gates
+both sequences with CE before its latches, so a late WE under a low CE starts nothing. The model now
+leaves such a cycle idle, and the records bench's planted violations, on an address bit of a read and a
+data bit of a masked write, are unchanged.
