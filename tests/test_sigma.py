@@ -179,7 +179,7 @@ def test_halfsel_without_a_real_write_fails(tmp_path):
 # ===========================================================================
 def test_truncated_raw_fails(tmp_path, monkeypatch):
     cells = circuits.Cells([], set(), set(), {key: 1e-15 for key in ("WL", "RWL", "WS", "WSDN", "WBL", "RBL")},
-                           {"xl": set(), "xr": set()})
+                           {"xl": set(), "xr": set(), "stack": set()})
 
     def ngspice(command, cwd, stdout, stderr):
         raw = Path(cwd) / Path(command[-1]).with_suffix(".raw").name

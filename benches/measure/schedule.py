@@ -257,6 +257,7 @@ def standby():
     return timeline, [0] * WORDS, 0
 
 
+RETENTION_VDDA = 0.8        # array supply in retention standby
 RETENTION_PERIOD = LEAST_PERIOD
 RETENTION_RAMP = 50e-9
 RETENTION_HOLD = 200e-9

@@ -33,9 +33,13 @@ READ_SPAN = 8e-9
 # Estimated wire of the enables, as in the macro's top level
 ENABLE_WIRE_FF = 30
 
+# Points of the retention butterflies' sweep
+RETENTION_SWEEP_POINTS = 100
+
 CELL_PORTS = ["WL", "RWL", "WS", "WSDN", "WBL", "RBL", "VDDA", "VSS"]
 SENSE_PORTS = ["RBL", "PCHN", "LEN", "Q", "VDD", "VSS"]
 HALF_PORTS = {"xl": ["QB", "Q", "WSDN", "VDDA", "VSS"], "xr": ["Q", "QB", "VDDA", "VSS"]}
+STACK_PORTS = ["Q", "WL", "WS", "WBL", "VSS"]
 
 
 @dataclass
@@ -50,12 +54,13 @@ class Slot:
 class Cells:
     """What every deck includes, the offset parameters of the moved cell and
     sense stage, the drawn core's line loads in farads, and the offset
-    parameters of each half of the cell by its instance name."""
+    parameters of each part of the cell that the butterflies place apart: the
+    halves by their instance names, and the write stack."""
     includes: list
     cell_params: set
     sense_params: set
     loads: dict
-    halves: dict
+    parts: dict
 
     def split(self, offsets):
         cell = {key: value for key, value in offsets.items() if key in self.cell_params}
@@ -269,11 +274,37 @@ def hold_deck(slots, cells, raw):
     lines += [f'.include "{path}"' for path in cells.includes]
     lines += ["vvdda vdda 0 {vdda}", "vwsdn wsdn 0 {vdd}", "vsweep vin 0 0"]
     for index, slot in enumerate(slots):
-        left = {key: value for key, value in slot.offsets.items() if key in cells.halves["xl"]}
-        right = {key: value for key, value in slot.offsets.items() if key in cells.halves["xr"]}
+        left = {key: value for key, value in slot.offsets.items() if key in cells.parts["xl"]}
+        right = {key: value for key, value in slot.offsets.items() if key in cells.parts["xr"]}
         lines.append(f"xl{index} vin q{index} wsdn vdda 0 sigma_left {offsets_text(left)}")
         lines.append(f"xr{index} vin qb{index} vdda 0 sigma_right {offsets_text(right)}")
     lines += [".dc vsweep 0 {vdda} 0.002", ".control", "set num_threads=1", "set filetype=binary", "run",
               f"write {raw} vin " + " ".join(f"q{index} qb{index}" for index in range(len(slots))),
               ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# ===========================================================================
+# Retention butterfly
+# ===========================================================================
+def retention_deck(slots, cells, raw, levels):
+    """Retention butterflies, each column with its own array supply from
+    levels and the periphery at the corner's supply: WSDN high, and each q
+    loaded by its write stack, off, to a write bitline held at VDD. One sweep
+    drives every column, scaled to its own supply."""
+    top = max(levels)
+    lines = ["krill-ledger sigma bench, retention"]
+    lines += [f'.include "{path}"' for path in cells.includes]
+    lines += ["vwsdn wsdn 0 {vdd}", "vwbl wbl 0 {vdd}", "vsweep sweep 0 0"]
+    for index, (slot, level) in enumerate(zip(slots, levels)):
+        parts = {half: {key: value for key, value in slot.offsets.items() if key in names}
+                 for half, names in cells.parts.items()}
+        lines.append(f"vvdda{index} vdda{index} 0 {level:.6g}")
+        lines.append(f"ein{index} vin{index} 0 sweep 0 {level / top:.6g}")
+        lines.append(f"xl{index} vin{index} q{index} wsdn vdda{index} 0 sigma_left {offsets_text(parts['xl'])}")
+        lines.append(f"xr{index} vin{index} qb{index} vdda{index} 0 sigma_right {offsets_text(parts['xr'])}")
+        lines.append(f"xs{index} q{index} 0 0 wbl 0 sigma_stack {offsets_text(parts['stack'])}")
+    saves = [f"vin{index} q{index} qb{index}" for index in range(len(slots))]
+    lines += [f".dc vsweep 0 {top:.6g} {top / RETENTION_SWEEP_POINTS:.6g}", ".control", "set num_threads=1",
+              "set filetype=binary", "run", f"write {raw} " + " ".join(saves), ".endc", ".end", ""]
     return "\n".join(lines)

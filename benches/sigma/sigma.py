@@ -29,11 +29,12 @@ sys.path.insert(0, str(ROOT / "benches" / "measure"))
 sys.path.insert(0, str(HERE))
 
 import circuits  # noqa: E402
+import schedule  # noqa: E402
 import spice  # noqa: E402
 from circuits import SLOTS, Slot  # noqa: E402
 from rawfile import RawError, read_plot  # noqa: E402
 from report import emit, signoff_file  # noqa: E402
-from snm import largest_squares  # noqa: E402
+from snm import noise_margins  # noqa: E402
 from waves import MeasureError, first_crossing, settled_at, value_at, window  # noqa: E402
 
 TABLE = HERE / "device_sigma.csv"
@@ -46,9 +47,27 @@ COARSE = (1.5, 3.0, 4.5, 6.0, 8.0, 11.0, 15.0, 20.0)
 FINE = 8
 
 # The read stack of the cell, moved with the sense stage in a read. Every other
-# device of the cell is moved in a write and a half-select, and the halves'
-# devices in hold.
+# device of the cell is moved in a write and a half-select, the halves' devices
+# in hold, and the halves' with the write stack in retention.
 READ_CELL = ("XMNG", "XMNW")
+WRITE_STACK = ("XMNA", "XMNB")
+
+# Decks swept in DC rather than run in time. A retention deck's columns share
+# no load, so one holds a whole step of the walks.
+DC_KINDS = ("hold", "retention")
+DC_SLOTS = 256
+
+# Data-retention voltage: the least array supply at which both lobes of the
+# butterfly stay open for every shift of the cell within RETENTION_SIGMA
+RETENTION_SIGMA = 6.0
+RETENTION_COARSE = 0.2          # volts, grid from VDD down to the foot
+RETENTION_FOOT = 0.2
+RETENTION_FINE = 4               # levels inside the coarse step that fails
+SPHERE_STEPS = 12
+SPHERE_SETTLED = 0.2             # sigma, move of the worst point that ends its walk
+SPHERE_DECIDED = 0.03            # volts: a walk this far from zero after two steps has its sign
+SPHERE_PROBE = 0.5               # sigma, shift of each device for the gradient
+SPHERE_DAMPING = 0.5             # part of the way to the gradient's point taken each step
 
 
 class SigmaError(Exception):
@@ -114,13 +133,16 @@ def build_cells(netlist, folder, place=spice.FAR_CELL):
     lines += spice.moved("sigma_cell", circuits.CELL_PORTS, cell, capacitors)
     lines += spice.moved("sigma_sense", circuits.SENSE_PORTS, sense, prefix="s")
     rename = {"q": "Q", "qb": "QB", "xl_f": "f"}
+
+    def renamed(items):
+        return [spice.Device(item.name, *[rename.get(net, net) for net in (item.drain, item.gate, item.source,
+                                                                            item.bulk)], item.model, item.params)
+                for item in items]
+
     for half, ports in circuits.HALF_PORTS.items():
-        devices = []
-        for item in cell:
-            if item.owner == half:
-                nets = [rename.get(net, net) for net in (item.drain, item.gate, item.source, item.bulk)]
-                devices.append(spice.Device(item.name, *nets, item.model, item.params))
-        lines += spice.moved("sigma_left" if half == "xl" else "sigma_right", ports, devices)
+        lines += spice.moved("sigma_left" if half == "xl" else "sigma_right", ports,
+                             renamed(item for item in cell if item.owner == half))
+    lines += spice.moved("sigma_stack", circuits.STACK_PORTS, renamed(item for item in cell if item.name in WRITE_STACK))
     for count in (circuits.gen_core.ROWS - 1, circuits.gen_core.ROWS - 2):
         lines += spice.lumped(f"sigma_rest{count}", circuits.CELL_PORTS, schematic, count)
     own = folder / "sigma_cells.spice"
@@ -139,15 +161,17 @@ def build_cells(netlist, folder, place=spice.FAR_CELL):
             if item.size not in sigmas:
                 raise SigmaError(f"no sigma for {item.size}: run benches/sigma/device_sigma.py again")
             devices[spice.offset_name(item, prefix)] = (sigmas[item.size], item.pmos)
-    halves = {half: {spice.offset_name(item) for item in cell if item.owner == half} for half in circuits.HALF_PORTS}
+    parts = {half: {spice.offset_name(item) for item in cell if item.owner == half} for half in circuits.HALF_PORTS}
+    parts["stack"] = {spice.offset_name(item) for item in cell if item.name in WRITE_STACK}
     loads = line_loads(blocks["krill_core"], place)
     cells = circuits.Cells([library, own], {spice.offset_name(item) for item in cell},
-                           {spice.offset_name(item, "s") for item in sense}, loads, halves)
+                           {spice.offset_name(item, "s") for item in sense}, loads, parts)
     sets = {
         "write": [spice.offset_name(item) for item in cell if item.name not in READ_CELL],
         "read": [spice.offset_name(item) for item in cell if item.name in READ_CELL]
                 + [spice.offset_name(item, "s") for item in sense],
         "hold": [spice.offset_name(item) for item in cell if item.owner],
+        "retention": [spice.offset_name(item) for item in cell if item.owner or item.name in WRITE_STACK],
     }
     return cells, devices, sets
 
@@ -195,19 +219,23 @@ class Runner:
         self.count = 0
         self.retries = 0
 
-    def deck(self, kind, slots, raw):
+    def deck(self, kind, slots, raw, levels=None):
         if kind == "hold":
             return circuits.hold_deck(slots, self.cells, raw), [], None
+        if kind == "retention":
+            return circuits.retention_deck(slots, self.cells, raw, levels), [], None
         if kind == "read":
             return circuits.read_deck(slots, CASES, self.cells, raw)
         return circuits.write_deck(slots, CASES, self.cells, raw, half_select=kind == "halfsel")
 
-    def run(self, kind, slots, check):
+    def run(self, kind, slots, check, levels=None):
+        """The deck of kind for slots; levels are the array supplies of a
+        retention deck's columns."""
         self.count += 1
         for attempt, aid in enumerate(self.AIDS):
             name = f"{kind}{self.count}" + (f"_{attempt}" if attempt else "")
             raw = f"{name}.raw"
-            text, rises, stop = self.deck(kind, slots, raw)
+            text, rises, stop = self.deck(kind, slots, raw, levels)
             lines = text.split("\n")
             extra = [aid] if aid else []
             path = self.folder / f"{name}.sp"
@@ -219,7 +247,7 @@ class Runner:
             if result.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|doAnalyses", log, re.M):
                 raise SigmaError(f"ngspice failed on {path}")
             try:
-                plot = read_plot(self.folder / raw, "DC" if kind == "hold" else "transient")
+                plot = read_plot(self.folder / raw, "DC" if kind in DC_KINDS else "transient")
             except RawError as error:
                 raise SigmaError(f"{name}: {error}") from error
             try:
@@ -291,8 +319,18 @@ def halfsel_margin(plot, index, rises, stop):
     return {"ws": MOVE_LIMIT - moves[0], "wl": MOVE_LIMIT - moves[1], "move_ws": moves[0], "move_wl": moves[1]}
 
 
+def retention_margin(plot, index):
+    """Static noise margin of each stored value of a retention column, whose
+    sweep is scaled to its own supply. A cell with too little gain to hold two
+    states under any noise is given the whole supply below zero for both."""
+    sweep = plot[f"vin{index}"]
+    high, low = noise_margins(sweep, plot[f"q{index}"], plot[f"qb{index}"], lost=-float(sweep[-1]))
+    return {"high": high, "low": low}
+
+
 def hold_margin(plot, index):
-    high, low = largest_squares(plot["vin"], plot[f"q{index}"], plot[f"qb{index}"])
+    """Static noise margin of each stored value, below zero once it is lost."""
+    high, low = noise_margins(plot["vin"], plot[f"q{index}"], plot[f"qb{index}"])
     return {"high": high, "low": low}
 
 
@@ -352,8 +390,9 @@ class Search:
 
         Each deck also runs every case of anchors with no shift, and each
         result comes with the anchor of its case from its own deck, so a
-        difference never mixes two decks' integration. Spare columns run the
-        first request again, so every deck has its full load.
+        difference never mixes two decks' integration. Spare columns of a
+        transient deck run the first request again, so every deck has its full
+        load; the columns of a hold deck share no load.
         """
         size = SLOTS - len(anchors) if kind != "hold" else SLOTS
         results, own = [], []
@@ -417,6 +456,138 @@ class Search:
         return {name: crossing(points[name]) for name in mechanisms}, units
 
 
+class Retention:
+    """The worst point of each lobe of the retention butterfly on the sphere of
+    radius sigma at each array supply, and the least supply above which both
+    lobes stay open there.
+
+    Each walk on the sphere steps to the point against the margin's gradient at
+    its last point, so it ends at the sphere's least margin (the most probable
+    failure point once that margin is zero), not on the first-order line. The
+    walks of every supply asked for run side by side in one deck per step.
+    """
+
+    def __init__(self, runner, devices, sigmas, mechanisms, radius=RETENTION_SIGMA):
+        self.runner = runner
+        self.devices = devices
+        self.sigmas = sigmas
+        self.mechanisms = mechanisms
+        self.radius = radius
+        self.unsettled = 0
+
+    def offsets(self, shift):
+        return {name: value * self.sigmas[name][0] * (1 if self.sigmas[name][1] else -1)
+                for name, value in shift.items()}
+
+    def evaluate(self, columns):
+        """Margins of (level, shift) columns, DC_SLOTS to a deck."""
+        results = []
+        for start in range(0, len(columns), DC_SLOTS):
+            chunk = columns[start:start + DC_SLOTS]
+            slots = [Slot("hold", self.offsets(shift)) for _, shift in chunk]
+            plot, _, _ = self.runner.run("retention", slots, lambda plot: None, [level for level, _ in chunk])
+            results += [retention_margin(plot, index) for index in range(len(chunk))]
+        return results
+
+    def worst(self, levels, starts=None):
+        """Least margin of each mechanism on the sphere at each level, volts,
+        with the worst points; starts gives each walk's first point."""
+        points = {(level, name): dict((starts or {}).get((level, name), {}))
+                  for level in levels for name in self.mechanisms}
+        margins, walking = {}, set(points)
+        for step in range(SPHERE_STEPS):
+            columns, index = [], {}
+            for key in sorted(walking):
+                level, _ = key
+                for device in [None] + list(self.devices):
+                    shift = dict(points[key])
+                    if device:
+                        shift[device] = shift.get(device, 0.0) + SPHERE_PROBE
+                    column = (level, tuple(sorted(shift.items())))
+                    if column not in index:
+                        index[column] = len(columns)
+                        columns.append((level, shift))
+            results = self.evaluate(columns)
+            for key in sorted(walking):
+                level, name = key
+                metric = MECHANISMS[name][1]
+
+                def margin(device):
+                    shift = dict(points[key])
+                    if device:
+                        shift[device] = shift.get(device, 0.0) + SPHERE_PROBE
+                    return results[index[(level, tuple(sorted(shift.items())))]][metric]
+
+                base = margin(None)
+                gradient = {device: (margin(device) - base) / SPHERE_PROBE for device in self.devices}
+                margins[key] = base
+                norm = math.sqrt(sum(value * value for value in gradient.values()))
+                if norm == 0:
+                    if base > 0:
+                        raise SigmaError(f"no device moves the margin of {name} at VDDA {level:.3g} V")
+                    # a cell that holds one state only around this point: failed, nowhere to walk
+                    walking.discard(key)
+                    continue
+                # half way to the gradient's point, back on the sphere: the
+                # margin bends enough that a full step can swing between two points
+                target = {device: -self.radius * value / norm for device, value in gradient.items()}
+                change = math.sqrt(sum((target[device] - points[key].get(device, 0.0)) ** 2
+                                       for device in self.devices))
+                if change <= SPHERE_SETTLED or (step >= 2 and abs(base) > SPHERE_DECIDED):
+                    walking.discard(key)
+                    continue
+                if points[key]:
+                    middle = {device: points[key].get(device, 0.0)
+                              + SPHERE_DAMPING * (target[device] - points[key].get(device, 0.0))
+                              for device in self.devices}
+                    length = math.sqrt(sum(value * value for value in middle.values()))
+                    target = {device: self.radius * value / length for device, value in middle.items()}
+                points[key] = target
+            if not walking:
+                break
+        self.unsettled += len(walking)
+        least = {level: min(margins[(level, name)] for name in self.mechanisms) for level in levels}
+        return least, points
+
+    def voltage(self, high):
+        """The least VDDA above which every mechanism keeps a positive margin on
+        the sphere up to high: the highest failing level of a coarse grid below
+        high, then of a fine grid above it, and between that level and the next
+        the crossing of the least margin. The margin need not rise with the
+        supply below its first failure, so nothing below it counts. Returns
+        the voltage, or None where high itself fails, and the worst points."""
+        coarse = [high] + [level for level in np.arange(high - RETENTION_COARSE, RETENTION_FOOT + 1e-9,
+                                                        -RETENTION_COARSE)]
+        if coarse[-1] > RETENTION_FOOT + 1e-9:
+            coarse.append(RETENTION_FOOT)
+        least, points = self.worst(coarse)
+        crossing = self.highest_failure(coarse, least)
+        if crossing is None:
+            raise SigmaError(f"the cell keeps both lobes open down to {coarse[-1]:.3g} V, the foot of the search")
+        failing, passing = crossing
+        if failing == high:
+            return None, points
+        fine = [failing + step * (passing - failing) for step in np.linspace(0, 1, RETENTION_FINE + 2)[1:-1]]
+        starts = {(level, name): points[(passing, name)] for level in fine for name in self.mechanisms}
+        fine_least, fine_points = self.worst(fine, starts)
+        least.update(fine_least)
+        points.update(fine_points)
+        levels = sorted(set(coarse) | set(fine), reverse=True)
+        failing, passing = self.highest_failure(levels, least)
+        top, bottom = least[passing], least[failing]
+        level = failing + (passing - failing) * (-bottom) / (top - bottom)
+        return level, {name: points[(passing, name)] for name in self.mechanisms}
+
+    @staticmethod
+    def highest_failure(levels, least):
+        """The highest level, of levels in falling order, whose margin fails,
+        with the level above it; None where none fails."""
+        for index, level in enumerate(levels):
+            if least[level] <= 0:
+                return level, levels[index - 1] if index else level
+        return None
+
+
 def bracket(points):
     """The first pair of grid points between which the margin turns negative."""
     ordered = sorted(points)
@@ -447,6 +618,7 @@ DECKS = {
     "read": ("read1", "read0"),
     "halfsel": ("halfsel_ws0", "halfsel_wl0", "halfsel_ws1", "halfsel_wl1"),
     "hold": ("hold_high", "hold_low"),
+    "retention": ("hold_high", "hold_low"),
 }
 
 # Figures of a case with no offset, in the units they are printed in
@@ -521,6 +693,39 @@ def sigma_run(search, sets, kinds):
     return figures
 
 
+def retention_voltage(netlist, header, folder, vdd):
+    """The data-retention voltage of the drawn far cell at RETENTION_SIGMA,
+    with the periphery at vdd, from the signoff netlist and corner header of
+    a command bench; its decks go in folder."""
+    folder.mkdir(parents=True, exist_ok=True)
+    cells, devices, sets = build_cells(netlist, folder)
+    retention = Retention(Runner(folder, header, cells), sets["retention"], devices, DECKS["retention"])
+    level, _ = retention.voltage(vdd)
+    if level is None:
+        raise SigmaError(f"a lobe closes within {RETENTION_SIGMA:g} sigma even with VDDA at VDD, {vdd:.3g} V")
+    return level
+
+
+def retention_run(runner, devices, sigmas):
+    """The corner's data-retention voltage at RETENTION_SIGMA, and the least
+    lobe at nominal and at RETENTION_SIGMA with the array at the datasheet's
+    retention level."""
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    retention = Retention(runner, devices, sigmas, DECKS["retention"])
+    level, points = retention.voltage(vdd)
+    if level is None:
+        raise SigmaError(f"a lobe closes within {RETENTION_SIGMA:g} sigma even with VDDA at VDD, {vdd:.3g} V")
+    for lobe, point in points.items():
+        worst = max(point, key=lambda device: abs(point[device]))
+        print(f"# {lobe} at {level:.3f} V: worst device {worst} at {point[worst]:+.2f} sigma, point "
+              + " ".join(f"{device} {value:+.2f}" for device, value in sorted(point.items()) if abs(value) >= 0.05))
+    stated = schedule.RETENTION_VDDA
+    margin, _ = retention.worst([stated])
+    nominal, _ = Retention(runner, devices, sigmas, DECKS["retention"], 0.0).worst([stated])
+    return {"drv_v": level, "retention_vdda_v": stated, "retention_lobe_mv": margin[stated] * 1e3,
+            "retention_lobe_nominal_mv": nominal[stated] * 1e3, "retention_walks_unsettled": retention.unsettled}
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--nominal", action="store_true", help="figures with no offset, for mismatch samples")
@@ -543,9 +748,11 @@ def main():
     cells, devices, sets = build_cells(netlist, folder, place)
     search = Search(Runner(folder, header, cells), devices)
     if args.nominal:
-        figures = nominal_run(search, kinds)
+        figures = nominal_run(search, [kind for kind in kinds if kind != "retention"])
     else:
-        figures = sigma_run(search, device_sets(sets), kinds)
+        figures = sigma_run(search, device_sets(sets), [kind for kind in kinds if kind != "retention"])
+    if "retention" in kinds:
+        figures.update(retention_run(search.runner, sets["retention"], devices))
 
     after = os.times()
     figures["decks"] = search.runner.count
