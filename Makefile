@@ -122,9 +122,11 @@ sigma-table: venv
 	$(VPYTHON) benches/sigma/device_sigma.py
 
 # the model's standby leakage over temperature and supply, recorded in
-# doc/leakage_sweep.csv; outside CI
-leakage: venv
+# doc/leakage_sweep.csv, and the whole macro's against VDDA at tt and ff_hot,
+# recorded in doc/leakage_vdda.csv; outside CI
+leakage: venv $(LUMPED)
 	$(VPYTHON) model/leakage_sweep.py
+	$(VPYTHON) benches/leakage/sweep.py $(JOBS)
 
 # tables and plots from the last signoff run under build/signoff, which a
 # fresh clone makes first (the whole sign-off)

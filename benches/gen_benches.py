@@ -19,11 +19,12 @@ ROOT = Path(__file__).resolve().parent.parent
 RULE = "* " + "-" * 75
 
 TITLES = {
-    "checker": "Checkerboard write and read-back of all 16 words",
+    "checker": "Checkerboard written, held in retention and read back",
     "address": "Masked address-unique writes and reads at the input limits",
     "clocks": "Writes and reads at the least CLK high and low times",
-    "standby": "Standby current after a write and a read, clock high and low",
+    "standby": "Standby and retention current, clock high and low",
     "retention": "Read-back after the array supply held at vret",
+    "leakage_sweep": "Standby current with VDDA stepped down from VDD",
     "powerup": "Supplies ramped from 0 V in 1 us, then written and read",
     "powerup_slow": "Supplies ramped from 0 V in 10 us, then written and read",
     "halfsel": "Half-select slice of two drawn columns and 16 rows",
@@ -131,6 +132,30 @@ def supplies(vdda="vvdda  vdda  0 {vdda}"):
     return [RULE, "* Supplies", RULE, "vvdd   vdd   0 {vdd}", vdda, "vvddio vddio 0 {vdd}", ""]
 
 
+def sweep_supply(timeline):
+    """VDDA stepped from {vdda} down to each level of the sweep's windows,
+    each step SWEEP_STEP long and ending a settling time before its window."""
+    points = ["0 {vdda}"]
+    level = "{vdda}"
+    for window in timeline.windows[1:]:
+        settled = window.start - schedule.STANDBY_SETTLE
+        points += [f"{settled - schedule.SWEEP_STEP:.6g} {level}", f"{settled:.6g} {window.label}"]
+        level = window.label
+    return f"vvdda  vdda  0 pwl({' '.join(points)})"
+
+
+def array_supply(timeline, stop):
+    """VDDA at {vdda}, lowered to {vret} over each retention span of the
+    schedule with ramps of RETENTION_RAMP."""
+    spans = [window for window in timeline.windows if window.label == schedule.RETENTION]
+    points = ["0 {vdda}"]
+    for span in spans:
+        points += [f"{span.start - schedule.RETENTION_RAMP:.6g} {{vdda}}", f"{span.start:.6g} {{vret}}",
+                   f"{span.stop:.6g} {{vret}}", f"{span.stop + schedule.RETENTION_RAMP:.6g} {{vdda}}"]
+    points.append(f"{stop:.6g} {{vdda}}")
+    return f"vvdda  vdda  0 pwl({' '.join(points)})"
+
+
 def ramped_supplies(ramp):
     """Every supply raised together from 0 V, linearly over ramp."""
     def source(name, level):
@@ -208,14 +233,18 @@ def macro_body():
     return lines
 
 
-def macro_deck(name, timeline, vdda=None, presets=(), saves=(), params=(), ramp=None):
+def macro_deck(name, timeline, presets=(), saves=(), ramp=None, vdda=None):
     stop = timeline.time + TAIL
     lines = header(name)
-    lines += list(params)
     if ramp:
         lines += ramped_supplies(ramp)
+    elif vdda:
+        lines += supplies(vdda)
+    elif any(window.label == schedule.RETENTION for window in timeline.windows):
+        lines += [f".param vret={schedule.RETENTION_VDDA}", ""]
+        lines += supplies(array_supply(timeline, stop))
     else:
-        lines += supplies(vdda) if vdda else supplies()
+        lines += supplies()
 
     names = ["clk", "ce", "we"] + [f"a{bit}" for bit in range(4)]
     names += [f"d{bit}" for bit in range(schedule.BITS)] + [f"m{bit}" for bit in range(schedule.BITS)]
@@ -266,15 +295,17 @@ def macro_benches():
                                   + q_presets("", q_preset, every_bit))
 
     timeline, preset, q_preset = schedule.retention()
-    window = timeline.windows[0]
-    ramp = schedule.RETENTION_RAMP
-    stop = timeline.time + TAIL
-    vdda = (f"vvdda  vdda  0 pwl(0 {{vdda}} {window.start - ramp:.6g} {{vdda}} "
-            f"{window.start:.6g} {{vret}} {window.stop:.6g} {{vret}} "
-            f"{window.stop + ramp:.6g} {{vdda}} {stop:.6g} {{vdda}})")
-    decks["retention"] = macro_deck("retention", timeline, vdda=vdda, params=[".param vret=0.8", ""],
+    decks["retention"] = macro_deck("retention", timeline,
                                     presets=cell_presets(preset, macro_core, every_bit)
                                     + q_presets("", q_preset, every_bit))
+
+    # every cell holds the value of the parameter ones, which the sweep's
+    # configuration sets at each corner
+    timeline, preset, q_preset = schedule.leakage_sweep()
+    saves = [f"{macro_core}xc{column}.xr{row}.q" for row in range(schedule.WORDS) for column in every_bit]
+    decks["leakage_sweep"] = macro_deck("leakage_sweep", timeline, saves=saves, vdda=sweep_supply(timeline),
+                                        presets=cell_presets(preset, macro_core, every_bit, lambda bit: "{ones*vdda}")
+                                        + q_presets("", q_preset, every_bit))
 
     # No presets: every node starts at 0 V with the supplies, so the operating
     # point needs no .ic and the latches and cells choose their own states.

@@ -135,3 +135,29 @@ def test_missing_enable_fails(tmp_path, missing):
     run = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path)], capture_output=True, text=True)
     assert run.returncode != 0
     assert "bit_errors" not in run.stdout
+
+
+# ===========================================================================
+# Retention standby between the writes and the reads
+# ===========================================================================
+def test_first_read_after_retention(tmp_path):
+    # the first read after VDDA is back is slower than the rest
+    case = MacroCase("checker", tau=TAU, access=lambda index, bit: 2.2e-9 if index == 0 else 1.0e-9)
+    result = figures(tmp_path, case)
+    assert result["t_first_read_ns"] == pytest.approx((2.2e-9 + TAU * LN10) * 1e9, rel=0.03)
+    assert result["vdda_held_v"] == pytest.approx(checker.schedule.RETENTION_VDDA, abs=1e-3)
+    assert result["retention_bit_errors"] == 0
+
+
+@pytest.mark.parametrize("index", [0, 15])
+def test_bits_lost_in_retention_are_counted(tmp_path, index):
+    result = figures(tmp_path, MacroCase("checker", tau=TAU, flip_read={index: 0x0180}))
+    assert result["retention_bit_errors"] == 2
+    assert result["bit_errors"] == 2
+
+
+def test_array_supply_left_at_vdd_fails(tmp_path):
+    vectors = MacroCase("checker", tau=TAU).vectors()
+    vectors["vdda"] = vectors["vdd"].copy()
+    with pytest.raises(checker.MeasureError):
+        checker.measure(rawfile.read_plot(write_raw(tmp_path / "checker.raw", vectors)))

@@ -2,6 +2,7 @@
 # test_sigma.py  Margins and search of the sigma bench
 # ---------------------------------------------------------------------------
 
+import math
 import subprocess
 import sys
 from pathlib import Path
@@ -225,3 +226,76 @@ def test_line_loads_of_the_chosen_cell_leave_out_its_own_couplings():
 def test_line_loads_of_a_cell_the_core_lacks_fail():
     with pytest.raises(sigma.SigmaError):
         sigma.line_loads(line_core(), (3, 7))
+
+
+# ===========================================================================
+# Data-retention voltage
+# ===========================================================================
+class Butterfly(sigma.Retention):
+    """Margins of the two stored values as known functions of the array
+    supply and each device's shift in sigma, in place of the decks."""
+
+    def __init__(self, devices, high, low):
+        super().__init__(None, list(devices), {name: (0.02, False) for name in devices}, ("hold_high", "hold_low"))
+        self.functions = {"high": high, "low": low}
+
+    def evaluate(self, columns):
+        return [{metric: function(level, shift) for metric, function in self.functions.items()}
+                for level, shift in columns]
+
+
+def linear(slope, foot, weights):
+    return lambda level, shift: slope * (level - foot) - sum(weights.get(name, 0.0) * value
+                                                             for name, value in shift.items())
+
+
+@pytest.mark.parametrize("order", [("da", "db", "dc"), ("dc", "db", "da")])
+def test_retention_voltage_of_linear_margins(order):
+    # each lobe opens 0.4 V a volt above its foot and closes 30 and 40 mV a
+    # sigma along its own direction, so the high lobe closes at 6 sigma at
+    # 0.3 + 6 * 0.05 / 0.4 = 1.05 V and the low lobe at 0.25 + 6 * 0.04 / 0.4
+    high = linear(0.4, 0.3, {"da": 0.03, "db": 0.04})
+    low = linear(0.4, 0.25, {"dc": 0.04})
+    level, points = Butterfly(order, high, low).voltage(1.8)
+    assert level == pytest.approx(1.05, abs=0.005)
+    assert points["hold_high"]["da"] == pytest.approx(6 * 0.6, abs=0.1)
+    assert points["hold_high"]["db"] == pytest.approx(6 * 0.8, abs=0.1)
+
+
+def test_retention_walk_finds_the_least_margin_off_the_first_order_line(monkeypatch):
+    # the margin falls with the square of db, which has no slope at nominal:
+    # the first-order line runs along da alone, the least margin lies off it.
+    # Every walk runs to its end here, however far its margin lies from zero.
+    monkeypatch.setattr(sigma, "SPHERE_DECIDED", {})
+
+    def high(level, shift):
+        return 0.4 * (level - 0.3) - 0.01 * shift.get("da", 0.0) - 0.004 * shift.get("db", 0.0) ** 2
+
+    low = linear(0.4, 0.0, {"da": 0.001})
+    butterfly = Butterfly(("da", "db"), high, low)
+    margins, points = butterfly.worst([1.0])
+    least = 0.4 * 0.7 - (0.01 * 1.25 + 0.004 * (36 - 1.25 ** 2))
+    assert margins[1.0] == pytest.approx(least, abs=0.003)
+    # on the sphere, 0.01 * a + 0.004 * b^2 with a^2 + b^2 = 36 is largest at a = 1.25
+    assert abs(points[(1.0, "hold_high")]["db"]) == pytest.approx(math.sqrt(36 - 1.25 ** 2), abs=0.15)
+    assert butterfly.unsettled == 0
+
+
+def test_retention_voltage_skips_a_margin_that_falls_again_below_it():
+    # the margin dips under zero near 0.5 V, rises below, and closes for good
+    # under 0.3 V: only the highest crossing counts
+    def high(level, shift):
+        return 0.4 * (level - 0.3) - 0.1 * math.exp(-((level - 0.5) / 0.05) ** 2) - 0.01 * shift.get("da", 0.0)
+
+    level, _ = Butterfly(("da",), high, linear(0.4, 0.0, {"da": 0.001})).voltage(1.62)
+    assert 0.5 < level < 0.7
+
+
+def test_retention_voltage_open_at_the_foot_fails():
+    with pytest.raises(sigma.SigmaError):
+        Butterfly(("da",), linear(0.4, -1.0, {"da": 0.01}), linear(0.4, -1.0, {"da": 0.01})).voltage(1.62)
+
+
+def test_retention_voltage_closed_at_vdd_is_none():
+    level, _ = Butterfly(("da",), linear(0.4, 2.0, {"da": 0.01}), linear(0.4, 0.0, {"da": 0.01})).voltage(1.62)
+    assert level is None

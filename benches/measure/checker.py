@@ -24,14 +24,15 @@ def measure(plot):
     if len(writes) != schedule.WORDS * schedule.BITS:
         raise MeasureError(f"{len(writes)} of {schedule.WORDS * schedule.BITS} cells were written")
     energies = macro_bench.read_energy(plot, timeline)
-    figures = {
+    figures = macro_bench.retention_figures(plot, timeline, reads)
+    figures.update({
         "bit_errors": errors,
         "t_access_ns": max(access) * 1e9,
         "t_write_ns": max(writes) * 1e9,
         "write_incomplete": incomplete,
         "e_read_pj": max(energies) * 1e12,
         "e_read_mean_pj": sum(energies) / len(energies) * 1e12,
-    }
+    })
     figures.update(macro_bench.enable_figures(plot, timeline, [(cycle, settles) for cycle, _, _, settles in reads]))
     return figures
 

@@ -13,6 +13,9 @@ SAMPLE_AHEAD = 1e-9
 # Read enables at the output of krill_rdseq
 ENABLES = ("rle", "pchn", "len")
 
+# Array supply in retention against the schedule's level, volts
+RETENTION_TOLERANCE = 0.02
+
 
 def q_vector(plot, bit):
     return plot[f"q{bit}"]
@@ -161,6 +164,32 @@ def hold_errors(plot, timeline, preset, q_preset):
             held = reads[id(cycle)]
     final = word_at(plot, plot.time[-1] - SAMPLE_AHEAD)
     return errors + bit_count(final ^ held)
+
+
+def retention_span(plot, timeline):
+    """The one span of the schedule at the retention level, and the array
+    supply held over it, which must be the retention level."""
+    spans = [window for window in timeline.windows if window.label == schedule.RETENTION]
+    if len(spans) != 1:
+        raise MeasureError(f"the schedule holds {len(spans)} retention spans, not one")
+    held = average(plot.time, plot["vdda"], spans[0].start, spans[0].stop)
+    if abs(held - schedule.RETENTION_VDDA) > RETENTION_TOLERANCE:
+        raise MeasureError(f"VDDA is held at {held:.4g} V in retention, not {schedule.RETENTION_VDDA:.4g} V")
+    return spans[0], held
+
+
+def retention_figures(plot, timeline, reads):
+    """Bit errors of the reads after the retention span and the access of the
+    first of them, from read_results."""
+    span, held = retention_span(plot, timeline)
+    after = [(edge, wrong, settles) for cycle, edge, wrong, settles in reads if cycle.rise > span.stop]
+    if not after:
+        raise MeasureError("no read follows the retention span")
+    edge, _, settles = after[0]
+    if not settles:
+        raise MeasureError("the first read after retention moved no bit, so it can't be timed")
+    return {"vdda_held_v": held, "retention_bit_errors": sum(wrong for _, wrong, _ in after),
+            "t_first_read_ns": max(settled - edge for settled in settles) * 1e9}
 
 
 def supply_currents(plot, window):

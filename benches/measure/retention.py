@@ -14,9 +14,8 @@ from waves import average
 def measure(plot):
     timeline, preset, q_preset = schedule.retention()
     errors, _ = macro_bench.read_checks(plot, timeline, preset, q_preset)
-    window = timeline.windows[0]
-    held = average(plot.time, plot["vdda"], window.start, window.stop)
-    return {"bit_errors": errors, "vdda_held_v": held}
+    span = next(window for window in timeline.windows if window.label == schedule.RETENTION)
+    return {"bit_errors": errors, "vdda_held_v": average(plot.time, plot["vdda"], span.start, span.stop)}
 
 
 if __name__ == "__main__":

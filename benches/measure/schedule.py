@@ -165,16 +165,59 @@ def expected_reads(timeline, initial):
 CHECKER_PERIOD = 50e-9      # 20 MHz
 
 
+# ---------------------------------------------------------------------------
+# Retention standby
+# ---------------------------------------------------------------------------
+
+RETENTION_VDDA = 0.8        # array supply in retention standby
+RETENTION_ENTRY = LEAST_PERIOD  # last rising edge of CLK to VDDA starting to fall
+RETENTION_RAMP = 120e-9     # each way: under 10 mV/ns from the highest VDD
+RETENTION_HOLD = 1e-6
+RETENTION_RECOVERY = 20e-9  # VDDA back at VDD to the next rising edge of CLK
+RETENTION = "retention"     # label of the span at the retention level
+
+
+def lower_array(timeline):
+    """VDDA starts to fall once RETENTION_ENTRY has passed since the last
+    rising edge of CLK, and reaches the retention level RETENTION_RAMP later.
+    Returns that time."""
+    edges = [when for when, level in timeline.changes.get("clk", []) if level]
+    if edges:
+        timeline.time = max(timeline.time, edges[-1] + RETENTION_ENTRY)
+    timeline.time += RETENTION_RAMP
+    return timeline.time
+
+
+def raise_array(timeline, lowered):
+    """VDDA held at the retention level from lowered until now, then raised
+    to VDD. Returns the time it is back."""
+    timeline.windows.append(Window(RETENTION, lowered, timeline.time, 0))
+    timeline.time += RETENTION_RAMP
+    return timeline.time
+
+
+def retain(timeline):
+    """The whole retention standby with the clock stopped low: VDDA lowered,
+    held RETENTION_HOLD and raised again. Returns the time it is back."""
+    lowered = lower_array(timeline)
+    timeline.wait(RETENTION_HOLD)
+    return raise_array(timeline, lowered)
+
+
 def checker():
-    """Inverse checkerboard preset, checkerboard written to all words, read back.
+    """Inverse checkerboard preset, checkerboard written to all words, the
+    retention standby, and every word read back.
 
     The writes run at the least clock period and the reads at 20 MHz, where
-    the read energy is taken.
+    the read energy is taken. The first read's edge comes RETENTION_RECOVERY
+    after VDDA is back at VDD.
     """
     timeline = Timeline()
     for row in range(WORDS):
         timeline.cycle(LEAST_PERIOD, "write", row, checkerboard(row), high=T_HIGH_MIN)
-    for row in range(WORDS):
+    retain(timeline)
+    timeline.cycle(CHECKER_PERIOD, "read", 0, high=CHECKER_PERIOD - RETENTION_RECOVERY)
+    for row in range(1, WORDS):
         timeline.cycle(CHECKER_PERIOD, "read", row)
     # the energy of the last read runs to where the next edge would be
     timeline.wait(CHECKER_PERIOD / 2)
@@ -241,7 +284,8 @@ STANDBY_SPAN = 100e-9
 
 def standby():
     """All zeros and then all ones, each held after a write and after a read,
-    with the clock stopped high and then low.
+    with the clock stopped high and then low, and then in retention standby
+    with the clock stopped low and, after a rising edge with CE low, high.
 
     The zeros are preset and the ones written through the macro. The write
     before each pair of windows has its mask low, so it runs the whole write
@@ -254,23 +298,49 @@ def standby():
                 timeline.cycle(STANDBY_PERIOD, "write", row, word)
         timeline.stop_after(f"{label}_write", STANDBY_PERIOD, "write", 0, 0, 0, STANDBY_SETTLE, STANDBY_SPAN)
         timeline.stop_after(f"{label}_read", STANDBY_PERIOD, "read", 0, settle=STANDBY_SETTLE, span=STANDBY_SPAN)
+
+        lowered = lower_array(timeline)
+        for clock in (0, 1):
+            if clock:
+                timeline.set("clk", timeline.time, 1)
+            timeline.wait(STANDBY_SETTLE + STANDBY_SPAN)
+            level = "high" if clock else "low"
+            timeline.windows.append(Window(f"{label}_{RETENTION}_{level}", timeline.time - STANDBY_SPAN,
+                                           timeline.time, clock))
+        raise_array(timeline, lowered)
+        timeline.wait(RETENTION_RECOVERY)
+        timeline.set("clk", timeline.time, 0)
+        timeline.wait(T_LOW_MIN)
     return timeline, [0] * WORDS, 0
 
 
-RETENTION_VDDA = 0.8        # array supply in retention standby
+# Standby current against VDDA, outside CI: the clock stopped low, VDDA
+# stepped down from VDD through these levels
+SWEEP_LEVELS = (1.5, 1.2, 1.0, 0.9, 0.8, 0.7, 0.6)
+SWEEP_STEP = 40e-9          # each step of VDDA, 0.3 V at most: under 10 mV/ns
+
+
+def leakage_sweep():
+    """A window of standby current at VDD and then at each level of
+    SWEEP_LEVELS, with the clock stopped low and the data preset."""
+    timeline = Timeline()
+    for label in ["vdd"] + [f"{level:g}" for level in SWEEP_LEVELS]:
+        timeline.wait(SWEEP_STEP + STANDBY_SETTLE + STANDBY_SPAN)
+        timeline.windows.append(Window(label, timeline.time - STANDBY_SPAN, timeline.time, 0))
+    return timeline, [0] * WORDS, 0
+
+
 RETENTION_PERIOD = LEAST_PERIOD
-RETENTION_RAMP = 50e-9
-RETENTION_HOLD = 200e-9
 
 
 def retention():
-    """Checkerboard preset, array supply lowered to vret and raised, then read back."""
+    """Checkerboard preset, array supply lowered to vret and raised, then read
+    back at the least period, the first edge RETENTION_RECOVERY after VDDA is
+    back."""
     timeline = Timeline()
     timeline.wait(2 * INPUT_DELAY)
-    lower = timeline.time
-    timeline.wait(2 * RETENTION_RAMP + RETENTION_HOLD)
-    timeline.windows.append(Window("vret", lower + RETENTION_RAMP, lower + RETENTION_RAMP + RETENTION_HOLD, 0))
-    timeline.wait(RETENTION_RAMP)
+    back = retain(timeline)
+    timeline.time = back + RETENTION_RECOVERY - (RETENTION_PERIOD - T_HIGH_MIN)
     for row in range(WORDS):
         timeline.cycle(RETENTION_PERIOD, "read", row, high=T_HIGH_MIN)
     # the last read settles in a low phase of its own

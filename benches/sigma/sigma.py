@@ -47,8 +47,9 @@ COARSE = (1.5, 3.0, 4.5, 6.0, 8.0, 11.0, 15.0, 20.0)
 FINE = 8
 
 # The read stack of the cell, moved with the sense stage in a read. Every other
-# device of the cell is moved in a write and a half-select, the halves' devices
-# in hold, and the halves' with the write stack in retention.
+# device of the cell is moved in a write and a half-select, and the halves'
+# devices in hold and retention. The write stack leaks onto q in retention,
+# unmoved: its devices moved the margin by under 0.1 mV a sigma.
 READ_CELL = ("XMNG", "XMNW")
 WRITE_STACK = ("XMNA", "XMNB")
 
@@ -65,7 +66,9 @@ RETENTION_FOOT = 0.2
 RETENTION_FINE = 4               # levels inside the coarse step that fails
 SPHERE_STEPS = 12
 SPHERE_SETTLED = 0.2             # sigma, move of the worst point that ends its walk
-SPHERE_DECIDED = 0.03            # volts: a walk this far from zero after two steps has its sign
+# A walk whose margin lies this far from zero, in volts, after one or two
+# steps keeps its sign: later steps have moved the margin by a few millivolts
+SPHERE_DECIDED = {1: 0.1, 2: 0.03}
 SPHERE_PROBE = 0.5               # sigma, shift of each device for the gradient
 SPHERE_DAMPING = 0.5             # part of the way to the gradient's point taken each step
 
@@ -171,7 +174,7 @@ def build_cells(netlist, folder, place=spice.FAR_CELL):
         "read": [spice.offset_name(item) for item in cell if item.name in READ_CELL]
                 + [spice.offset_name(item, "s") for item in sense],
         "hold": [spice.offset_name(item) for item in cell if item.owner],
-        "retention": [spice.offset_name(item) for item in cell if item.owner or item.name in WRITE_STACK],
+        "retention": [spice.offset_name(item) for item in cell if item.owner],
     }
     return cells, devices, sets
 
@@ -533,7 +536,8 @@ class Retention:
                 target = {device: -self.radius * value / norm for device, value in gradient.items()}
                 change = math.sqrt(sum((target[device] - points[key].get(device, 0.0)) ** 2
                                        for device in self.devices))
-                if change <= SPHERE_SETTLED or (step >= 2 and abs(base) > SPHERE_DECIDED):
+                decided = any(step >= after and abs(base) > volts for after, volts in SPHERE_DECIDED.items())
+                if change <= SPHERE_SETTLED or decided:
                     walking.discard(key)
                     continue
                 if points[key]:

@@ -121,7 +121,7 @@ class MacroCase:
         spans = [(cycle.rise - 1.5e-9, cycle.rise + 10e-9) for cycle in timeline.cycles]
         time = time_grid(timeline, spans)
         clk = ramp(timeline.changes["clk"], time)
-        vectors = {"time": time, "clk": clk, "vdd": np.full_like(time, VDD), "vdda": np.full_like(time, VDD)}
+        vectors = {"time": time, "clk": clk, "vdd": np.full_like(time, VDD), "vdda": array_supply(timeline, time)}
 
         # Q of every bit
         steps = {bit: [] for bit in range(schedule.BITS)}
@@ -141,17 +141,20 @@ class MacroCase:
                 wave[inside] = VDD - wave[inside]
             vectors[f"q{bit}"] = wave
 
-        # supply current: leakage and a charge in each read
+        # supply current: leakage and a charge in each read, and each standby
+        # window's current from VDD, or from VDD and VDDA where given as a pair
         current = np.full_like(time, -self.leak)
+        array = np.zeros_like(time)
         for index, cycle in enumerate(timeline.reads()):
             inside = (time >= cycle.rise + 1e-9) & (time < cycle.rise + 2e-9)
             current[inside] -= self.read_charge(index) / 1e-9
         for window in timeline.windows:
             if window.label in self.standby:
                 inside = (time >= window.start - 100e-9) & (time <= window.stop + 10e-9)
-                current[inside] = -self.standby[window.label]
+                value = self.standby[window.label]
+                current[inside], array[inside] = (-value[0], -value[1]) if isinstance(value, tuple) else (-value, 0.0)
         vectors["vvdd#branch"] = current
-        vectors["vvdda#branch"] = np.zeros_like(time)
+        vectors["vvdda#branch"] = array
         vectors.update(enable_vectors(timeline, time, self.enables))
 
         if with_cells:
@@ -180,6 +183,18 @@ class MacroCase:
                 initial = VDD * (self.preset[row] >> column & 1)
                 vectors[f"xcore.xc{column}.xr{row}.q"] = rc_steps(
                     time, initial, cell_steps.get((row, column), []), self.tau)
+
+
+def array_supply(timeline, time, scale=VDD):
+    """VDDA at scale, lowered to the retention level over each retention span
+    with the schedule's ramps."""
+    wave = np.full_like(time, scale)
+    drop = scale - schedule.RETENTION_VDDA
+    for window in timeline.windows:
+        if window.label == schedule.RETENTION:
+            wave -= drop * np.clip((time - (window.start - schedule.RETENTION_RAMP)) / schedule.RETENTION_RAMP, 0, 1)
+            wave += drop * np.clip((time - window.stop) / schedule.RETENTION_RAMP, 0, 1)
+    return wave
 
 
 def expected_access(case_access, tau):
