@@ -29,11 +29,14 @@ sys.path.insert(0, str(ROOT / "layout"))
 import krill_core  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot")
-PLACEHOLDERS = ("figures", "sigma", "model_parameters", "leakage", "faults", "area", "pending", "run")
+PLACEHOLDERS = ("figures", "sigma", "model_parameters", "leakage", "leakage_vdda", "faults", "area", "pending",
+                "run")
 PLACEHOLDER = re.compile(r"^\s*<!--\s*([A-Za-z_]+)\s*-->\s*$")
 IMAGE = re.compile(r"!\[[^\]]*\]\(([^)\s]+)")
 PARAMETER = re.compile(r"^localparam\s+real\s+([A-Z][A-Z0-9_]*)\s*=\s*([^;\s]+)\s*;$")
 LEAKAGE_COLUMNS = ("process", "vdd", "temp", "i_periphery_ua", "i_array_ua", "i_standby_ua", "library")
+LEAKAGE_VDDA_COLUMNS = ("corner", "data", "vdda_v", "i_vdd_ua", "i_vdda_ua")
+LEAKAGE_DATA = ("zeros", "ones")
 VALUES_COLUMNS = ("row", "where", "value", "unit", "netlist")
 UNITS = {"_NS": "ns", "_PJ": "pJ", "_UA": "uA", "_V": "V", "_PCT": "%"}
 PLOT_SIZE = (6.4, 4.0)
@@ -115,6 +118,7 @@ class Settings:
     configurations: list
     model: Path
     leakage: Path
+    leakage_vdda: Path
     pending: Path
     checker_raw: Path
     run_record: Path
@@ -124,7 +128,8 @@ class Settings:
     corners: tuple = CORNERS
     timing_corner: str = "ss_cold"
     kept_plots: tuple = ()
-    drawn_plots: tuple = ("read_write_tt.png", "timing.png", "leakage_temperature.png", "core_layout.png")
+    drawn_plots: tuple = ("read_write_tt.png", "timing.png", "leakage_temperature.png", "leakage_vdda.png",
+                          "core_layout.png")
     parsed: dict = field(default_factory=dict)
 
     @classmethod
@@ -144,6 +149,7 @@ class Settings:
             ],
             model=build / "model",
             leakage=root / "doc" / "leakage_sweep.csv",
+            leakage_vdda=root / "doc" / "leakage_vdda.csv",
             pending=root / "signoff" / "pending",
             checker_raw=signoff / "krill" / "spec" / "checker" / "tt" / "checker.raw",
             run_record=signoff / "run_commit",
@@ -388,6 +394,67 @@ def read_leakage(settings):
     return settings.parsed["leakage"]
 
 
+def read_leakage_vdda(settings):
+    """Standby currents of the whole macro by (corner, data, VDDA), as (VDD, VDDA) in uA."""
+    if "leakage_vdda" not in settings.parsed:
+        path = settings.leakage_vdda
+        shown = settings.shown(path)
+        lines = read_text(path, settings).splitlines()
+        skipped = 0
+        while skipped < len(lines) and lines[skipped].startswith("#"):
+            skipped += 1
+        reader = csv.DictReader(lines[skipped:])
+        if tuple(reader.fieldnames or ()) != LEAKAGE_VDDA_COLUMNS:
+            raise DatasheetError(f"{shown} line {skipped + 1}: header is not {','.join(LEAKAGE_VDDA_COLUMNS)}")
+
+        # points
+        points, lines_of = {}, {}
+        for index, entry in enumerate(reader, start=skipped + 2):
+            where = f"{shown} line {index}"
+            if None in entry or any(value is None or not value.strip() for value in entry.values()):
+                raise DatasheetError(f"{where}: expected {len(LEAKAGE_VDDA_COLUMNS)} fields")
+            corner, data = entry["corner"].strip(), entry["data"].strip()
+            if corner not in CORNERS:
+                raise DatasheetError(f"{where}: '{corner}' is not a corner ({', '.join(CORNERS)})")
+            if data not in LEAKAGE_DATA:
+                raise DatasheetError(f"{where}: data '{data}' is neither zeros nor ones")
+            vdda = finite(entry["vdda_v"], where)
+            key = (corner, data, vdda)
+            if key in points:
+                raise DatasheetError(f"{where}: {corner} with all {data} at VDDA {number(vdda)} V is given twice, "
+                                     f"first on line {lines_of[key]}")
+            points[key] = (finite(entry["i_vdd_ua"], where), finite(entry["i_vdda_ua"], where))
+            lines_of[key] = index
+        if not points:
+            raise DatasheetError(f"{shown} holds no point")
+
+        # same levels for both data
+        for (corner, data, vdda), index in lines_of.items():
+            other = LEAKAGE_DATA[1 - LEAKAGE_DATA.index(data)]
+            if (corner, other, vdda) not in points:
+                raise DatasheetError(f"{shown} line {index}: {corner} with all {data} at VDDA {number(vdda)} V "
+                                     f"has no row with all {other}")
+        for corner in dict.fromkeys(corner for corner, _, _ in points):
+            levels = {vdda for name, _, vdda in points if name == corner}
+            if len(levels) < 2:
+                raise DatasheetError(f"{shown}: {corner} has {len(levels)} level of VDDA, at least 2 are needed")
+        settings.parsed["leakage_vdda"] = points
+    return settings.parsed["leakage_vdda"]
+
+
+def leakage_vdda_rows(settings):
+    """Each corner's levels, highest first, with the totals of all zeros and
+    all ones and the VDD and VDDA shares of the larger of the two."""
+    points = read_leakage_vdda(settings)
+    rows = {}
+    for corner in sorted({corner for corner, _, _ in points}, key=CORNERS.index):
+        for vdda in sorted({vdda for name, _, vdda in points if name == corner}, reverse=True):
+            zeros, ones = points[(corner, "zeros", vdda)], points[(corner, "ones", vdda)]
+            larger = ones if sum(ones) > sum(zeros) else zeros
+            rows.setdefault(corner, []).append((vdda, sum(zeros), sum(ones), *larger))
+    return rows
+
+
 # ---------------------------------------------------------------------------
 # Figures
 # ---------------------------------------------------------------------------
@@ -579,6 +646,15 @@ def leakage_block(settings):
             libraries = sorted({points[(process, vdd, temp)]["library"] for temp in temps})
             rows.append([process, number(vdd), *cells, ", ".join(libraries)])
     return table(["Process", "Supply (V)", *(f"{number(temp)} C (uA)" for temp in temps), "Library"], rows)
+
+
+def leakage_vdda_block(settings):
+    rows = []
+    for corner, levels in leakage_vdda_rows(settings).items():
+        for vdda, zeros, ones, i_vdd, i_vdda in levels:
+            rows.append([corner, number(vdda), number(zeros), number(ones), number(i_vdd), number(i_vdda)])
+    return table(["Corner", "VDDA (V)", "All zeros (uA)", "All ones (uA)", "VDD of the larger (uA)",
+                  "VDDA of the larger (uA)"], rows)
 
 
 def patch_description(path, settings):
@@ -829,6 +905,35 @@ def plot_leakage(settings, path):
     save(figure, path)
 
 
+def plot_leakage_vdda(settings, path):
+    rows = leakage_vdda_rows(settings)
+    figure, axes = new_figure()
+    for index, (corner, levels) in enumerate(rows.items()):
+        vdda = [level[0] for level in levels]
+        axes.plot(vdda, [max(level[1], level[2]) for level in levels], "-", color=f"C{index}", marker="o",
+                  markersize=3, label=corner)
+        axes.plot(vdda, [level[3] for level in levels], "--", color=f"C{index}", linewidth=1,
+                  label=f"{corner}, VDD alone")
+    shown = [value for levels in rows.values() for level in levels for value in (max(level[1:3]), level[3])]
+    if min(shown) > 0:
+        axes.set_yscale("log")
+        labels = ticker.FuncFormatter(lambda value, _: f"{value:g}")
+        axes.yaxis.set_major_formatter(labels)
+        axes.yaxis.set_minor_formatter(labels)
+
+    # retention level
+    axes.axvline(schedule.RETENTION_VDDA, color="0.4", linewidth=0.8)
+    axes.text(schedule.RETENTION_VDDA, 0.98, " retention", transform=axes.get_xaxis_transform(),
+              ha="left", va="top", fontsize=7, color="0.3")
+
+    axes.set_xlabel("VDDA (V), clock stopped low", fontsize=8)
+    axes.set_ylabel("standby current (uA)", fontsize=8)
+    axes.tick_params(which="both", labelsize=7)
+    axes.grid(alpha=0.3, which="both")
+    axes.legend(fontsize=7)
+    save(figure, path)
+
+
 def plot_layout(settings, path):
     """The drawn core as signoff checked it, rendered by the layout script."""
     if not settings.gds.is_file():
@@ -843,6 +948,7 @@ PLOTTERS = {
     "read_write_tt.png": plot_read_write,
     "timing.png": plot_timing,
     "leakage_temperature.png": plot_leakage,
+    "leakage_vdda.png": plot_leakage_vdda,
     "core_layout.png": plot_layout,
 }
 
@@ -884,7 +990,8 @@ def check_images(text, settings):
 
 def header(settings):
     inputs = [settings.shown(configuration.run) for configuration in settings.configurations]
-    inputs += [settings.shown(settings.model), settings.shown(settings.leakage), settings.shown(settings.pending)]
+    inputs += [settings.shown(settings.model), settings.shown(settings.leakage), settings.shown(settings.leakage_vdda),
+               settings.shown(settings.pending)]
     return [f"<!-- Generated by doc/make_datasheet.py from {settings.shown(settings.template)} and the run outputs "
             f"in {', '.join(inputs)}. -->",
             "<!-- Do not edit by hand: change the template or run again, then make datasheet. -->", ""]
@@ -895,6 +1002,7 @@ BLOCKS = {
     "sigma": sigma_block,
     "model_parameters": model_block,
     "leakage": leakage_block,
+    "leakage_vdda": leakage_vdda_block,
     "faults": faults_block,
     "area": area_block,
     "pending": pending_block,
@@ -930,13 +1038,15 @@ def main(argv=None):
     parser.add_argument("--build", type=Path, help="build folder of the run (default ROOT/build)")
     parser.add_argument("--model", type=Path, help="model parameters by corner (default BUILD/model)")
     parser.add_argument("--leakage", type=Path, help="leakage sweep (default ROOT/doc/leakage_sweep.csv)")
+    parser.add_argument("--leakage-vdda", type=Path,
+                        help="standby current against VDDA (default ROOT/doc/leakage_vdda.csv)")
     parser.add_argument("--template", type=Path, help="template (default ROOT/doc/datasheet_template.md)")
     parser.add_argument("--output", type=Path, help="datasheet (default ROOT/doc/datasheet.md)")
     parser.add_argument("--plots", type=Path, help="plot folder (default ROOT/doc/plots)")
     arguments = parser.parse_args(argv)
 
     settings = Settings.default(arguments.root, arguments.build)
-    for name in ("model", "leakage", "template", "output", "plots"):
+    for name in ("model", "leakage", "leakage_vdda", "template", "output", "plots"):
         if getattr(arguments, name) is not None:
             setattr(settings, name, getattr(arguments, name))
     try:

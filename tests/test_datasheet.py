@@ -49,6 +49,7 @@ def case_settings(folder, run=None):
     settings.plots.mkdir(exist_ok=True)
     settings.gds = small_core(folder / "krill_core.gds")
     settings.leakage = CASE / "leakage_sweep.csv"
+    settings.leakage_vdda = CASE / "leakage_vdda.csv"
     settings.template = CASE / "datasheet_template.md"
     settings.checker_raw = checker_raw(folder / "checker.raw")
     return settings
@@ -58,6 +59,11 @@ def copied_run(folder):
     run = folder / "run"
     shutil.copytree(CASE / "run", run)
     return run
+
+
+def table_cells(lines):
+    return [[cell.strip() for cell in line.strip().strip("|").split("|")] for line in lines
+            if not line.startswith("|---")]
 
 
 def row_cells(lines, first):
@@ -189,3 +195,132 @@ def test_command_exits_nonzero_on_missing_input(tmp_path, capsys):
                                   "--template", str(tmp_path / "absent.md"), "--output", str(tmp_path / "out.md")])
     assert status == 1
     assert "absent.md can't be read" in capsys.readouterr().err
+
+
+# ---------------------------------------------------------------------------
+# Standby current against VDDA
+# ---------------------------------------------------------------------------
+
+# Worked by hand from cases/datasheet/leakage_vdda.csv. The larger of the two
+# data is zeros at 1.8 V and ones at 1.2 V, although ones has the smaller VDD share there.
+LEAKAGE_VDDA = [
+    ["Corner", "VDDA (V)", "All zeros (uA)", "All ones (uA)", "VDD of the larger (uA)", "VDDA of the larger (uA)"],
+    ["tt",     "1.80",  "0.03579", "0.03443", "0.01234",  "0.02345"],
+    ["tt",     "1.20",  "0.01973", "0.0204",  "0.01088",  "0.00952"],
+    ["tt",     "0.800", "0.0130",  "0.01412", "0.009713", "0.004411"],
+    ["tt",     "0.600", "0.01142", "0.01101", "0.009542", "0.001876"],
+    ["ff_hot", "1.98",  "0.7973",  "0.6983",  "0.2871",   "0.5102"],
+    ["ff_hot", "0.800", "0.2586",  "0.2645",  "0.1902",   "0.07431"],
+    ["ff_hot", "0.600", "0.2124",  "0.2077",  "0.1833",   "0.02907"],
+]
+
+
+def leakage_vdda_case(folder, edit):
+    lines = CASE.joinpath("leakage_vdda.csv").read_text().splitlines()
+    path = folder / "leakage_vdda.csv"
+    path.write_text("\n".join(edit(lines)) + "\n")
+    settings = case_settings(folder)
+    settings.leakage_vdda = path
+    return settings
+
+
+def test_leakage_vdda_table(generated):
+    _, lines = generated
+    start = lines.index("Standby current against VDDA is given below.") + 2
+    block = lines[start:start + len(LEAKAGE_VDDA) + 1]
+    assert table_cells(block) == LEAKAGE_VDDA
+    assert lines[start + len(LEAKAGE_VDDA) + 1] == ""
+
+
+def reverse_rows(lines):
+    return lines[:3] + lines[:2:-1]
+
+
+def ones_first(lines):
+    rows = lines[3:]
+    return lines[:3] + [line for line in rows if ",ones," in line] + [line for line in rows if ",zeros," in line]
+
+
+@pytest.mark.parametrize("edit", [list, reverse_rows, ones_first], ids=["as written", "reversed", "ones first"])
+def test_leakage_vdda_larger_in_either_order(tmp_path, edit):
+    block = make_datasheet.leakage_vdda_block(leakage_vdda_case(tmp_path, edit))
+    assert table_cells(block) == LEAKAGE_VDDA
+
+
+def replaced(old, new):
+    def edit(lines):
+        assert old in lines
+        return [new if line == old else line for line in lines if new is not None or line != old]
+    return edit
+
+
+def appended(line):
+    return lambda lines: lines + [line]
+
+
+@pytest.mark.parametrize("edit, message", [
+    (replaced("tt,ones,0.8,0.009713,0.004411", None),
+     r"leakage_vdda.csv line 6: tt with all zeros at VDDA 0.800 V has no row with all ones"),
+    (replaced("ff_hot,zeros,0.6,0.1833,0.02907", "ff_hot,zeros,0.61,0.1833,0.02907"),
+     r"leakage_vdda.csv line 14: ff_hot with all zeros at VDDA 0.610 V has no row with all ones"),
+    (replaced("ff_hot,ones,0.6,0.1811,0.02664", "ff_hot,ones,0.6,0.1811,"),
+     r"leakage_vdda.csv line 17: expected 5 fields"),
+    (replaced("ff_hot,ones,0.6,0.1811,0.02664", "ff_hot,ones,0.6,0.1811"),
+     r"leakage_vdda.csv line 17: expected 5 fields"),
+    (replaced("tt,zeros,1.2,0.01102,0.00871", "tt,zeros,1.2,0.01102,0.00871,0.1"),
+     r"leakage_vdda.csv line 5: expected 5 fields"),
+    (replaced("corner,data,vdda_v,i_vdd_ua,i_vdda_ua", "corner,data,vdda_v,i_vdd_ua,i_vdda"),
+     r"leakage_vdda.csv line 3: header is not corner,data,vdda_v,i_vdd_ua,i_vdda_ua"),
+    (replaced("corner,data,vdda_v,i_vdd_ua,i_vdda_ua", "corner,data,vdda_v,i_vdda_ua,i_vdd_ua"),
+     r"leakage_vdda.csv line 3: header is not"),
+    (appended("tt,zeros,1.20,0.02204,0.00871"),
+     r"leakage_vdda.csv line 18: tt with all zeros at VDDA 1.20 V is given twice, first on line 5"),
+    (appended("ff_hot,ones,1.98,0.3015,0.3968"),
+     r"leakage_vdda.csv line 18: ff_hot with all ones at VDDA 1.98 V is given twice, first on line 15"),
+    (replaced("tt,ones,1.2,0.01088,0.00952", "tt,ones,1.2,nan,0.00952"),
+     r"leakage_vdda.csv line 9: 'nan' is not a finite number"),
+    (replaced("tt,ones,1.2,0.01088,0.00952", "tt,one,1.2,0.01088,0.00952"),
+     r"leakage_vdda.csv line 9: data 'one' is neither zeros nor ones"),
+    (replaced("tt,ones,1.2,0.01088,0.00952", "typical,ones,1.2,0.01088,0.00952"),
+     r"leakage_vdda.csv line 9: 'typical' is not a corner"),
+    (lambda lines: [line for line in lines if not line.startswith("ff_hot,") or ",1.98," in line],
+     r"leakage_vdda.csv: ff_hot has 1 level of VDDA, at least 2 are needed"),
+    (lambda lines: lines[:3], r"leakage_vdda.csv holds no point"),
+], ids=["missing level", "level of one data moved", "empty field", "missing field", "extra field",
+        "bad header", "columns swapped in header", "duplicate level", "duplicate row", "not finite",
+        "unknown data", "unknown corner", "one level", "no point"])
+def test_leakage_vdda_fault_fails(tmp_path, edit, message):
+    with pytest.raises(DatasheetError, match=message):
+        make_datasheet.leakage_vdda_block(leakage_vdda_case(tmp_path, edit))
+
+
+def test_leakage_vdda_missing_file_fails(tmp_path):
+    settings = case_settings(tmp_path)
+    settings.leakage_vdda = tmp_path / "leakage_vdda.csv"
+    with pytest.raises(DatasheetError, match="leakage_vdda.csv can't be read"):
+        make_datasheet.generate(settings)
+    assert not settings.output.exists()
+
+
+def test_leakage_vdda_plot(tmp_path, monkeypatch):
+    drawn = []
+    monkeypatch.setattr(make_datasheet, "save", lambda figure, path: drawn.append(figure))
+    make_datasheet.plot_leakage_vdda(case_settings(tmp_path), tmp_path / "leakage_vdda.png")
+    axes = drawn[0].axes[0]
+    lines = {line.get_label(): line for line in axes.get_lines()}
+
+    # larger total and VDD share
+    assert list(lines["tt"].get_xdata()) == [1.8, 1.2, 0.8, 0.6]
+    assert lines["tt"].get_ydata() == pytest.approx([0.03579, 0.0204, 0.014124, 0.011418])
+    assert lines["tt, VDD alone"].get_ydata() == pytest.approx([0.01234, 0.01088, 0.009713, 0.009542])
+    assert list(lines["ff_hot"].get_xdata()) == [1.98, 0.8, 0.6]
+    assert lines["ff_hot"].get_ydata() == pytest.approx([0.7973, 0.26451, 0.21237])
+    assert lines["ff_hot, VDD alone"].get_ydata() == pytest.approx([0.2871, 0.1902, 0.1833])
+    assert lines["tt"].get_linestyle() == "-" and lines["tt, VDD alone"].get_linestyle() == "--"
+    assert axes.get_yscale() == "log"
+
+    # retention marker
+    marks = [line for line in axes.get_lines() if list(line.get_xdata()) == [schedule.RETENTION_VDDA] * 2]
+    assert len(marks) == 1
+    assert [text.get_text().strip() for text in axes.texts] == ["retention"]
+    make_datasheet.plt.close(drawn[0])

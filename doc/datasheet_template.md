@@ -196,6 +196,17 @@ in its place (schematic cell of this tree).
 | One cell holding 0, VDDA and both bitlines | 0.161 nA | 0.684 nA |
 | One cell holding 1, VDDA and both bitlines | 0.109 nA | 0.120 nA |
 
+The table below gives the whole macro's standby current at each level of VDDA with the clock stopped
+low, as the total of both supplies with all zeros and with all ones and the VDD and VDDA shares of the
+larger of the two (`make leakage`, extracted core, outside CI).
+
+<!-- leakage_vdda -->
+
+The plot shows the larger total against VDDA at each corner, with the VDD share alone dashed and the
+retention level marked.
+
+![Standby current against VDDA](plots/leakage_vdda.png)
+
 ## 10. Real-number model
 
 `model/krill_macro_model.sv` is a real-number SystemVerilog model with the macro's signal pins. Its

@@ -22,6 +22,12 @@ Standby leakage is given below.
 
 ![Leakage](plots/leakage_temperature.png)
 
+Standby current against VDDA is given below.
+
+<!-- leakage_vdda -->
+
+![Standby current against VDDA](plots/leakage_vdda.png)
+
 The planted faults are listed below.
 
 <!-- faults -->
