@@ -492,9 +492,10 @@ class Retention:
             results += [retention_margin(plot, index) for index in range(len(chunk))]
         return results
 
-    def worst(self, levels, starts=None):
+    def worst(self, levels, starts=None, whole=False):
         """Least margin of each mechanism on the sphere at each level, volts,
-        with the worst points; starts gives each walk's first point."""
+        with the worst points; starts gives each walk's first point. A walk
+        whose sign is decided stops there, unless whole asks for its end."""
         points = {(level, name): dict((starts or {}).get((level, name), {}))
                   for level in levels for name in self.mechanisms}
         margins, walking = {}, set(points)
@@ -536,7 +537,8 @@ class Retention:
                 target = {device: -self.radius * value / norm for device, value in gradient.items()}
                 change = math.sqrt(sum((target[device] - points[key].get(device, 0.0)) ** 2
                                        for device in self.devices))
-                decided = any(step >= after and abs(base) > volts for after, volts in SPHERE_DECIDED.items())
+                decided = not whole and any(step >= after and abs(base) > volts
+                                            for after, volts in SPHERE_DECIDED.items())
                 if change <= SPHERE_SETTLED or decided:
                     walking.discard(key)
                     continue
@@ -724,7 +726,7 @@ def retention_run(runner, devices, sigmas):
         print(f"# {lobe} at {level:.3f} V: worst device {worst} at {point[worst]:+.2f} sigma, point "
               + " ".join(f"{device} {value:+.2f}" for device, value in sorted(point.items()) if abs(value) >= 0.05))
     stated = schedule.RETENTION_VDDA
-    margin, _ = retention.worst([stated])
+    margin, _ = retention.worst([stated], whole=True)
     nominal, _ = Retention(runner, devices, sigmas, DECKS["retention"], 0.0).worst([stated])
     return {"drv_v": level, "retention_vdda_v": stated, "retention_lobe_mv": margin[stated] * 1e3,
             "retention_lobe_nominal_mv": nominal[stated] * 1e3, "retention_walks_unsettled": retention.unsettled}
