@@ -503,7 +503,7 @@ class Retention:
             columns, index = [], {}
             for key in sorted(walking):
                 level, _ = key
-                for device in [None] + list(self.devices):
+                for device in [None] + (list(self.devices) if self.radius else []):
                     shift = dict(points[key])
                     if device:
                         shift[device] = shift.get(device, 0.0) + SPHERE_PROBE
@@ -523,8 +523,12 @@ class Retention:
                     return results[index[(level, tuple(sorted(shift.items())))]][metric]
 
                 base = margin(None)
-                gradient = {device: (margin(device) - base) / SPHERE_PROBE for device in self.devices}
                 margins[key] = base
+                if not self.radius:
+                    # nominal: the one point of a sphere of no radius
+                    walking.discard(key)
+                    continue
+                gradient = {device: (margin(device) - base) / SPHERE_PROBE for device in self.devices}
                 norm = math.sqrt(sum(value * value for value in gradient.values()))
                 if norm == 0:
                     if base > 0:
@@ -699,16 +703,17 @@ def sigma_run(search, sets, kinds):
     return figures
 
 
-def retention_voltage(netlist, header, folder, vdd):
-    """The data-retention voltage of the drawn far cell at RETENTION_SIGMA,
+def retention_voltage(netlist, header, folder, vdd, radius=RETENTION_SIGMA):
+    """The data-retention voltage of the drawn far cell within radius sigma,
     with the periphery at vdd, from the signoff netlist and corner header of
-    a command bench; its decks go in folder."""
+    a command bench; its decks go in folder. A radius of 0 gives the nominal
+    cell's, from two decks."""
     folder.mkdir(parents=True, exist_ok=True)
     cells, devices, sets = build_cells(netlist, folder)
-    retention = Retention(Runner(folder, header, cells), sets["retention"], devices, DECKS["retention"])
+    retention = Retention(Runner(folder, header, cells), sets["retention"], devices, DECKS["retention"], radius)
     level, _ = retention.voltage(vdd)
     if level is None:
-        raise SigmaError(f"a lobe closes within {RETENTION_SIGMA:g} sigma even with VDDA at VDD, {vdd:.3g} V")
+        raise SigmaError(f"a lobe closes within {radius:g} sigma even with VDDA at VDD, {vdd:.3g} V")
     return level
 
 
