@@ -98,7 +98,7 @@ model: venv $(LUMPED)
 	signoff sim signoff/krill.toml model --corner $(corner_name)
 
 # March C- benches around the model, then the controller's stock flow
-bist: venv
+bist: venv $(LUMPED)
 	signoff sim signoff/krill.toml bist
 	signoff sim signoff/krill.toml flow
 
@@ -123,7 +123,7 @@ sigma-table: venv
 
 # the model's standby leakage over temperature and supply, recorded in
 # doc/leakage_sweep.csv; outside CI
-leakage: venv
+leakage: venv $(LUMPED)
 	$(VPYTHON) model/leakage_sweep.py
 
 # tables and plots from the last signoff run under build/signoff, which a

@@ -30,7 +30,7 @@ TITLES = {
     "readcol": "One read column of drawn cells with its read sequence",
     "core": "Writes and reads of the core's far and near cells",
     "model_slice": "One column of the macro written and read, then stopped",
-    "model_cells": "Leakage of a column holding 0 and one holding 1",
+    "model_cells": "Cell leakage holding 0 and 1 at each array supply",
     "model_read": "Two words written and read back for the model",
 }
 
@@ -511,26 +511,57 @@ def model_slice_deck(timeline, preset, q_preset):
     return "\n".join(lines)
 
 
+# Output step and largest step of the cells' leakage run, which switches nothing
+MODEL_CELLS_STEP = "5n"
+MODEL_CELLS_MAX_STEP = "20n"
+
+
 def model_cells_deck():
     """Two columns at standby levels, one holding 0 and one holding 1, each
-    with its own array supply, write bitline and read bitline."""
+    with its own array supply, write bitline and read bitline. Beside them a
+    cell holding 0 and one holding 1 at each array supply of the leakage
+    table, each on its own supply with its bitlines on VDD."""
+    supplies = ["{vdda}"] + [f"{level:g}" for level in schedule.MODEL_CELLS_LEVELS]
     lines = header("model_cells")
     lines += [RULE, "* Supplies and standby levels", RULE, "vvdd   vdd   0 {vdd}"]
     for column in (0, 1):
         lines.append(f"vvdda{column} vdda{column} 0 {{vdda}}")
         lines.append(f"vwbl{column}  wbl{column}  0 {{vdd}}")
         lines.append(f"vrbl{column}  rbl{column}  0 {{vdd}}")
+    for index, supply in enumerate(supplies):
+        for name in ("zero", "one"):
+            lines.append(f"vvdda{name}{index:<{5 - len(name)}} vdda{name}{index:<{5 - len(name)}} 0 {supply}")
     lines.append("* WSDN is high in standby, so every footer is on")
+
     lines += ["", RULE, "* Columns", RULE]
     for column in (0, 1):
         lines.append(f"xc{column} {' '.join(['0'] * schedule.WORDS)}")
         lines.append(f"+ {' '.join(['0'] * schedule.WORDS)}")
         lines.append(f"+ 0 vdd wbl{column} rbl{column} vdda{column} 0 krill_col")
+    lines += ["", RULE, "* One cell of each value at each level of the table", RULE]
+    for index in range(len(supplies)):
+        for name in ("zero", "one"):
+            lines.append(f"x{name}{index:<{5 - len(name)}} 0 0 0 vdd vdd vdd vdda{name}{index} 0 krill_bitcell")
+
     lines += ["", RULE, "* Presets", RULE]
     lines += cell_presets([0b10] * schedule.WORDS, "", (0, 1))
+    lines += [f".ic v(xzero{index}.q)=0 v(xone{index}.q)={supply}" for index, supply in enumerate(supplies)]
+
+    # A stored 1 at the lowest levels is held by a PMOS far below its threshold,
+    # so its q relaxes from the preset over microseconds while the cell draws a
+    # few pA. The run is long and coarse, device bypass is off and the current
+    # tolerance is a thousandth of ngspice's default.
+    lines += ["", RULE, "* Tolerance", RULE, ".option abstol=1e-15 bypass=0"]
+
     saves = ["vdd"] + [f"i(v{name}{column})" for column in (0, 1) for name in ("vdda", "wbl", "rbl")]
     saves += [f"xc{column}.xr0.q" for column in (0, 1)]
-    lines += control("model_cells.raw", saves, schedule.MODEL_CELLS_TIME)
+    cells = [f"{name}{index}" for index in range(len(supplies)) for name in ("zero", "one")]
+    saves += [f"vdda{cell}" for cell in cells] + [f"i(vvdda{cell})" for cell in cells]
+    saves += [f"x{cell}.q" for cell in cells]
+    lines += ["", ".control", "set num_threads=1", "set filetype=binary"]
+    lines += ["save " + " ".join(saves[index:index + 8]) for index in range(0, len(saves), 8)]
+    lines += [f"tran {MODEL_CELLS_STEP} {schedule.MODEL_CELLS_TIME:.6g} 0 {MODEL_CELLS_MAX_STEP}", "linearize",
+              "write model_cells.raw", ".endc", ".end", ""]
     return "\n".join(lines)
 
 

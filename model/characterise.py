@@ -12,13 +12,17 @@ import re
 import shutil
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches" / "measure"))
+sys.path.insert(0, str(ROOT / "benches" / "sigma"))
 
 import macro_bench  # noqa: E402
 import schedule  # noqa: E402
+import sigma  # noqa: E402
+import spice  # noqa: E402
 from rawfile import RawError, read_plot  # noqa: E402
 from report import emit, signoff_file  # noqa: E402
 from waves import MeasureError, average, first_crossing, settled_at, supply_energy, value_at  # noqa: E402
@@ -28,7 +32,17 @@ REPLAY_BENCH = ROOT / "tb" / "krill_model_replay_tb.sv"
 RECORDS_BENCH = ROOT / "tb" / "krill_model_records_tb.sv"
 RECORDS = ("inverse", "walking_one", "walking_zero", "random")
 VIOLATION_CHECKS = ("clock", "setup", "hold")
+RETENTION_FLAGS = ("retention_loss_flagged", "retention_access_flagged")
 SAMPLE_AHEAD = macro_bench.SAMPLE_AHEAD
+
+# A cell's leakage has settled once the two halves of its window agree within
+# SETTLED or within the floor, 0.1 pA a cell or 26 pA over the whole array.
+SETTLED = 0.02
+SETTLED_FLOOR_UA = 1e-7
+LEVEL_TOLERANCE_V = 1e-3
+
+# the single cell of each value must stand for its column's cells
+CELL_AGREEMENT = 0.01
 
 
 class CharacteriseError(Exception):
@@ -161,9 +175,21 @@ def slice_figures(plot):
     return figures
 
 
+def level_name(level):
+    """0.6 V as 0v6, for figure names."""
+    return f"{level:.1f}".replace(".", "v")
+
+
 def cell_figures(plot):
-    """Leakage of one cell by state: its array supply and both bitlines."""
+    """Leakage of one cell by state: its array supply at each level of the
+    table, and both bitlines at the operating level.
+
+    The table runs from the lowest level up to the operating one; a level of
+    the schedule at or above the operating one is left out, since VDDA is
+    never above VDD.
+    """
     start, stop = schedule.MODEL_CELLS_WINDOW
+    middle = (start + stop) / 2
     figures = {}
     for column, state in ((0, "zero"), (1, "one")):
         q = value_at(plot.time, plot[f"xc{column}.xr0.q"], stop)
@@ -173,14 +199,60 @@ def cell_figures(plot):
         for part, source in (("cell", "vvdda"), ("wbl", "vwbl"), ("rbl", "vrbl")):
             current = -average(plot.time, plot[f"{source}{column}#branch"], start, stop) / schedule.WORDS
             figures[f"i_{part}_{state}_ua"] = current * 1e6
+
+    # one cell of each value at each level
+    levels, currents = {}, {0: {}, 1: {}}
+    for index, planned in enumerate((None,) + schedule.MODEL_CELLS_LEVELS):
+        for value, state in ((0, "zero"), (1, "one")):
+            cell = f"{state}{index}"
+            names = (f"vdda{cell}", f"vvdda{cell}#branch", f"x{cell}.q")
+            if any(name not in plot for name in names):
+                raise MeasureError(f"the run holds no cell {cell} for the level {planned or 'VDDA'}")
+            level = value_at(plot.time, plot[f"vdda{cell}"], stop)
+            if planned is not None and abs(level - planned) > LEVEL_TOLERANCE_V:
+                raise MeasureError(f"cell {cell} sits at {level:.4g} V, not at its level {planned:g} V")
+            q = value_at(plot.time, plot[f"x{cell}.q"], stop)
+            if (q > level / 2) != bool(value):
+                raise MeasureError(f"the cell preset to {value} at {level:.3g} V lost its data")
+            branch = plot[f"vvdda{cell}#branch"]
+            first = -average(plot.time, branch, start, middle) * 1e6
+            second = -average(plot.time, branch, middle, stop) * 1e6
+            if abs(second - first) > max(SETTLED * abs(second), SETTLED_FLOOR_UA):
+                raise MeasureError(f"the leakage of cell {cell} at {level:.3g} V moves from {first:.4g} to "
+                                   f"{second:.4g} uA across its window")
+            levels[index] = level
+            currents[value][index] = -average(plot.time, branch, start, stop) * 1e6
+
+    for value, state in ((0, "zero"), (1, "one")):
+        column = figures[f"i_cell_{state}_ua"]
+        if abs(currents[value][0] - column) > CELL_AGREEMENT * abs(column):
+            raise MeasureError(f"a single cell holding {value} leaks {currents[value][0]:.4g} uA at the "
+                               f"operating level, its column's cells {column:.4g} uA each")
+    lower = [index for index in levels if index and levels[index] < levels[0]]
+    order = sorted(lower, key=levels.get) + [0]
+    figures["levels_v"] = tuple(levels[index] for index in order)
+    figures["i_array_zero_ua"] = tuple(currents[0][index] for index in order)
+    figures["i_array_one_ua"] = tuple(currents[1][index] for index in order)
+    return figures
+
+
+def table_figures(cells):
+    """The leakage table as printed figures, the operating level named vdd."""
+    figures = {}
+    last = len(cells["levels_v"]) - 1
+    for index, level in enumerate(cells["levels_v"]):
+        name = "vdd" if index == last else level_name(level)
+        for state in ("zero", "one"):
+            figures[f"i_cell_{state}_{name}_ua"] = cells[f"i_array_{state}_ua"][index]
     return figures
 
 
 # ===========================================================================
 # Parameters
 # ===========================================================================
-def parameters(slice_, cells, vdd):
-    """The model's localparams, each as its equation of the block figures."""
+def parameters(slice_, cells, vdd, v_retain):
+    """The model's localparams, each as its equation of the block figures, and
+    the retention voltage of the drawn cell at the corner."""
     columns = schedule.BITS
     ones = slice_["slice_column_ones"]
     bitlines = ones * (cells["i_wbl_one_ua"] + cells["i_rbl_one_ua"]) \
@@ -195,6 +267,8 @@ def parameters(slice_, cells, vdd):
         "T_LOW_MIN_NS": schedule.T_LOW_MIN * 1e9,
         "T_SETUP_NS": schedule.T_SETUP * 1e9,
         "T_HOLD_NS": schedule.T_HOLD * 1e9,
+        "T_RECOVER_NS": schedule.RETENTION_RECOVERY * 1e9,
+        "V_RETAIN_V": v_retain,
         # every column reads a 0 at the base energy, a 1 costs its bitline and sense more
         "E_READ_BASE_PJ": slice_["e_read_shared_pj"] + columns * slice_["e_read_column_0_pj"],
         "E_READ_ONE_PJ": slice_["e_read_column_1_pj"] - slice_["e_read_column_0_pj"],
@@ -205,25 +279,42 @@ def parameters(slice_, cells, vdd):
         # the column supply of the slice also feeds its 16 cells' bitline leakage
         "I_PERIPHERY_LOW_UA": slice_["i_shared_low_ua"] + columns * (slice_["i_column_low_ua"] - bitlines),
         "I_PERIPHERY_HIGH_UA": slice_["i_shared_high_ua"] + columns * (slice_["i_column_high_ua"] - bitlines),
-        "I_CELL_ONE_UA": cells["i_cell_one_ua"] + cells["i_wbl_one_ua"] + cells["i_rbl_one_ua"],
-        "I_CELL_ZERO_UA": cells["i_cell_zero_ua"] + cells["i_wbl_zero_ua"] + cells["i_rbl_zero_ua"],
+        # each cell's write and read bitlines leak from VDD, its own devices from VDDA
+        "I_BITLINE_ONE_UA": cells["i_wbl_one_ua"] + cells["i_rbl_one_ua"],
+        "I_BITLINE_ZERO_UA": cells["i_wbl_zero_ua"] + cells["i_rbl_zero_ua"],
     }
     return values
 
 
-def write_parameters(values, folder, corner):
-    lines = [
-        "// " + "-" * 75,
-        "// krill_params.svh  Model parameters at corner " + corner,
-        "// " + "-" * 75,
-        "// Generated by model/characterise.py from this corner's block runs.",
-        "// Do not edit by hand.",
-        "",
-    ]
+def leakage_table(cells):
+    """The cell's leakage from VDDA at each level, for the model's table."""
+    return {
+        "VDDA_LEVEL_V": cells["levels_v"],
+        "I_ARRAY_ZERO_UA": cells["i_array_zero_ua"],
+        "I_ARRAY_ONE_UA": cells["i_array_one_ua"],
+    }
+
+
+def banner(name, title):
+    return ["// " + "-" * 75, f"// {name}  {title}", "// " + "-" * 75,
+            "// Generated by model/characterise.py from this corner's block runs.", "// Do not edit by hand.", ""]
+
+
+def write_parameters(values, table, folder, corner):
+    """krill_params.svh, the scalar localparams, and krill_leakage.svh, the table."""
+    lines = banner("krill_params.svh", "Model parameters at corner " + corner)
     width = max(len(name) for name in values)
     lines += [f"localparam real {name:<{width}} = {value:.6g};" for name, value in values.items()]
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "krill_params.svh").write_text("\n".join(lines) + "\n")
+
+    lines = banner("krill_leakage.svh", "Cell leakage from VDDA at corner " + corner)
+    lines += ["// Icarus takes no unpacked array parameter, so the table is held in variables.",
+              f"localparam int VDDA_LEVELS = {len(table['VDDA_LEVEL_V'])};", ""]
+    width = max(len(name) for name in table)
+    for name, points in table.items():
+        lines.append(f"real {name:<{width}} [VDDA_LEVELS] = '{{{', '.join(f'{value:.6g}' for value in points)}}};")
+    (folder / "krill_leakage.svh").write_text("\n".join(lines) + "\n")
 
 
 # ===========================================================================
@@ -294,7 +385,34 @@ def records_figures(log):
         figures[f"{check}_violations_flagged"] = figure(log, f"{check}_violations_flagged")
     figures["e_read_pj"] = figure(log, "e_read_checker_pj")
     figures["i_standby_ua"] = figure(log, "i_standby_ua")
+    figures["retention_errors"] = figure(log, "retention_errors")
+    figures["i_retention_ua"] = figure(log, "i_retention_ua")
+    for flag in RETENTION_FLAGS:
+        figures[flag] = figure(log, flag)
     return figures
+
+
+# ===========================================================================
+# Retention
+# ===========================================================================
+def retention_voltage(netlist, header, folder, vdd):
+    """The drawn cell's data-retention voltage at the corner, and the CPU
+    seconds that its butterflies took, ngspice's included."""
+    start = time.process_time()
+    children = os.times()
+    level = sigma.retention_voltage(netlist, header, folder, vdd)
+    after = os.times()
+    cpu = time.process_time() - start + (after.children_user - children.children_user) \
+        + (after.children_system - children.children_system)
+    return level, cpu
+
+
+def retention_defines():
+    """The records bench's retention standby, from the datasheet's figures."""
+    return [f"RETENTION_VDDA={schedule.RETENTION_VDDA:g}",
+            f"RETENTION_SLEW_V_NS={schedule.MODEL_RETENTION_SLEW * 1e-9:g}",
+            f"RETENTION_HOLD_NS={schedule.MODEL_RETENTION_HOLD * 1e9:g}",
+            f"RETENTION_RECOVERY_NS={schedule.RETENTION_RECOVERY * 1e9:g}"]
 
 
 # ===========================================================================
@@ -316,10 +434,13 @@ def main():
 
     slice_ = slice_figures(simulate("model_slice", folder, header, netlist))
     cells = cell_figures(simulate("model_cells", folder, header, netlist))
-    values = parameters(slice_, cells, vdd)
-    write_parameters(values, params, corner)
-    shutil.copy(params / "krill_params.svh", folder / "krill_params.svh")
-    figures = {"slice_read_errors": slice_["slice_read_errors"]}
+    v_retain, cpu = retention_voltage(netlist, header, folder / "retention", vdd)
+    values = parameters(slice_, cells, vdd, v_retain)
+    write_parameters(values, leakage_table(cells), params, corner)
+    for name in ("krill_params.svh", "krill_leakage.svh"):
+        shutil.copy(params / name, folder / name)
+    figures = {"slice_read_errors": slice_["slice_read_errors"], "v_retain_v": v_retain, "v_retain_cpu_s": cpu}
+    figures.update(table_figures(cells))
     if args.blocks_only:
         emit(figures)
         return
@@ -333,10 +454,13 @@ def main():
     figures["t_access_ns"], figures["replay_errors"] = model_access(log, timeline)
 
     # long records on the model alone
-    figures.update(records_figures(verilog("records", folder, [RECORDS_BENCH, MODEL], params)))
+    figures.update(records_figures(verilog("records", folder, [RECORDS_BENCH, MODEL], params, retention_defines())))
     figures["t_write_ns"] = values["T_WRITE_NS"]
     figures["i_periphery_ua"] = max(values["I_PERIPHERY_LOW_UA"], values["I_PERIPHERY_HIGH_UA"])
-    figures["i_array_ua"] = schedule.WORDS * schedule.BITS * max(values["I_CELL_ONE_UA"], values["I_CELL_ZERO_UA"])
+    # the array at VDD, every cell holding its leakier value
+    one = values["I_BITLINE_ONE_UA"] + cells["i_array_one_ua"][-1]
+    zero = values["I_BITLINE_ZERO_UA"] + cells["i_array_zero_ua"][-1]
+    figures["i_array_ua"] = schedule.WORDS * schedule.BITS * max(one, zero)
     if args.no_macro:
         emit(figures)
         return
@@ -360,6 +484,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (CharacteriseError, MeasureError, RawError, KeyError) as error:
+    except (CharacteriseError, MeasureError, RawError, KeyError, sigma.SigmaError, spice.NetlistError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

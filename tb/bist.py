@@ -2,7 +2,7 @@
 # ---------------------------------------------------------------------------
 # bist.py  Builds and runs the March C- and reset testbenches
 # ---------------------------------------------------------------------------
-"""Run from anywhere, with the folder that holds krill_params.svh:
+"""Run from anywhere, with the folder that holds krill_params.svh and krill_leakage.svh:
 python3 tb/bist.py --params DIR
 The scratch folder is SIGNOFF_DIR, or build/bist when it is not set.
 """
@@ -88,7 +88,7 @@ def reset_test(folder, params):
 def main():
     parser = argparse.ArgumentParser(description="March C- controller benches")
     parser.add_argument("--params", required=True, type=Path,
-                        help="folder that holds krill_params.svh")
+                        help="folder that holds krill_params.svh and krill_leakage.svh")
     args = parser.parse_args()
     scratch = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "bist").resolve()
     params = args.params.resolve()
@@ -97,7 +97,8 @@ def main():
         missing = [tool for tool in TOOLS if shutil.which(tool) is None]
         if missing:
             raise BistError(f"not on PATH: {', '.join(missing)}")
-        for path in (params / "krill_params.svh", CONTROLLER, MODEL, BENCH, RESET_BENCH):
+        for path in (params / "krill_params.svh", params / "krill_leakage.svh", CONTROLLER, MODEL, BENCH,
+                     RESET_BENCH):
             if not path.is_file():
                 raise BistError(f"{path} is missing")
 

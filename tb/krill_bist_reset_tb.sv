@@ -21,7 +21,8 @@ module krill_bist_reset_tb;
 
     krill_bist bist (.*);
 
-    krill_macro_model dut (.CLK(clk), .CE, .WE, .A, .D, .M, .Q);
+    // VDDA held at the corner's VDD
+    krill_macro_model dut (.CLK(clk), .CE, .WE, .A, .D, .M, .Q, .VDDA(dut.VDD_V));
 
     always #25 clk = ~clk;
 

@@ -39,7 +39,8 @@ module krill_bist_tb;
 
     krill_bist bist (.*);
 
-    krill_macro_model dut (.CLK(clk), .CE, .WE, .A, .D, .M, .Q);
+    // VDDA held at the corner's VDD
+    krill_macro_model dut (.CLK(clk), .CE, .WE, .A, .D, .M, .Q, .VDDA(dut.VDD_V));
 
     always #25 clk = ~clk;
 

@@ -9,6 +9,8 @@ module krill_model_records_tb;
     localparam real PERIOD_NS = 50.0;
     localparam int  RANDOM_ACCESSES = 12000;
     localparam int  SEED = 32'h6b72_696c;
+    localparam real SUPPLY_STEP_V = 0.01;
+    localparam real RETENTION_DIP_V = 0.05;
 
     logic        clk = 1'b0;
     logic        ce = 1'b0;
@@ -17,13 +19,14 @@ module krill_model_records_tb;
     logic [15:0] d = '0;
     logic [15:0] m = '0;
     logic [15:0] q;
+    real         vdda;
 
     logic [15:0] golden [16];
     int          errors;
     int          accesses;
     logic [31:0] state = SEED;
 
-    krill_macro_model dut (.CLK(clk), .CE(ce), .WE(we), .A(a), .D(d), .M(m), .Q(q));
+    krill_macro_model dut (.CLK(clk), .CE(ce), .WE(we), .A(a), .D(d), .M(m), .Q(q), .VDDA(vdda));
 
     // ===========================================================================
     // Cycles
@@ -63,12 +66,61 @@ module krill_model_records_tb;
             read_word(address);
     endtask
 
+    // bits of all 16 words that read back wrong or unknown
+    task automatic read_back(output int wrong);
+        wrong = 0;
+        for (int address = 0; address < 16; address++) begin
+            read_word(address);
+            for (int bit_index = 0; bit_index < 16; bit_index++)
+                wrong += q[bit_index] !== golden[address][bit_index];
+        end
+    endtask
+
     // xorshift32, the same sequence in every simulator
     function automatic logic [31:0] next(input logic [31:0] value);
         value ^= value << 13;
         value ^= value >> 17;
         value ^= value << 5;
         return value;
+    endfunction
+
+    // ===========================================================================
+    // Retention standby
+    // ===========================================================================
+    // VDDA moves to its target at the datasheet's slew, in 10 mV steps.
+    task automatic slew_vdda(input real target);
+        real start;
+        int  steps;
+        start = vdda;
+        steps = $rtoi((target > start ? target - start : start - target) / SUPPLY_STEP_V + 0.5);
+        for (int step = 1; step <= steps; step++)
+            #(SUPPLY_STEP_V / `RETENTION_SLEW_V_NS) vdda = start + (target - start) * step / steps;
+    endtask
+
+    function automatic real larger(input real first, input real second);
+        return first > second ? first : second;
+    endfunction
+
+    // CE low with the clock stopped, VDDA lowered to level, held and raised to
+    // VDD again; the larger standby current of the two clock levels is taken
+    // in the middle of the hold.
+    task automatic hold_retention(input real level, output real largest);
+        ce = 1'b0;
+        we = 1'b0;
+        slew_vdda(level);
+        #(`RETENTION_HOLD_NS / 2);
+        largest = larger(dut.standby_current_ua(1'b0), dut.standby_current_ua(1'b1));
+        #(`RETENTION_HOLD_NS / 2);
+        slew_vdda(dut.VDD_V);
+    endtask
+
+    // every nibble differs between words, and every column holds both values
+    function automatic logic [15:0] retention_word(input int entry, input logic [3:0] address);
+        case (entry)
+            0:       return 16'h0000;
+            1:       return 16'hffff;
+            default: return {address ^ 4'hf, address ^ 4'ha, address ^ 4'h5, address};
+        endcase
     endfunction
 
     // ===========================================================================
@@ -92,8 +144,14 @@ module krill_model_records_tb;
     logic [15:0] written;
     real         standby;
     int          violations;
+    real         retention;
+    int          retention_errors;
+    int          wrong;
+    logic        early_unknown;
+    int          early_errors;
 
     initial begin
+        vdda = dut.VDD_V;
         #(PERIOD_NS / 4);
 
         // inverse: a checkerboard, then its inverse over it
@@ -156,6 +214,55 @@ module krill_model_records_tb;
         end
         $display("i_standby_ua = %0.6f", standby);
 
+        // Retention standby: all zeros and all ones with the clock stopped low,
+        // then a pattern with the clock stopped high after an idle edge, each
+        // read back once VDDA has recovered.
+        retention = 0.0;
+        retention_errors = 0;
+        for (int entry = 0; entry < 3; entry++) begin
+            for (int address = 0; address < 16; address++)
+                write_word(address, retention_word(entry, address));
+            if (entry == 2) begin
+                ce = 1'b0;
+                we = 1'b0;
+                #(PERIOD_NS / 2) clk = 1'b1;
+            end
+            hold_retention(`RETENTION_VDDA, standby);
+            retention = larger(retention, standby);
+            #(`RETENTION_RECOVERY_NS);
+            clk = 1'b0;
+            read_back(wrong);
+            retention_errors += wrong;
+        end
+        $display("retention_errors = %0d", retention_errors);
+        $display("i_retention_ua = %0.6f", retention);
+
+        // VDDA dipped under the retention voltage must leave every bit unknown,
+        // with no access counted against the supply.
+        hold_retention(dut.V_RETAIN_V - RETENTION_DIP_V, standby);
+        #(`RETENTION_RECOVERY_NS);
+        for (int address = 0; address < 16; address++)
+            golden[address] = 'x;
+        errors = 0;
+        read_all();
+        $display("retention_loss_flagged = %0d", errors == 0 && dut.retention_violations == 0);
+
+        // A read inside the recovery time must be counted and read as unknown,
+        // and the word must read back whole once VDDA has recovered.
+        for (int address = 0; address < 16; address++)
+            write_word(address, retention_word(2, address));
+        hold_retention(`RETENTION_VDDA, standby);
+        ce = 1'b1;
+        we = 1'b0;
+        a = 4'd6;
+        #(`RETENTION_RECOVERY_NS / 4) clk = 1'b1;
+        #(PERIOD_NS / 2) clk = 1'b0;
+        early_unknown = q === 16'hxxxx;
+        #(`RETENTION_RECOVERY_NS);
+        errors = 0;
+        read_word(4'd6);
+        early_errors = errors;
+
         // an access after a short low phase must be flagged and read as unknown
         write_word(4'd1, 16'h1234);
         violations = dut.clock_violations;
@@ -199,6 +306,8 @@ module krill_model_records_tb;
         $display("hold_violations_flagged = %0d",
                  dut.setup_violations == 1 && dut.hold_violations == 1
                  && q[2] === 1'bx && (q & 16'hfffb) === (written & 16'hfffb));
+        $display("retention_access_flagged = %0d",
+                 early_unknown && early_errors == 0 && dut.retention_violations == 1);
         $finish;
     end
 

@@ -14,7 +14,8 @@ module krill_model_replay_tb;
     logic [15:0] m;
     logic [15:0] q;
 
-    krill_macro_model dut (.CLK(clk), .CE(ce), .WE(we), .A(a), .D(d), .M(m), .Q(q));
+    // VDDA held at the corner's VDD
+    krill_macro_model dut (.CLK(clk), .CE(ce), .WE(we), .A(a), .D(d), .M(m), .Q(q), .VDDA(dut.VDD_V));
 
     // the transistor bench starts Q from its own preset
     initial begin

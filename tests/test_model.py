@@ -2,22 +2,28 @@
 # test_model.py  Model characterisation measures on synthetic runs
 # ---------------------------------------------------------------------------
 
+import re
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 import rawfile
 import schedule
 from macro_cases import LN10, VDD
-from model_cases import SliceCase, cell_vectors, records_log
+from model_cases import LEVELS, SliceCase, cell_vectors, records_log, table_current
 from rawwrite import truncate, write_raw
 from waves import MeasureError
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
 import characterise  # noqa: E402
 
 TAU = 0.2e-9
+V_RETAIN = 0.55
 
 
 def slice_figures(tmp_path, case):
@@ -42,7 +48,7 @@ def test_known_slice_times(tmp_path):
 @pytest.mark.parametrize("slow", [0, 1])
 def test_write_time_is_the_slower_polarity(tmp_path, slow):
     case = SliceCase(tau=TAU, write=lambda value: 0.9e-9 if value == slow else 0.2e-9)
-    values = characterise.parameters(slice_figures(tmp_path, case), cell_figures(tmp_path), VDD)
+    values = characterise.parameters(slice_figures(tmp_path, case), cell_figures(tmp_path), VDD, V_RETAIN)
     assert values["T_WRITE_NS"] == pytest.approx((0.9e-9 + TAU * LN10) * 1e9, rel=0.03)
 
 
@@ -89,8 +95,8 @@ CURRENTS = {("vvdda", 0): 3.2e-9, ("vwbl", 0): 0.48e-9, ("vrbl", 0): 0.06e-9,
             ("vvdda", 1): 0.9e-9, ("vwbl", 1): 0.05e-9, ("vrbl", 1): 0.25e-9}
 
 
-def cell_figures(tmp_path, flipped=False):
-    path = write_raw(tmp_path / "model_cells.raw", cell_vectors(CURRENTS, flipped))
+def cell_figures(tmp_path, flipped=False, **changes):
+    path = write_raw(tmp_path / "model_cells.raw", cell_vectors(CURRENTS, flipped, **changes))
     return characterise.cell_figures(rawfile.read_plot(path))
 
 
@@ -108,12 +114,106 @@ def test_lost_cell_data_fails(tmp_path):
 def test_periphery_takes_out_the_bitlines(tmp_path):
     slice_ = slice_figures(tmp_path, SliceCase())
     cells = cell_figures(tmp_path)
-    values = characterise.parameters(slice_, cells, VDD)
+    values = characterise.parameters(slice_, cells, VDD, V_RETAIN)
     ones = slice_["slice_column_ones"]
     bitlines = ones * (cells["i_wbl_one_ua"] + cells["i_rbl_one_ua"]) \
         + (16 - ones) * (cells["i_wbl_zero_ua"] + cells["i_rbl_zero_ua"])
     assert values["I_PERIPHERY_LOW_UA"] == pytest.approx(0.01 + 16 * (0.001 - bitlines), rel=1e-6)
-    assert values["I_CELL_ZERO_UA"] == pytest.approx((3.2e-9 + 0.48e-9 + 0.06e-9) / 16 * 1e6, rel=1e-3)
+    assert values["I_BITLINE_ZERO_UA"] == pytest.approx((0.48e-9 + 0.06e-9) / 16 * 1e6, rel=1e-3)
+    assert values["I_BITLINE_ONE_UA"] == pytest.approx((0.05e-9 + 0.25e-9) / 16 * 1e6, rel=1e-3)
+    assert values["V_RETAIN_V"] == V_RETAIN
+    assert values["T_RECOVER_NS"] == pytest.approx(20.0)
+
+
+# ===========================================================================
+# Leakage table
+# ===========================================================================
+def expected_table(supplies=LEVELS):
+    """Levels rising to the operating one, with each cell's current in uA."""
+    operating = supplies[0]
+    order = sorted((level, index) for index, level in enumerate(supplies) if index and level < operating)
+    order.append((operating, 0))
+    zero = [CURRENTS[("vvdda", 0)] / 16 if index == 0 else table_current(index, 0) for _, index in order]
+    one = [CURRENTS[("vvdda", 1)] / 16 if index == 0 else table_current(index, 1) for _, index in order]
+    return [level for level, _ in order], [value * 1e6 for value in zero], [value * 1e6 for value in one]
+
+
+def test_known_table(tmp_path):
+    result = cell_figures(tmp_path)
+    levels, zero, one = expected_table()
+    assert result["levels_v"] == pytest.approx(levels, abs=1e-9)
+    assert list(result["levels_v"]) == [0.6, 0.7, 0.8, 1.0, 1.2, 1.4, VDD]
+    assert result["i_array_zero_ua"] == pytest.approx(zero, rel=1e-6)
+    assert result["i_array_one_ua"] == pytest.approx(one, rel=1e-6)
+    printed = characterise.table_figures(result)
+    assert printed["i_cell_one_0v7_ua"] == pytest.approx(table_current(2, 1) * 1e6, rel=1e-6)
+    assert printed["i_cell_zero_1v4_ua"] == pytest.approx(table_current(6, 0) * 1e6, rel=1e-6)
+    assert printed["i_cell_zero_vdd_ua"] == pytest.approx(3.2e-9 / 16 * 1e6, rel=1e-6)
+    assert len(printed) == 2 * len(LEVELS)
+
+
+def test_levels_at_or_over_the_operating_supply_left_out(tmp_path):
+    supplies = (1.2,) + schedule.MODEL_CELLS_LEVELS
+    result = cell_figures(tmp_path, supplies=supplies)
+    levels, zero, _ = expected_table(supplies)
+    assert list(result["levels_v"]) == [0.6, 0.7, 0.8, 1.0, 1.2]
+    assert result["i_array_zero_ua"] == pytest.approx(zero, rel=1e-6)
+
+
+@pytest.mark.parametrize("index", [1, 4, 6])
+def test_missing_level_fails(tmp_path, index):
+    with pytest.raises(MeasureError):
+        cell_figures(tmp_path, missing=(index,))
+
+
+@pytest.mark.parametrize("cell", [(1, 1), (3, 0), (6, 1)])
+def test_table_cell_that_lost_its_data_fails(tmp_path, cell):
+    with pytest.raises(MeasureError):
+        cell_figures(tmp_path, lost=(cell,))
+
+
+def test_swapped_level_supplies_fail(tmp_path):
+    supplies = list(LEVELS)
+    supplies[2], supplies[3] = supplies[3], supplies[2]
+    with pytest.raises(MeasureError):
+        cell_figures(tmp_path, supplies=tuple(supplies))
+
+
+def test_unsettled_leakage_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        cell_figures(tmp_path, drifting=((2, 1),))
+
+
+def test_single_cell_must_stand_for_the_column(tmp_path):
+    table = {(index, value): table_current(index, value) for index in range(len(LEVELS)) for value in (0, 1)}
+    table[(0, 0)] = CURRENTS[("vvdda", 0)] / 16 * 1.05
+    table[(0, 1)] = CURRENTS[("vvdda", 1)] / 16
+    with pytest.raises(MeasureError):
+        cell_figures(tmp_path, table=table)
+
+
+def test_table_interpolated_by_the_model(tmp_path):
+    iverilog = shutil.which("iverilog")
+    assert iverilog and shutil.which("vvp"), "Icarus Verilog is not on PATH"
+    cells = cell_figures(tmp_path)
+    values = characterise.parameters(slice_figures(tmp_path, SliceCase()), cells, VDD, V_RETAIN)
+    characterise.write_parameters(values, characterise.leakage_table(cells), tmp_path, "test")
+    binary = tmp_path / "table.vvp"
+    bench = ROOT / "tests" / "cases" / "krill_table_tb.sv"
+    subprocess.run([iverilog, "-g2012", "-o", str(binary), f"-I{tmp_path}", str(bench), str(characterise.MODEL)],
+                   check=True, capture_output=True, text=True)
+    log = subprocess.run(["vvp", "-n", str(binary)], check=True, capture_output=True, text=True).stdout
+    rows = [tuple(float(value) for value in match)
+            for match in re.findall(r"^vdda (\S+) zero (\S+) one (\S+)$", log, re.M)]
+    assert len(rows) == 47
+    levels, zero, one = expected_table()
+    for vdda, got_zero, got_one in rows:
+        # from zero at 0 V, linear between the levels, held over the top one
+        for got, points in ((got_zero, zero), (got_one, one)):
+            expected = 0.0 if vdda <= 0 else float(np.interp(vdda, [0.0] + levels, [0.0] + points))
+            assert got == pytest.approx(expected, rel=1e-6, abs=1e-15), f"VDDA {vdda} V"
+    middle = next(row for row in rows if row[0] == pytest.approx(0.9))
+    assert middle[1] == pytest.approx((zero[2] + zero[3]) / 2, rel=1e-6)
 
 
 # ===========================================================================
@@ -162,7 +262,19 @@ def test_records_read_each_violation_flag():
     assert figures["random_accesses"] == 12000
 
 
-@pytest.mark.parametrize("check", ["clock", "setup", "hold"])
-def test_records_missing_flag_fails(check):
+@pytest.mark.parametrize("flag", ["retention_loss", "retention_access"])
+def test_records_read_each_retention_flag(flag):
+    figures = characterise.records_figures(records_log({flag: 0}))
+    assert figures[f"{flag}_flagged"] == 0
+    other = next(name for name in characterise.RETENTION_FLAGS if name != f"{flag}_flagged")
+    assert figures[other] == 1
+    assert figures["retention_errors"] == 0
+    assert figures["i_retention_ua"] == pytest.approx(0.017853)
+
+
+@pytest.mark.parametrize("name", ["clock_violations_flagged", "setup_violations_flagged", "hold_violations_flagged",
+                                  "retention_loss_flagged", "retention_access_flagged", "retention_errors",
+                                  "i_retention_ua"])
+def test_records_missing_flag_fails(name):
     with pytest.raises(characterise.CharacteriseError):
-        characterise.records_figures(records_log(missing=(f"{check}_violations_flagged",)))
+        characterise.records_figures(records_log(missing=(name,)))

@@ -261,6 +261,7 @@ RETENTION_VDDA = 0.8        # array supply in retention standby
 RETENTION_PERIOD = LEAST_PERIOD
 RETENTION_RAMP = 50e-9
 RETENTION_HOLD = 200e-9
+RETENTION_RECOVERY = 20e-9  # array supply back at its operating level to the first access
 
 
 def retention():
@@ -502,5 +503,10 @@ def model_read():
     return timeline, [0] * WORDS, inverse(checkerboard(MODEL_READ_WORDS[0]))
 
 
-MODEL_CELLS_TIME = 40e-9
-MODEL_CELLS_WINDOW = (20e-9, 40e-9)
+MODEL_CELLS_TIME = 4e-6
+MODEL_CELLS_WINDOW = (3e-6, 4e-6)
+MODEL_CELLS_LEVELS = (0.6, 0.7, 0.8, 1.0, 1.2, 1.4)   # array supplies below the operating one, V
+
+# Retention standby of the model's records
+MODEL_RETENTION_SLEW = 10e-3 / 1e-9     # V/s
+MODEL_RETENTION_HOLD = 1e-6

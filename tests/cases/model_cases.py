@@ -72,8 +72,24 @@ class SliceCase:
         return VDD * (self.charge(rail, cycle, value) + self.leak[rail] * cycle.period)
 
 
-def cell_vectors(currents, flipped=False):
-    """Leakage run: constant currents per source, by name, and the two columns' data."""
+LEVELS = (VDD,) + schedule.MODEL_CELLS_LEVELS
+
+
+def table_current(index, value):
+    """A current of its own for each cell of the table, in A."""
+    return (40 + 13 * index + 5 * value + 1.1 * index * index) * 1e-12
+
+
+def cell_vectors(currents, flipped=False, table=None, supplies=LEVELS, missing=(), lost=(), drifting=()):
+    """Leakage run: constant currents per source, by name, and the two columns'
+    data; then one cell of each value at each supply of the table.
+
+    table gives each cell's current by (index, value), by default as
+    table_current with the operating level's cells as the columns' cells.
+    missing leaves out the vectors of those indexes, lost flips the data of
+    those (index, value) cells, and drifting moves their current by a tenth
+    across the measure's window.
+    """
     stop = schedule.MODEL_CELLS_TIME
     time = np.linspace(0.0, stop, 401)
     vectors = {"time": time, "vdd": np.full_like(time, VDD)}
@@ -82,13 +98,29 @@ def cell_vectors(currents, flipped=False):
             vectors[f"{source}{column}#branch"] = np.full_like(time, -currents[(source, column)])
         held = column ^ flipped
         vectors[f"xc{column}.xr0.q"] = np.full_like(time, VDD * held)
+
+    if table is None:
+        table = {(index, value): table_current(index, value) for index in range(len(supplies)) for value in (0, 1)}
+        for value in (0, 1):
+            table[(0, value)] = currents[("vvdda", value)] / schedule.WORDS
+    start, end = schedule.MODEL_CELLS_WINDOW
+    for index, level in enumerate(supplies):
+        if index in missing:
+            continue
+        for value, state in ((0, "zero"), (1, "one")):
+            current = np.full_like(time, table[(index, value)])
+            if (index, value) in drifting:
+                current *= 1 + 0.1 * np.clip((time - start) / (end - start), 0.0, 1.0)
+            vectors[f"vdda{state}{index}"] = np.full_like(time, level)
+            vectors[f"vvdda{state}{index}#branch"] = -current
+            vectors[f"x{state}{index}.q"] = np.full_like(time, level * (value ^ ((index, value) in lost)))
     return vectors
 
 
 def records_log(flags=None, missing=()):
     """Lines of a clean records run, with the given violation flags (1 by
     default) and without the lines named in missing."""
-    flags = {"clock": 1, "setup": 1, "hold": 1, **(flags or {})}
+    flags = {"clock": 1, "setup": 1, "hold": 1, "retention_loss": 1, "retention_access": 1, **(flags or {})}
     lines = {}
     for record in ("inverse", "walking_one", "walking_zero", "random"):
         lines[f"{record}_errors"] = "0"
@@ -96,6 +128,8 @@ def records_log(flags=None, missing=()):
     lines["random_accesses"] = "12000"
     lines["e_read_checker_pj"] = "3.772656"
     lines["i_standby_ua"] = "0.019071"
+    lines["retention_errors"] = "0"
+    lines["i_retention_ua"] = "0.017853"
     for check, flag in flags.items():
-        lines[f"{check}_violations_flagged"] = str(flag)
+        lines[f"{check}_flagged" if check.startswith("retention") else f"{check}_violations_flagged"] = str(flag)
     return "\n".join(f"{name} = {value}" for name, value in lines.items() if name not in missing) + "\n"

@@ -202,7 +202,9 @@ in its place (schematic cell of this tree).
 parameters are written by `model/characterise.py` (`make model CORNER=...`) into
 `build/model/CORNER/krill_params.svh` from two short block runs at that corner: a one-column slice of the
 macro (control, write sequence and decoder with the far column, its WS gate, WBL driver and sense, the
-other 15 columns as gate loads) and a leakage run of two columns holding 0 and 1. The same command then
+other 15 columns as gate loads) and a leakage run of two columns holding 0 and 1 with single cells
+holding 0 and 1 at each array supply of its table (`krill_leakage.svh`). It also takes the drawn cell's
+data-retention voltage at the corner from the sigma command's retention butterflies. The same command then
 replays a short read sequence on the model and runs it on the whole macro with the extracted core, and
 prints the model's error on read access against the transistors.
 
@@ -214,7 +216,8 @@ The model's equations are the following.
 | Write, cell takes its data | T_WS_NS + T_WRITE_NS after CLK rising |
 | Read energy | E_READ_BASE_PJ + (ones read) x E_READ_ONE_PJ |
 | Write energy | E_WRITE_BASE_PJ + (unmasked ones) x E_WRITE_ONE_PJ + (unmasked zeros) x E_WRITE_ZERO_PJ |
-| Standby current | I_PERIPHERY (at the CLK level) + (stored ones) x I_CELL_ONE_UA + (stored zeros) x I_CELL_ZERO_UA |
+| Standby current | I_PERIPHERY (at the CLK level) + (stored ones) x (I_BITLINE_ONE_UA + I_ARRAY_ONE_UA(VDDA)) + (stored zeros) x (I_BITLINE_ZERO_UA + I_ARRAY_ZERO_UA(VDDA)), the array terms linear in VDDA between the levels of the table |
+| Retention check | every cell becomes unknown once VDDA falls under V_RETAIN_V, and an access while VDDA is under 0.95 x VDD_V, or less than T_RECOVER_NS after its return above that level, is counted and its data made unknown |
 | Clock check | an access after a low phase under T_LOW_MIN_NS, or followed by a high phase under T_HIGH_MIN_NS, is counted and its data made unknown |
 | Setup and hold checks | an input pin that moves less than T_SETUP_NS before or T_HOLD_NS after CLK rising is counted, as setup or hold, and latched as unknown |
 

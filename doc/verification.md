@@ -385,28 +385,62 @@ the clock running or an input high.
 
 ## 6. Real-number model
 
-`model/krill_macro_model.sv` models the macro's signal pins in real-number SystemVerilog: reads, masked
-writes, Q held between reads, the access and write delays, the energy of every access, the standby
-current of the stored data at the clock's level, and a check that flags an access after a CLK low phase
-under 14 ns or followed by a high phase under 2 ns and makes its data unknown. It also checks every input
+`model/krill_macro_model.sv` models the macro's signal pins and its array supply VDDA (a real input) in
+real-number SystemVerilog: reads, masked writes, Q held between reads, the access and write delays, the
+energy of every access, the standby current of the stored data at the clock's level and at VDDA, and a
+check that flags an access after a CLK low phase under 14 ns or followed by a high phase under 2 ns and
+makes its data unknown. It also checks every input
 pin against the setup and hold times of README, section 3 and counts the two kinds of violation apart. An
 input that moves inside its window is latched as unknown. A read with CE, WE or an address bit unknown
 returns unknown data. A write with CE, WE or an address bit unknown leaves unknown every bit under a mask
 that may be high, in each word that the known address bits select, and an unknown data or mask bit leaves
 that bit of the addressed word unknown where its mask may be high. A late WE under a settled low CE
 changes nothing, because CE gates both sequences. Its parameters are the localparams of
-`build/model/CORNER/krill_params.svh`, which `model/characterise.py` writes from two block runs at the
-corner that signoff gives it: a one-column slice of the macro (control, write sequence and decoder with
-the far column, its WS gate, WBL driver and sense, the other 15 columns as gate loads, at 20 MHz) and the
-leakage of two columns holding 0 and 1. No figure is typed in or kept between runs. The command then
+`build/model/CORNER/krill_params.svh` and the leakage table of `krill_leakage.svh` beside it, which
+`model/characterise.py` writes from two block runs at the corner that signoff gives it and from the
+retention butterflies of the drawn cell (section 3). The block runs are a one-column slice of the macro
+(control, write sequence and decoder with the far column, its WS gate, WBL driver and sense, the other 15
+columns as gate loads, at 20 MHz) and the leakage of two columns holding 0 and 1 beside single cells
+holding 0 and 1 at each level of the table. No figure is typed in or kept between runs.
+
+The retention standby of the datasheet is modelled from VDDA. Every cell becomes unknown once VDDA falls
+under V_RETAIN_V, the least array supply at which the drawn far cell holds either value with every device
+within 6 sigma, found at the corner by `retention_voltage` of the sigma command. An access while VDDA is
+under 0.95 of VDD, or less than T_RECOVER_NS (20 ns) after VDDA is back above that level, is counted as a
+retention violation and made unknown in the same way as a clock violation. The standby current is
+I_periphery at the clock's level plus, for every cell, its bitline leakage from VDD and its own leakage
+from VDDA. The latter is interpolated linearly in the table of its value at 0.6, 0.7, 0.8, 1.0, 1.2 and
+1.4 V and at VDD, falls linearly to zero below 0.6 V and is held above VDD. A cell that is unknown is
+taken at the larger current of its two values. The leakage energy adds, over every interval between
+events, the VDD part at VDD and the VDDA part at the VDDA held in that interval, so it follows VDDA while it
+moves.
+
+The leakage run holds each level for 4 us with device bypass off and a current tolerance of 1 fA, because
+a stored 1 at the lowest levels is held by a PMOS far under its threshold and its q relaxes from the preset
+over microseconds. The measure requires each cell's current to agree between the two halves of its last
+microsecond within 2% or 0.1 pA, each cell to keep its data, and the single cells at VDD to leak within
+1% of a column's cells. Most of a cell's leakage at the cold corners and much of it at tt is ngspice's gmin
+(1e-12 S) across its junctions. In a run of the deck outside CI with gmin at 1e-15 S, a cell at VDD
+leaked 0.41 and 0.56 pA (holding 0 and 1) at ss_cold against 5.26 and 5.42 pA, 2.40 and 2.41 pA at tt
+against 7.79 and 7.91 pA, and 112 and 84 pA at ff_hot against 118 and 90 pA. The deck keeps the default
+gmin, as the whole-macro standby bench that the model is compared with does, so the model overstates the
+array's leakage where it is smallest. The command then
 replays a short read sequence on the model in Icarus, runs the same sequence on the whole macro with the
 extracted core, and prints model.access_error_pct. It also runs the model's long records
 (`tb/krill_model_records_tb.sv`): the inverse pattern, walking one and walking zero over every cell, and
 12,000 random reads, masked writes and idle cycles from a fixed seed, each checked against a golden array
-and reported with the model's energy. After the records the bench plants one short CLK low phase, one
-setup violation (an address bit of a read) and one hold violation (a data bit of a masked write, read
-back), and each must leave its output unknown. The setup and hold violations must also be the only ones
-of their kinds in the run, so a record that moves an input inside a window fails their rows.
+and reported with the model's energy. After the records the bench enters retention standby three times,
+holding all zeros and all ones with the clock stopped low and then a pattern with the clock stopped high:
+CE low, VDDA lowered from VDD to 0.8 V at 10 mV/ns, held for 1 us, raised again, and all 16 words read
+once the recovery time has passed. It prints the bits read wrong (retention_errors) and the largest
+standby current in the holds (i_retention_ua). Then VDDA is dipped 50 mV under V_RETAIN_V, after which
+every bit must read as unknown with no retention violation counted (retention_loss_flagged), and a read
+is placed 5 ns after VDDA is back at VDD, which must read as unknown and be the only retention violation of
+the run, with the word intact on the next read (retention_access_flagged). The bench then plants one
+short CLK low phase, one setup violation (an address bit of a read) and one hold violation (a data bit of
+a masked write, read back), and each must leave its output unknown. The setup and hold violations must
+also be the only ones of their kinds in the run, so a record or a retention entry that moves an input
+inside a window fails their rows.
 
 `make model CORNER=ss` runs the command at one corner, in 2.5 to 3 CPU minutes. In the whole run the
 model's read access lies within 2.1% of the transistors' at every corner (2.67 against 2.64 ns at
