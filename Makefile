@@ -98,7 +98,7 @@ model: venv $(LUMPED)
 	signoff sim signoff/krill.toml model --corner $(corner_name)
 
 # March C- benches around the model, then the controller's stock flow
-bist: venv
+bist: venv $(LUMPED)
 	signoff sim signoff/krill.toml bist
 	signoff sim signoff/krill.toml flow
 

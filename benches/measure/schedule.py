@@ -171,7 +171,8 @@ CHECKER_PERIOD = 50e-9      # 20 MHz
 
 RETENTION_VDDA = 0.8        # array supply in retention standby
 RETENTION_ENTRY = LEAST_PERIOD  # last rising edge of CLK to VDDA starting to fall
-RETENTION_RAMP = 120e-9     # each way: under 10 mV/ns from the highest VDD
+RETENTION_SLEW = 10e-3 / 1e-9  # fastest VDDA ramp allowed, V/s
+RETENTION_RAMP = 120e-9     # each way: under RETENTION_SLEW from the highest VDD
 RETENTION_HOLD = 1e-6
 RETENTION_RECOVERY = 20e-9  # VDDA back at VDD to the next rising edge of CLK
 RETENTION = "retention"     # label of the span at the retention level
@@ -572,5 +573,6 @@ def model_read():
     return timeline, [0] * WORDS, inverse(checkerboard(MODEL_READ_WORDS[0]))
 
 
-MODEL_CELLS_TIME = 40e-9
-MODEL_CELLS_WINDOW = (20e-9, 40e-9)
+MODEL_CELLS_TIME = 4e-6
+MODEL_CELLS_WINDOW = (3e-6, 4e-6)
+MODEL_CELLS_LEVELS = (0.6, 0.7, 0.8, 1.0, 1.2, 1.4)   # array supplies below the operating one, V
