@@ -214,8 +214,8 @@ parameters are written by `model/characterise.py` (`make model CORNER=...`) into
 `build/model/CORNER/krill_params.svh` from two short block runs at that corner: a one-column slice of the
 macro (control, write sequence and decoder with the far column, its WS gate, WBL driver and sense, the
 other 15 columns as gate loads) and a leakage run of two columns holding 0 and 1 with single cells
-holding 0 and 1 at each array supply of its table (`krill_leakage.svh`). It also takes the drawn cell's
-data-retention voltage at the corner from the sigma command's retention butterflies. The same command then
+holding 0 and 1 at each array supply of its table (`krill_leakage.svh`). It also takes the nominal drawn
+cell's data-retention voltage at the corner from the sigma command's retention butterflies. The same command then
 replays a short read sequence on the model and runs it on the whole macro with the extracted core, and
 prints the model's error on read access against the transistors.
 

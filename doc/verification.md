@@ -404,8 +404,9 @@ columns as gate loads, at 20 MHz) and the leakage of two columns holding 0 and 1
 holding 0 and 1 at each level of the table. No figure is typed in or kept between runs.
 
 The retention standby of the datasheet is modelled from VDDA. Every cell becomes unknown once VDDA falls
-under V_RETAIN_V, the least array supply at which the drawn far cell holds either value with every device
-within 6 sigma, found at the corner by `retention_voltage` of the sigma command. An access while VDDA is
+under V_RETAIN_V, the least array supply at which the nominal drawn far cell holds either value, found at
+the corner by `retention_voltage` of the sigma command with no device moved (section 10). The model is a
+nominal macro, as its delays are. The datasheet's retention level holds the cell at 6 sigma. An access while VDDA is
 under 0.95 of VDD, or less than T_RECOVER_NS (20 ns) after VDDA is back above that level, is counted as a
 retention violation and made unknown in the same way as a clock violation. The standby current is
 I_periphery at the clock's level plus, for every cell, its bitline leakage from VDD and its own leakage
