@@ -102,9 +102,10 @@ bist: venv $(LUMPED)
 	signoff sim signoff/krill.toml bist
 	signoff sim signoff/krill.toml flow
 
-# every failure of the cell in sigma at one corner, with the drawn cell
+# every failure of the cell in sigma and its data-retention voltage at one
+# corner, with the drawn cell
 sigma: venv $(LUMPED)
-	signoff sim signoff/krill.toml sigma_write sigma_read sigma_halfsel sigma_hold --corner $(corner_name)
+	signoff sim signoff/krill.toml sigma_write sigma_read sigma_halfsel sigma_hold sigma_retention --corner $(corner_name)
 
 # the sigma bench's columns under 50 mismatch samples at ss_cold, whose spread
 # checks the one that the sensitivities predict; outside CI

@@ -197,11 +197,11 @@ def raise_array(timeline, lowered):
     return timeline.time
 
 
-def retain(timeline):
+def retain(timeline, hold=RETENTION_HOLD):
     """The whole retention standby with the clock stopped low: VDDA lowered,
-    held RETENTION_HOLD and raised again. Returns the time it is back."""
+    held and raised again. Returns the time it is back."""
     lowered = lower_array(timeline)
-    timeline.wait(RETENTION_HOLD)
+    timeline.wait(hold)
     return raise_array(timeline, lowered)
 
 
@@ -332,6 +332,7 @@ def leakage_sweep():
 
 
 RETENTION_PERIOD = LEAST_PERIOD
+STRETCH_HOLD = 200e-9       # the stretch bench's hold; the checker holds RETENTION_HOLD
 
 
 def retention():
@@ -340,7 +341,7 @@ def retention():
     back."""
     timeline = Timeline()
     timeline.wait(2 * INPUT_DELAY)
-    back = retain(timeline)
+    back = retain(timeline, STRETCH_HOLD)
     timeline.time = back + RETENTION_RECOVERY - (RETENTION_PERIOD - T_HIGH_MIN)
     for row in range(WORDS):
         timeline.cycle(RETENTION_PERIOD, "read", row, high=T_HIGH_MIN)

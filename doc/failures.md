@@ -397,3 +397,64 @@ read and write, so a violation on an idle cycle spoiled the array's contents in 
 both sequences with CE before its latches, so a late WE under a low CE starts nothing. The model now
 leaves such a cycle idle, and the records bench's planted violations, on an address bit of a read and a
 data bit of a masked write, are unchanged.
+
+## 36. A closed lobe measured as an open one
+
+The first search for the data-retention voltage judged each stored value by the largest square of its
+lobe, as the hold bench does, and found the cell at sf_cold holding both values at 6 sigma down to 0.3 V,
+the foot of the search. Once a lobe has closed, the two curves still cross at the one stable point left,
+and the short tail of the butterfly beyond that point holds a small square of the closed lobe's sign: 0.03
+mV at 0.5 V and 4 mV at 0.3 V for the nominal cell at sf_cold, -40 C, which passed as open. The retention
+decks now take each value's static noise margin, the DC noise in series with both halves' inputs at which
+the value is lost, which equals the largest square while both lobes are open and falls below zero once
+one closes. On the same cell the nominal margin is -31 mV at 0.5 V, and the cell holds only down to 0.574 V.
+
+## 37. Walks on the sphere swung between two points
+
+The first walk of the retention search stepped straight to the point against the gradient at its last
+point. At sf_cold, -40 C and 0.66 V the stored 1's worst point swung between two directions (MPL's
+sensitivity 3.9 and 9.3 mV a sigma in turn, the margin 73 and 76 mV) and never settled in eight steps, and
+that search gave 0.604 V. Each step now goes half way to the new point, back on the sphere, with 0.5 sigma
+moves for the gradient; every walk settled and the voltage at sf_cold is 0.670 V.
+
+## 38. Retention search of one deck a supply and step
+
+The first retention search ran one deck for each supply and step of the walk, 126 decks and 321 CPU
+seconds at sf_cold. ngspice reads the kit's models anew for each deck, about 2 s under signoff's hsa
+setting. Each column of a retention deck now has its own array supply and a sweep scaled to it, so every
+supply's walks share one deck a step: 13 decks and 50 CPU seconds at sf_cold, with the same voltage.
+
+## 39. The model's retention voltage at 6 sigma
+
+The model first took the corner's data-retention voltage at 6 sigma from the same search, which added
+about 110 CPU seconds to each of its seven characterisations in a sign-off, some 13 CPU minutes against a
+two-core budget with a few minutes left. The model is a nominal macro, as its delays and currents are, so
+it now takes the nominal cell's voltage, two decks and under 2 CPU seconds. The 6 sigma figure stays with
+the sigma bench and the datasheet's retention level.
+
+## 40. Cell leakage not settled in 40 ns
+
+The model's first leakage table ran each array supply for 40 ns, as the column run did before. At 0.6 to
+0.8 V a stored 1 read 52 pA between 20 and 30 ns against 2.0 pA settled (tt, 0.6 V): the preset leaves q a
+little off its DC level, and the PMOS that holds it lies far under its threshold, so q relaxes over
+microseconds, more slowly still with device bypass. The deck now runs 4 us with bypass off and a current
+tolerance of 1 fA and takes the last microsecond, and its measure checks that each current has settled
+(2% or 0.1 pA between the two halves of that microsecond).
+
+## 41. Presets by .nodeset lost to gmin stepping
+
+Presetting the single cells of the leakage table by `.nodeset` brought both cells of each level up in the
+same state under signoff's noopiter, which goes straight to gmin stepping, and at ff_hot the cell at VDD
+sat at q = 0.64 V drawing 50 uA. The deck keeps `.ic`.
+
+## 42. Leakage energy at the wrong clock level
+
+The model integrated the standby current over each interval at the clock level after the edge that ended
+it, so the high and low periphery currents were swapped. At a 50% duty cycle the energy did not move,
+which hid it. Each interval now takes the level, VDDA and cells held in it.
+
+## 43. A retention entry that broke the hold flag
+
+The records bench stopped the clock high for a retention entry with an idle edge that moved WE inside the
+hold time, which counted a hold violation and failed the rule that the planted one is the only one of its
+kind. WE now falls before the edge.

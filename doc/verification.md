@@ -573,3 +573,71 @@ run spends about 22 s setting up its kit devices, and the four benches that pres
 add some 9 CPU minutes, so it runs outside CI (section 5). The tree before the redrawn cell, the sharp
 read enables and the sigma benches took 74.5 minutes and 147.7 CPU minutes in the same way. On six jobs of
 8 cores, on a clean clone of that tree, the run took 43.2 minutes and 181.8 CPU minutes.
+
+## 10. Retention standby
+
+In retention standby the clock is stopped at either level with CE low, VDD stays at its supply, and VDDA is
+lowered from VDD to the retention level of 0.8 V. Every WL, RWL and WS is then low and WSDN high at VDD,
+so every footer MNF is on, and both bitlines stay at VDD. Each cell holds its value through its two halves
+alone, and its write stack leaks onto q from WBL through MNB and MNA. The sequence is given in the table
+below, and the pins' rules are those of the datasheet.
+
+| Step | Value |
+|---|---|
+| Last rising edge of CLK to VDDA starting to fall | at least 16 ns, one least clock period |
+| VDDA ramp, down and up | at most 10 mV/ns (the benches take 120 ns each way) |
+| Hold at the retention level | any length (the benches hold 1 us) |
+| VDDA back at VDD to the next rising edge of CLK | at least 20 ns |
+
+### 10.1 Data-retention voltage
+
+The retention level rests on the data-retention voltage of the cell at 6 sigma, the least VDDA above which
+the drawn far cell holds either value with every device of its halves within 6 sigma of nominal. The sigma
+command finds it with its retention decks (the bench sigma_retention). Each column of a deck is the
+open-loop butterfly of section 3's hold decks with its own array supply, the periphery's lines at the
+corner's VDD (WSDN high, WBL at VDD behind the write stack, off), and one DC sweep drives every column,
+scaled to its supply, in 100 points. The write stack stays at nominal: at sf_cold, -40 C its devices moved
+the margin by under 0.1 mV a sigma.
+
+The margin of each stored value is its static noise margin: the DC noise in series with both halves'
+inputs, against that value, at which the cell loses it. While the cell holds both values this is the side
+of the largest square in the value's lobe, and once a lobe has closed it is the noise in the value's
+favour that brings it back, below zero, so the margin passes through zero as the lobe closes. The largest
+square itself does not: once a lobe has closed, the curves still cross at the one stable point, and the
+tail beyond it gives a small positive square (Design failures, section 36). A cell with too little gain to
+hold two values under any noise is given the whole supply below zero.
+
+At each array supply a walk on the sphere of 6 sigma finds each value's least margin. It starts at the
+point against the margin's gradient at nominal, takes the gradient again at each point by moving each
+device 0.5 sigma, and goes half way to the point against it, back on the sphere, until the point moves
+less than 0.2 sigma. The walk so ends at the least margin on the sphere, the most probable failure point
+once that margin is zero, not on the first-order line. Full steps swung between two points at sf_cold
+(Design failures, section 37). A walk whose margin lies more than 100 mV from zero after one step, or 30
+mV after two, keeps its sign and stops. The supplies are walked down from VDD in steps of 0.2 V to 0.2 V,
+every supply's walks side by side in one deck a step; then four supplies inside the highest step that
+fails, and the crossing of the least margin between the highest failing supply and the one above it. Only
+the highest crossing counts, so a margin that opened again at a lower supply would not lower the figure.
+A corner takes 10 to 18 decks and 50 to 100 CPU seconds.
+
+The five corners were run at -40, 27 and 85 C outside CI (`signoff sim signoff/krill.toml sigma_retention
+--corner CORNER --at temp=-40,27,85`, drawn cell of this tree), with the data-retention voltages below in
+volts. The corners' own temperatures are the middle of each row for tt and the matching end for the others.
+
+| Corner | -40 C | 27 C | 85 C |
+|---|---|---|---|
+| tt | 0.595 | 0.432 | 0.395 |
+| ss | 0.649 | 0.457 | 0.417 |
+| ff | 0.538 | 0.410 | 0.348 |
+| sf | 0.670 | 0.575 | 0.538 |
+| fs | 0.496 | 0.299 | 0.302 |
+
+The cell keeps its values lowest where its NMOS leak least against its PMOS, and loses them first at the
+cold end of the slow NMOS, fast PMOS corner. At sf_cold the stored 1 closes with MPL weakened 5.5 sigma
+and MNL strengthened 2.3 sigma, and the stored 0 with MPR weakened 5.7 sigma and MNL strengthened 1.7
+sigma: the weak hvt pull-ups, 0.64 and 0.42 um wide, set the retention voltage. The nominal cell at sf_cold
+holds down to 0.574 V (`retention_voltage` with no device moved).
+
+The retention level is the largest of these, 0.670 V at sf_cold, -40 C, plus 0.13 V, rounded up to 0.8 V.
+The row retention_drv holds the data-retention voltage at 0.7 V or less at sf_cold and ss_cold (the two
+highest), so 0.1 V stays between the cell's 6 sigma retention and the level, for the setting error and
+ripple of the supply that feeds VDDA in retention.
