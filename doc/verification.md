@@ -586,7 +586,7 @@ below, and the pins' rules are those of the datasheet.
 |---|---|
 | Last rising edge of CLK to VDDA starting to fall | at least 16 ns, one least clock period |
 | VDDA ramp, down and up | at most 10 mV/ns (the benches take 120 ns each way) |
-| Hold at the retention level | any length (the benches hold 1 us) |
+| Hold at the retention level | any length (the checker and the model's records hold 1 us, the stretch bench 0.2 us) |
 | VDDA back at VDD to the next rising edge of CLK | at least 20 ns |
 
 ### 10.1 Data-retention voltage
@@ -638,6 +638,6 @@ sigma: the weak hvt pull-ups, 0.64 and 0.42 um wide, set the retention voltage. 
 holds down to 0.574 V (`retention_voltage` with no device moved).
 
 The retention level is the largest of these, 0.670 V at sf_cold, -40 C, plus 0.13 V, rounded up to 0.8 V.
-The row retention_drv holds the data-retention voltage at 0.7 V or less at sf_cold and ss_cold (the two
-highest), so 0.1 V stays between the cell's 6 sigma retention and the level, for the setting error and
-ripple of the supply that feeds VDDA in retention.
+The row retention_drv holds the data-retention voltage at 0.7 V or less at sf_cold, the highest, so 0.1 V
+stays between the cell's 6 sigma retention and the level, for the setting error and ripple of the supply
+that feeds VDDA in retention.
