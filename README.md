@@ -156,11 +156,25 @@ The macro `krill_macro` in `macro/krill_macro.spice` has the ports below.
 | M0 to M15 | input | Write mask, bit c is written only where Mc is high |
 | Q0 to Q15 | output | Read data, changed only by a read |
 | VDD | supply | Periphery, 1.62 V to 1.98 V |
-| VDDA | supply | Array, equal to VDD in operation and lowered only in standby |
+| VDDA | supply | Array, equal to VDD in operation, lowered to 0.8 V in retention standby |
 | VSS | supply | Ground |
 
 Every wordline and write pulse is self-timed from the rising edge of CLK and ends by itself, so a clock
 stopped at either level is standby: every WL, RWL and WS is low and every RBL is precharged.
+
+In retention standby VDDA is lowered to 0.8 V while the clock stays stopped (or moves with CE low), CE is
+low and VDD stays at its supply. The data are held, and every output keeps its level. The table gives the
+sequence.
+
+| Step | Value |
+|---|---|
+| Last rising edge of CLK to VDDA starting to fall | 16 ns, least |
+| VDDA ramp, down and up | 10 mV/ns, most |
+| VDDA in retention | 0.8 V, least |
+| VDDA back at VDD to the next rising edge of CLK | 20 ns, least |
+
+The retention level stands 0.13 V above the highest data-retention voltage of the cell at 6 sigma, 0.670 V
+at sf_cold (Verification, section 10).
 
 ## 5. Set-up and use
 
@@ -175,11 +189,11 @@ test command that `.ci/run` calls.
 | `make layout` | Draws the core, checks and extracts it, and reads the checkerboard back with it inside the periphery (`make gds` only draws it) |
 | `make model CORNER=ss` | Characterises the model at one corner and compares it with the transistors |
 | `make bist` | The self-test controller's benches around the model, and its stock flow |
-| `make sigma CORNER=ss` | The four sigma benches at one corner |
+| `make sigma CORNER=ss` | The five sigma benches at one corner, the data-retention voltage among them |
 | `make sigma-check` | The sigma benches' cases under 50 mismatch samples at ss_cold, outside CI |
 | `make sigma-table` | The device sigmas again, after a device of the cell or the sense stage changes size |
 | `make powerup CORNER=ss` | The supply ramp from zero on the whole macro, outside CI |
-| `make leakage` | The model's leakage sweep over supply and temperature, outside CI |
+| `make leakage` | The model's leakage sweep over supply and temperature, and the whole macro's standby current against VDDA at tt and ff_hot, outside CI |
 | `make edge` | Prints the loads of the cells at the array's edges and straps from the full extraction |
 | `make block BENCH=cell_write CORNER=ss` | One block bench of `benches/blocks/` |
 | `make benches` | Types the macro benches out again from their schedules |
@@ -201,6 +215,7 @@ make must be on PATH, and FLOW_HOME must name OpenROAD-flow-scripts; `.ci/run` i
 | `layout/` | The script that draws the core, the one that grounds its small couplings for the macro benches, and the one that prints the loads of the cells at the array's edges |
 | `benches/` | The macro and slice benches and the model's characterisation decks (typed out by `gen_benches.py`), the core's bench, the hold-margin bench, `drawn.py`, which runs the slices around the extracted far cell, and `measure/`, the scripts that read ngspice's raw files and the signoff netlist |
 | `benches/sigma/` | The sigma command, its decks, the device sigmas with their generator, and `check.toml`, the check of its method against mismatch samples |
+| `benches/leakage/` | `leakage.toml`, the configuration of the standby current against VDDA, and `sweep.py`, which runs it and records `doc/leakage_vdda.csv` |
 | `benches/powerup/` | `powerup.toml`, the configuration of the power-up benches, outside CI |
 | `benches/blocks/` | Block benches used while designing, with their configuration `blocks.toml` |
 | `signoff/` | The configurations `krill.toml` and `krill_core.toml`, the locked limits and the pending list |
