@@ -109,7 +109,7 @@ The macro is characterised over the conditions below.
 |---|---|---|
 | VDD | 1.62 V | 1.98 V |
 | VDDA in operation | equal to VDD | equal to VDD |
-| VDDA in standby, data held | 0.8 V (tt, 27 C, stretch figure) | VDD |
+| VDDA in retention standby, data held | 0.8 V | VDD |
 | Junction temperature | -40 C | 85 C |
 | Clock frequency | | 62.5 MHz (tCYC) |
 
@@ -174,9 +174,41 @@ A half-selected cell fails when its storage node moves 150 mV, and hold fails wh
 butterfly at the corner's supply closes. At 6 sigma for each of the macro's 256 cells and these
 mechanisms, a failing macro is about one in a million.
 
-## 9. Standby leakage against temperature and supply
+## 9. Standby and retention standby
 
-The table and plot give the model's standby leakage, the larger of all zeros and all ones with the clock
+Standby is a stopped clock at either level with VDDA at VDD. In retention standby VDDA is lowered to 0.8 V
+as well, and the cells hold their data at less leakage. CE must be low, VDD must stay at its supply, and
+CLK may stop at either level or move while CE is low. The other inputs may take any level, and Q keeps
+its value. The table gives the sequence in and out of the mode.
+
+| Step | Value |
+|---|---|
+| Last rising edge of CLK to VDDA starting to fall | 16 ns, least |
+| VDDA ramp, down and up | 10 mV/ns, most |
+| VDDA in retention | 0.8 V, least, held for any time |
+| VDDA back at VDD to the next rising edge of CLK | 20 ns, least |
+
+The retention level rests on the data-retention voltage of the cell, the least VDDA at which the drawn cell
+holds either value with every device of its two halves moved within 6 sigma of nominal, toward the most
+probable failure (the sigma command's retention butterflies, drawn cell, Verification, section 10). The
+table gives it at each corner at -40, 27 and 85 C, in volts, from one run of each corner outside CI.
+
+| Corner | -40 C | 27 C | 85 C |
+|---|---|---|---|
+| tt | 0.595 | 0.432 | 0.395 |
+| ss | 0.649 | 0.457 | 0.417 |
+| ff | 0.538 | 0.410 | 0.348 |
+| sf | 0.670 | 0.575 | 0.538 |
+| fs | 0.496 | 0.299 | 0.302 |
+
+The level is the largest of these, 0.670 V at sf, -40 C, plus 0.13 V. The row retention_drv of section 7
+holds the figure at sf_cold at 0.7 V or less, so 0.1 V is kept for the setting error and ripple of the
+supply that feeds VDDA in retention. The checker of section 7 holds its checkerboard in retention for 1 us
+between its writes and its reads at every corner, and the standby bench takes the leakage in retention at
+ff_hot with all zeros and all ones and the clock stopped low and high (rows retention_bits,
+retention_first_read and retention_leakage).
+
+The table and plot below give the model's standby leakage, the larger of all zeros and all ones with the clock
 stopped at either level, over temperature and supply. Each point is a run of the model's block
 characterisation (`make leakage`, recorded in `doc/leakage_sweep.csv`), not a run of the whole macro. At
 ff_hot the model's figure lies within 1% of the whole-macro standby bench in section 7.
