@@ -374,3 +374,65 @@ fits a two-core machine inside CI's cut-off, and closed the lesser cases below.
      - make sim on a fresh clone with an empty HOME
      - Met (make sim on a fresh clone of commit 7d0c87a with an empty HOME built the environment, the core
        and its extraction and ran the checker at tt in 697 s, 0 bit errors)
+
+
+7. Review of the retention standby
+==================================
+
+A reading of the retention standby of the plan, with VDDA lowered in standby to hold the data at less
+leakage, asked at what level the cell still holds its data under mismatch at every corner, what the
+macro must do to enter and leave the mode, and whose leakage remains once the array is lowered.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 18 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - 34
+     - The array at 0.8 V was shown only at tt and 27 C on nominal devices (the stretch row). At sf_cold
+       the nominal cell's static noise margin at 0.8 V is 153 mV, 92 mV at 6 sigma, and the cell holds
+       at 6 sigma only down to 0.670 V.
+     - Data lost in retention at a cold corner if the level were taken from tt
+     - The data-retention voltage at 6 sigma at the five corners and both temperature ends, from walks
+       to the least margin on the sphere; the retention level 0.8 V stands 0.13 V above the largest
+     - sigma_retention at sf_cold (row retention_drv, at most 0.7 V); the five-corner run outside CI
+       (Verification, section 10)
+     - RETENTION_DRV_STATUS
+   * - 35
+     - A closed lobe of the butterfly still shows a small positive square, the tail beyond the one
+       stable point left, so a search on the largest square found the cell holding down to its foot.
+     - Retention voltage far too low
+     - The static noise margin of each value, below zero once the value is lost (Design failures,
+       section 36)
+     - tests of the signed margin in tests/test_snm.py; sigma_retention
+     - Met (the nominal cell at sf_cold: -31 mV at 0.5 V, where the largest square gave 0.03 mV)
+   * - 36
+     - With VDDA still lowered, the standby bench's own reads missed bits, and no sequence into and out
+       of the mode was stated or run at a slow corner.
+     - Data read wrong after a retention standby
+     - A stated sequence (entry one least period after the last edge, ramps of at most 10 mV/ns, the
+       first edge 20 ns after VDDA is back). The checker holds its checkerboard in retention for 1 us
+       between its writes and its reads at every corner
+     - checker at ss_cold, sf_cold and ff_hot (rows retention_bits and retention_first_read)
+     - RETENTION_BITS_STATUS
+   * - 37
+     - With the array at 0.8 V the periphery's own leakage on VDD, with the write bitlines' leakage into
+       the cells, is two thirds of the macro's: 0.0281 of 0.0426 uA at ff_hot.
+     - The retention aim of 0.04 uA missed
+     - RETENTION_LEAKAGE_FIX
+     - standby at ff_hot, four windows in retention (row retention_leakage)
+     - RETENTION_LEAKAGE_STATUS
+   * - 38
+     - The model had no array supply, so a system bench could not see data lost in retention or an
+       access too soon after it.
+     - The model passes what the macro may not
+     - VDDA is a real input. Cells become unknown under the nominal cell's data-retention voltage, an
+       access with VDDA low or inside the recovery time is counted and made unknown, and the standby
+       current follows VDDA through a characterised table
+     - model bench (rows model_retention_reads, model_retention_loss_flag and model_retention_access_flag)
+     - MODEL_RETENTION_STATUS

@@ -299,3 +299,15 @@ def test_retention_voltage_open_at_the_foot_fails():
 def test_retention_voltage_closed_at_vdd_is_none():
     level, _ = Butterfly(("da",), linear(0.4, 2.0, {"da": 0.01}), linear(0.4, 0.0, {"da": 0.01})).voltage(1.62)
     assert level is None
+
+
+def test_retention_deck_gives_each_column_its_supply_and_scaled_sweep():
+    cells = circuits.Cells(["lib.spice"], set(), set(), {}, {"xl": {"dmpl"}, "xr": {"dmpr"}, "stack": set()})
+    slots = [circuits.Slot("hold", {"dmpl": 0.01}), circuits.Slot("hold", {"dmpr": -0.02})]
+    deck = circuits.retention_deck(slots, cells, "r.raw", [1.2, 0.6])
+    lines = deck.split("\n")
+    assert "vvdda0 vdda0 0 1.2" in lines and "vvdda1 vdda1 0 0.6" in lines
+    assert "ein1 vin1 0 sweep 0 0.5" in lines
+    assert any(line.startswith("xl0 vin0 q0 wsdn vdda0 0 sigma_left dmpl=0.01") for line in lines)
+    assert any(line.startswith("xr1 vin1 qb1 vdda1 0 sigma_right dmpr=-0.02") for line in lines)
+    assert any(line.startswith(".dc vsweep 0 1.2 ") for line in lines)

@@ -641,3 +641,36 @@ The retention level is the largest of these, 0.670 V at sf_cold, -40 C, plus 0.1
 The row retention_drv holds the data-retention voltage at 0.7 V or less at sf_cold, the highest, so 0.1 V
 stays between the cell's 6 sigma retention and the level, for the setting error and ripple of the supply
 that feeds VDDA in retention.
+
+### 10.2 Entry and exit
+
+The checker holds its checkerboard in retention standby at every corner. After its 16 writes at the least
+clock period it stops the clock low, lowers VDDA 16 ns after the last rising edge over 120 ns, holds it at
+0.8 V for 1 us, raises it over 120 ns, and reads all 16 words at 20 MHz, the first edge 20 ns after VDDA is
+back. The ramps are 9.8 mV/ns at ff_hot and slower elsewhere. Every read follows the retention standby,
+so the checkerboard rows, the read access and the read energy are taken after it, and the measure
+requires VDDA to have been held within 20 mV of 0.8 V. Its own figures are the bits read wrong
+(retention_bit_errors) and the access of the first read (t_first_read_ns). The standby bench enters the
+mode after each pattern's four windows: VDDA lowered with the clock stopped low, a window, a rising edge
+of CLK with CE low, a window with the clock high, and VDDA raised. The stretch bench (retention, at tt)
+holds its checkerboard at 0.8 V for 0.2 us between the same ramps and reads it back at the least period.
+
+CHECKER_RETENTION_RESULTS
+
+The retention standby costs the checker about a quarter of its time: at ss_cold, run beside each other
+on the same machine, the checker took 25.6 minutes with it and 20.2 without, with every other figure
+within 0.07%. A static microsecond at the 0.25 ns step cap costs about as much as eight clock cycles of
+writes and reads. The stretch bench's hold was kept at 0.2 us for this reason: its row asks only that the
+array hold at 0.8 V, and the checker shows the 1 us hold at every corner.
+
+### 10.3 Leakage in retention
+
+RETENTION_LEAKAGE_RESULTS
+
+### 10.4 The model
+
+The model takes VDDA as an input and the nominal cell's data-retention voltage at each corner (section
+6), and its records bench enters and leaves the mode three times with the same sequence and reads every
+word back after it (row model_retention_reads). A dip under that voltage and a read inside the recovery
+time are planted, and each must leave its data unknown (rows model_retention_loss_flag and
+model_retention_access_flag).
