@@ -21,8 +21,9 @@ def rowdec():
     label(lines, "address inverters")
     for bit in range(4):
         first = bit == 0
-        lines.append(device(f"XMPA{bit}", f"a{bit}b", f"A{bit}", "VDD", PMOS, 0.84, 0.15,
-                            "drives two predecoder inputs" if first else ""))
+        lines.append(device(f"XMPA{bit}", f"a{bit}b", f"A{bit}", "VDD", PMOS, 1.0, 0.18,
+                            "drives two predecoder inputs; l=0.18 for standby, as strong as 0.84 at l=0.15"
+                            if first else ""))
         lines.append(device(f"XMNA{bit}", f"a{bit}b", f"A{bit}", "VSS", NMOS, 0.42, 0.18,
                             "l=0.18: low leakage, off path" if first else ""))
 
@@ -35,9 +36,10 @@ def rowdec():
             out = f"{prefix}{code}"
             stack = f"{prefix}{code}n"
             first = group == 0 and code == 0
-            lines.append(device(f"XMP{tag}{code}A", out, x, "VDD", PMOS, 0.84, 0.15,
-                                "drives four NOR2 inputs and wire" if first else ""))
-            lines.append(device(f"XMP{tag}{code}B", out, y, "VDD", PMOS, 0.84, 0.15))
+            lines.append(device(f"XMP{tag}{code}A", out, x, "VDD", PMOS, 1.0, 0.18,
+                                "drives four NOR2 inputs and wire; l=0.18: off on the selected code"
+                                if first else ""))
+            lines.append(device(f"XMP{tag}{code}B", out, y, "VDD", PMOS, 1.0, 0.18))
             lines.append(device(f"XMN{tag}{code}A", out, x, stack, NMOS, 0.84, 0.18,
                                 "stack of two, l=0.18 for leakage" if first else ""))
             lines.append(device(f"XMN{tag}{code}B", stack, y, "VSS", NMOS, 0.84, 0.18))
@@ -47,9 +49,10 @@ def rowdec():
         first = row == 0
         low = f"pl{row & 3}"
         high = f"ph{row >> 2}"
-        lines.append(device(f"XMPS{row}A", f"sel{row}", low, f"sel{row}p", PMOS, 1.26, 0.15,
-                            "stack of two, three times the NMOS" if first else ""))
-        lines.append(device(f"XMPS{row}B", f"sel{row}p", high, "VDD", PMOS, 1.26, 0.15))
+        lines.append(device(f"XMPS{row}A", f"sel{row}", low, f"sel{row}p", PMOS, 1.5, 0.18,
+                            "stack of two, three times the NMOS; l=0.18 for standby, as strong as 1.26 at l=0.15"
+                            if first else ""))
+        lines.append(device(f"XMPS{row}B", f"sel{row}p", high, "VDD", PMOS, 1.5, 0.18))
         lines.append(device(f"XMNS{row}A", f"sel{row}", low, "VSS", NMOS, 0.42, 0.18,
                             "minimum, l=0.18: off in standby" if first else ""))
         lines.append(device(f"XMNS{row}B", f"sel{row}", high, "VSS", NMOS, 0.42, 0.18))
@@ -66,8 +69,9 @@ def rowdec():
             lines.append(device(f"XMP{line_name}{row}A", gate_out, enable, "VDD", PMOS, 1.0, 0.15,
                                 "drives the line driver input, 7 fF" if first else ""))
             lines.append(device(f"XMP{line_name}{row}B", gate_out, f"sel{row}", "VDD", PMOS, 1.0, 0.15))
-            lines.append(device(f"XMN{line_name}{row}A", gate_out, enable, stack, NMOS, 1.0, 0.15,
-                                f"{enable} on top: it switches last" if first else ""))
+            lines.append(device(f"XMN{line_name}{row}A", gate_out, enable, stack, NMOS, 0.84, 0.18,
+                                f"{enable} on top: it switches last; l=0.18, as it holds the stack's voltage in standby"
+                                if first else ""))
             lines.append(device(f"XMN{line_name}{row}B", stack, f"sel{row}", "VSS", NMOS, 1.0, 0.15,
                                 "stack of two, as wide as the PMOS" if first else ""))
             lines.append(device(f"XMP{line_name}{row}", f"{line_name}{row}", gate_out, "VDD", PMOS, 3.0, 0.15,

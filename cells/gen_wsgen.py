@@ -5,7 +5,7 @@
 
 from pathlib import Path
 
-from netlist import NMOS, PMOS, banner, device, inverter, label, nand, sequence_start
+from netlist import NMOS, PMOS, banner, device, inverter, label, sequence_start
 
 HERE = Path(__file__).resolve().parent
 
@@ -31,6 +31,9 @@ SHARP_FINGERS = 2
 
 WSG_FINGERS   = 3
 
+# Upper NMOS of each output NAND2, as strong as the 3 um device of l=0.15 at ss_cold
+OUTPUT_FINGERS = 4
+
 
 def delay_stage(lines, name, out, inp, load, load_note):
     lines.append(device(f"XMP{name}", out, inp, "VDD", PMOS, DELAY_WIDTH, DELAY_LENGTH,
@@ -45,6 +48,23 @@ def sharp_stage(lines, name, out, inp, note):
     for finger in range(SHARP_FINGERS):
         lines.append(device(f"XMN{name}{finger}", out, inp, "VSS", NMOS, SHARP_N, CLEAR_LENGTH,
                             "two fingers: trips low on the slow rise" if finger == 0 else ""))
+
+
+def output_gate(lines, name, out, inputs, note_p, note_n):
+    """NAND2 ahead of an output driver.
+
+    The upper input is low in standby, so its NMOS carries the stack's leakage at
+    full drain voltage and is l=0.18 in fingers. The lower NMOS is on in standby
+    and keeps l=0.15.
+    """
+    upper, lower = inputs
+    node = f"{name.lower()}_n1"
+    lines.append(device(f"XMP{name}A", out, upper, "VDD", PMOS, 2.0, 0.15, note_p))
+    lines.append(device(f"XMP{name}B", out, lower, "VDD", PMOS, 2.0, 0.15))
+    for finger in range(OUTPUT_FINGERS):
+        lines.append(device(f"XMN{name}A{finger}", out, upper, node, NMOS, SHARP_N, CLEAR_LENGTH,
+                            note_n if finger == 0 else ""))
+    lines.append(device(f"XMN{name}B", node, lower, "VSS", NMOS, 3.0, 0.15, "on in standby"))
 
 
 def wsgen():
@@ -64,8 +84,10 @@ def wsgen():
     label(lines, "busy flag, holds the input latches of krill_ctrl closed")
     lines.append("* Taken from wrun, which a CLK edge sets even while the end of the last write still")
     lines.append("* holds the reset, so the latches stay shut until the delayed write has run.")
-    inverter(lines, "BSY1", "busyb", "wrun", 0.42, 0.42, 0.15, 0.15, "minimum", "minimum")
-    inverter(lines, "BSY", "WBUSY", "busyb", 0.84, 0.42, 0.15, 0.15, "one NOR3 input plus wire", "minimum")
+    inverter(lines, "BSY1", "busyb", "wrun", 0.42, 0.42, 0.15, 0.2, "minimum",
+             "minimum, off in standby; l=0.2, as w=0.42 at l=0.18 has a negative Eta0")
+    inverter(lines, "BSY", "WBUSY", "busyb", 1.0, 0.42, 0.18, 0.15,
+             "one NOR3 input plus wire; off in standby, l=0.18 as strong as 0.84 at l=0.15", "minimum")
 
     label(lines, "delay stages")
     lines.append("* Each delay is one slow rise of a capacitor through a long hvt PMOS, read by a short")
@@ -101,22 +123,22 @@ def wsgen():
     sharp_stage(lines, "DGO", "wsg_offb", "dg", "sharp edge into the output gate and the latch")
 
     label(lines, "WLE output")
-    nand(lines, "WLEG", "wleb", ["x", "wle_offb"], 2.0, 3.0, 0.15, 0.15,
-         "drives 18 fF of driver gate", "wide stack for a sharp WLE rise")
+    output_gate(lines, "WLEG", "wleb", ["x", "wle_offb"], "drives 18 fF of driver gate",
+                "four fingers of l=0.18: off in standby, sharp WLE rise")
     for finger in range(2):
         inverter(lines, f"WLE{finger}", "WLE", "wleb", 4.0, 2.0, 0.15, 0.15,
                  "two fingers: 16 rowdec NAND2 inputs and 30 fF" if finger == 0 else "")
 
     label(lines, "WBLE output")
-    nand(lines, "WBLG", "wbleb", ["x", "wbl_offb"], 2.0, 3.0, 0.15, 0.15,
-         "drives 18 fF of driver gate", "wide stack for a sharp WBLE rise")
+    output_gate(lines, "WBLG", "wbleb", ["x", "wbl_offb"], "drives 18 fF of driver gate",
+                "four fingers of l=0.18: off in standby, sharp WBLE rise")
     for finger in range(2):
         inverter(lines, f"WBLE{finger}", "WBLE", "wbleb", 4.0, 2.0, 0.15, 0.15,
                  "two fingers: 16 wbldrv inputs and 30 fF" if finger == 0 else "")
 
     label(lines, "WSG output")
-    nand(lines, "WSGG", "wsgb", ["wsg_on", "wsg_offb"], 2.0, 3.0, 0.15, 0.15,
-         "drives 27 fF of driver gate", "wide stack for a sharp WSG rise")
+    output_gate(lines, "WSGG", "wsgb", ["wsg_on", "wsg_offb"], "drives 27 fF of driver gate",
+                "four fingers of l=0.18: off in standby, sharp WSG rise")
     for finger in range(WSG_FINGERS):
         inverter(lines, f"WSG{finger}", "WSG", "wsgb", 4.0, 2.0, 0.15, 0.15,
                  "three fingers: 16 wsgate inputs and 30 fF" if finger == 0 else "")

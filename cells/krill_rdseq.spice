@@ -11,8 +11,8 @@
 * read enable, CE AND NOT WE as latched
 XMPCEB    celb       CEL        VDD        VDD  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum
 XMNCEB    celb       CEL        VSS        VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum
-XMPRDA    rden       celb       rd_p1      VDD  sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ stack of two
-XMPRDB    rd_p1      WEL        VDD        VDD  sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMPRDA    rden       celb       rd_p1      VDD  sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.18 ad=0.290 as=0.290 pd=2.58 ps=2.58  $ stack of two; l=0.18 for standby, as strong as 0.84 at l=0.15
+XMPRDB    rd_p1      WEL        VDD        VDD  sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.18 ad=0.290 as=0.290 pd=2.58 ps=2.58
 XMNRDA    rden       celb       VSS        VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum
 XMNRDB    rden       WEL        VSS        VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
@@ -25,11 +25,14 @@ XMPCKD3   ckd        ckd2       VDD        VDD  sky130_fd_pr__pfet_01v8_hvt w=0.
 XMNCKD3   ckd        ckd2       VSS        VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum
 
 * start latch, set by the pulse, reset by the end of the sequence
+* The NMOS stacks are ordered so that no inner node is left charging from the output
+* through a device in weak inversion while CLK is stopped high after an access, a current
+* that decays only as 1/t and was 0.5 to 0.7 nA 100 ns after the edge at ff_hot.
 XMPSTA    setb       CLK        VDD        VDD  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum
 XMPSTB    setb       ckd        VDD        VDD  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMPSTC    setb       rden       VDD        VDD  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMNSTA    setb       CLK        st_n1      VSS  sky130_fd_pr__nfet_01v8     w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10  $ three-high stack against the latch
-XMNSTB    st_n1      ckd        st_n2      VSS  sky130_fd_pr__nfet_01v8     w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10
+XMNSTA    setb       ckd        st_n1      VSS  sky130_fd_pr__nfet_01v8     w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10  $ three-high stack against the latch
+XMNSTB    st_n1      CLK        st_n2      VSS  sky130_fd_pr__nfet_01v8     w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10
 XMNSTC    st_n2      rden       VSS        VSS  sky130_fd_pr__nfet_01v8     w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10
 XMPSQA    rrun       setb       VDD        VDD  sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ latch, drives the busy flag
 XMPSQB    rrun       rrunb      VDD        VDD  sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -37,8 +40,8 @@ XMNSQA    rrun       setb       sq_n1      VSS  sky130_fd_pr__nfet_01v8     w=0.
 XMNSQB    sq_n1      rrunb      VSS        VSS  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMPSRA    rrunb      pch_offb   VDD        VDD  sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ reset side
 XMPSRB    rrunb      rrun       VDD        VDD  sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMNSRA    rrunb      pch_offb   sr_n1      VSS  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMNSRB    sr_n1      rrun       VSS        VSS  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMNSRA    rrunb      rrun       sr_n1      VSS  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMNSRB    sr_n1      pch_offb   VSS        VSS  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * sequence head
 XMPX      x          rrunb      VDD        VDD  sky130_fd_pr__pfet_01v8_hvt w=2    l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58  $ drives the PCHN gate and the open delay
@@ -49,7 +52,7 @@ XMNX      x          rrunb      VSS        VSS  sky130_fd_pr__nfet_01v8     w=0.
 * holds the reset, so the latches stay shut until the delayed read has run.
 XMPBSY1   busyb      rrun       VDD        VDD  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum
 XMNBSY1   busyb      rrun       VSS        VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum
-XMPBSY    RBUSY      busyb      VDD        VDD  sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ one NOR3 input plus wire
+XMPBSY    RBUSY      busyb      VDD        VDD  sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.18 ad=0.290 as=0.290 pd=2.58 ps=2.58  $ one NOR3 input plus wire; off in standby, l=0.18
 XMNBSY    RBUSY      busyb      VSS        VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum
 
 * ===========================================================================
@@ -89,7 +92,7 @@ XMNWDS0   len_offb   width_p    VSS        VSS  sky130_fd_pr__nfet_01v8     w=0.
 XMNWDS1   len_offb   width_p    VSS        VSS  sky130_fd_pr__nfet_01v8     w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * RLE close, two gate delays behind LEN
-XMPRC1    rle_offn   len_offb   VDD        VDD  sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMPRC1    rle_offn   len_offb   VDD        VDD  sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.18 ad=0.290 as=0.290 pd=2.58 ps=2.58  $ off in standby, l=0.18 as strong as 0.84 at l=0.15
 XMNRC1    rle_offn   len_offb   VSS        VSS  sky130_fd_pr__nfet_01v8     w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMPRC2    rle_offb   rle_offn   VDD        VDD  sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94  $ sharp edge, drives a gate and a stage
 XMNRC2    rle_offb   rle_offn   VSS        VSS  sky130_fd_pr__nfet_01v8     w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ half the PMOS width, l=0.18 for standby

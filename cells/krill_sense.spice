@@ -24,7 +24,7 @@ XMNE  lenb LEN  VSS  VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.18 ad=0.122 as=0
 
 * Latch input, clocked inverter
 XMPI1 pin  so   VDD  VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ 2x: two PMOS in series
-XMPI2 qlb  lenb pin  VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ clock device next to qlb
+XMPI2 qlb  lenb pin  VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ clock device next to qlb, l=0.18: off in standby after a 1
 XMNI2 qlb  LEN  nin  VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ clock device next to qlb
 XMNI1 nin  so   VSS  VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum, l=0.18 for leakage
 
@@ -39,7 +39,7 @@ XMNK2 qlb  lenb nkp  VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.18 ad=0.122 as=0
 XMNK1 nkp  ql   VSS  VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum, l=0.18 for leakage
 
 * Output driver
-XMPQ  Q    qlb  VDD  VDD sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58  $ inv_1 plus 10 fF: Q rises 10 to 90% in 0.38 ns at ss_cold (checker)
+XMPQ  Q    qlb  VDD  VDD sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.18 ad=0.290 as=0.290 pd=2.58 ps=2.58  $ inv_1 plus 10 fF; l=0.18: off in standby after a 0
 XMNQ  Q    qlb  VSS  VSS sky130_fd_pr__nfet_01v8     w=0.5  l=0.18 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ half the PMOS width for equal edges
 
 .ends krill_sense

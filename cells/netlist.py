@@ -104,7 +104,10 @@ def sequence_start(lines, enable, reset_b, run, run_b):
     inverter(lines, "CKD3", "ckd", "ckd2", 0.42, 0.42, 0.15, 0.15, "minimum", "minimum")
 
     label(lines, "start latch, set by the pulse, reset by the end of the sequence")
-    nand(lines, "ST", "setb", ["CLK", "ckd", enable], 0.42, 1.26, 0.15, 0.15,
+    lines.append("* The NMOS stacks are ordered so that no inner node is left charging from the output")
+    lines.append("* through a device in weak inversion while CLK is stopped high after an access, a current")
+    lines.append("* that decays only as 1/t and was 0.5 to 0.7 nA 100 ns after the edge at ff_hot.")
+    nand(lines, "ST", "setb", ["ckd", "CLK", enable], 0.42, 1.26, 0.15, 0.15,
          "minimum", "three-high stack against the latch")
     nand(lines, "SQ", run, ["setb", run_b], 0.84, 0.84, 0.15, 0.15, "latch, drives one NOR input", "")
-    nand(lines, "SR", run_b, [reset_b, run], 0.84, 0.84, 0.15, 0.15, "reset side", "")
+    nand(lines, "SR", run_b, [run, reset_b], 0.84, 0.84, 0.15, 0.15, "reset side", "")

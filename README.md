@@ -8,7 +8,7 @@ The array uses a data-aware 9T cell written through a column-based write signal 
 Efficient, High Performance SRAM array in 90nm CMOS Process" (Singh and Seong, section 2). A write needs
 both the row's WL and the column's WS, so a half-selected cell never meets a write bitline. Reads use a
 separate single-ended port (RWL, RBL), and the array has its own supply pin VDDA. Every block is
-hand-written SPICE on the kit's devices, apart from the kit's input latches; regular netlists are typed
+hand-written SPICE on the kit's devices, the input latches included, and regular netlists are typed
 out by the scripts beside them. The core (the array with its 16 WS gates) is drawn, and the macro
 benches simulate its extraction inside the schematic periphery. A real-number SystemVerilog model takes
 its parameters from block runs at each corner, and a March C- self-test controller runs around it.
@@ -22,13 +22,14 @@ SIGNOFF PASS is signed off.
 
 ## 1. Block diagram
 
-The control block captures the inputs in transparent-low latches. A pulse at the rising edge of CLK sets
-the start latch of the read sequence (krill_rdseq) or of the write sequence (krill_wsgen), and each
-sequence resets its own latch when it ends. While either sequence runs (RBUSY, WBUSY) the input latches
-stay shut, so the falling edge of CLK cuts no pulse. Each delay of both sequences is one slow edge of a
-long-channel device read by a short, sharp inverter, so the read enables RLE, PCHN and LEN switch in
-under 0.2 ns from 10 to 90% with their full loads (section 2). RLE starts from the PCHN line, so no read
-wordline opens before the precharge is off.
+The control block captures the inputs in transparent-low latches (krill_latch), which take both phases of
+their gate from it. A pulse at the rising edge of CLK sets the start latch of the read sequence
+(krill_rdseq) or of the write sequence (krill_wsgen), and each sequence resets its own latch when it
+ends. While either sequence runs (RBUSY, WBUSY) the input latches stay shut, so the falling edge of CLK
+cuts no pulse. Each delay of both sequences is one slow edge of a long-channel device read by a short,
+sharp inverter, so the read enables RLE, PCHN and LEN switch in under 0.2 ns from 10 to 90% with their
+full loads (section 2). RLE starts from the PCHN line, so no read wordline opens before the precharge is
+off.
 
 ```
  CLK, CE, WE, A, D, M
