@@ -458,3 +458,30 @@ which hid it. Each interval now takes the level, VDDA and cells held in it.
 The records bench stopped the clock high for a retention entry with an idle edge that moved WE inside the
 hold time, which counted a hold violation and failed the rule that the planted one is the only one of its
 kind. WE now falls before the edge.
+
+## 44. Longer NMOS that leaked more
+
+The first cut of the periphery's standby cuts took the off NMOS from l=0.15 to l=0.18 at their widths.
+The kit's ss and ff models give an l=0.18 NMOS of 1 um or wider, and one of 0.42 um, a negative Eta0, so
+the 3 um pulldown of the write bitline driver leaked about twice as much at ff_hot as four fingers of 0.84
+um at the same length (periph_standby). Wide off devices are now fingers of 0.84 um at l=0.18, and the
+0.42 um NMOS of the new input latch are l=0.2.
+
+## 45. Stack nodes charged through a device in weak inversion
+
+With the clock stopped high after an access, the inner node of a three-high NMOS stack whose lower
+device had just turned off was left charging from the output through the upper device, held just under
+its threshold. That current decays only as 1/t and was still 0.5 to 0.7 nA 100 ns after the edge at ff_hot
+in each start latch of krill_rdseq and krill_wsgen, and some 0.8 nA in the data gate of krill_ctrl after a
+write (periph_standby, early and settled windows). The stacks are now ordered so that the device that turns
+off last sits at the output, with the clock or open input at the foot, and the input latch's keeper has its
+clock devices at the rails. The settled current of krill_ctrl fell from 2.9 to 1.6 nA.
+
+## 46. Data latches that still took an input after the clock edge
+
+The first gate of the 32 data and mask latches took GN from the write gate's NAND3 and G from GN through
+one more inverter. G then fell 0.5 ns after CLK at ss_cold, and a rising D or M was still taken up to 0.3
+ns after CLK (192 latch errors with every input moving 0 to 0.3 ns after CLK, a sweep of the ctrl_edges
+deck). The NAND3 now drives a single inverter, whose output is G of every latch, so G falls two stages
+after open, and GN rises one stage later. The same sweep at ss_cold has no error from 0.2 ns after CLK, nor with the inputs settled 1.0 ns
+before it, within the datasheet's 0.5 ns hold and 1.5 ns setup.
