@@ -138,7 +138,7 @@ def sweep_supply(timeline):
     points = ["0 {vdda}"]
     level = "{vdda}"
     for window in timeline.windows[1:]:
-        settled = window.start - schedule.STANDBY_SETTLE
+        settled = window.start - schedule.sweep_settle(window.label)
         points += [f"{settled - schedule.SWEEP_STEP:.6g} {level}", f"{settled:.6g} {window.label}"]
         level = window.label
     return f"vvdda  vdda  0 pwl({' '.join(points)})"

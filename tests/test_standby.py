@@ -109,7 +109,7 @@ def sweep_vectors(ones, currents, lost=()):
     vdda = np.full_like(time, VDD)
     i_vdd, i_vdda = np.zeros_like(time), np.zeros_like(time)
     for window in timeline.windows:
-        inside = time >= window.start - schedule.STANDBY_SETTLE
+        inside = time >= window.start - schedule.sweep_settle(window.label)
         if window.label != "vdd":
             vdda[inside] = float(window.label)
         i_vdd[inside], i_vdda[inside] = (-value for value in currents[window.label])
@@ -150,4 +150,15 @@ def test_sweep_with_vdda_off_its_level_fails(tmp_path):
     vectors = sweep_vectors(0, currents)
     vectors["vdda"] = vectors["vdd"].copy()
     with pytest.raises(MeasureError):
+        leakage_sweep.measure(rawfile.read_plot(write_raw(tmp_path / "leakage_sweep.raw", vectors)), 0)
+
+
+def test_sweep_still_settling_fails(tmp_path):
+    currents = {label: (1e-9, 1e-9) for label in ["vdd"] + [f"{level:g}" for level in schedule.SWEEP_LEVELS]}
+    vectors = sweep_vectors(0, currents)
+    timeline, _, _ = schedule.leakage_sweep()
+    last = timeline.windows[-1]
+    inside = vectors["time"] >= last.start
+    vectors["vvdda#branch"][inside] = -1e-9 * (1 + 100e-9 / (vectors["time"][inside] - last.start + 20e-9))
+    with pytest.raises(MeasureError, match="between its halves"):
         leakage_sweep.measure(rawfile.read_plot(write_raw(tmp_path / "leakage_sweep.raw", vectors)), 0)

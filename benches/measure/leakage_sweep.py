@@ -11,10 +11,25 @@ import schedule
 from report import main
 from waves import MeasureError, value_at
 
+# Each current of a window must agree between its two halves within this share
+# or this many amperes, or the array was still settling from the last step.
+SETTLED_SHARE = 0.02
+SETTLED_FLOOR = 10e-12
+
+
+def settled(plot, window, name):
+    middle = (window.start + window.stop) / 2
+    first = macro_bench.supply_currents(plot, schedule.Window(window.label, window.start, middle, window.clock))
+    second = macro_bench.supply_currents(plot, schedule.Window(window.label, middle, window.stop, window.clock))
+    for supply, early, late in zip(("VDD", "VDDA"), first, second):
+        if abs(early - late) > max(SETTLED_SHARE * abs(late), SETTLED_FLOOR):
+            raise MeasureError(f"the {supply} current of the {name} window moved from {early * 1e9:.4g} "
+                               f"to {late * 1e9:.4g} nA between its halves")
+
 
 def measure(plot, ones=None):
-    """VDD and VDDA currents in each window, and the cells that left the
-    preset value of the parameter ones by the end of the run."""
+    """VDD and VDDA currents in each window, each settled, and the cells that
+    left the preset value of the parameter ones by the end of the run."""
     ones = int(float(os.environ.get("SIGNOFF_ONES", "nan"))) if ones is None else ones
     if ones not in (0, 1):
         raise MeasureError("SIGNOFF_ONES must be 0 or 1, the data the sweep preset")
@@ -26,6 +41,7 @@ def measure(plot, ones=None):
         if window.label != "vdd" and abs(level - float(window.label)) > macro_bench.RETENTION_TOLERANCE:
             raise MeasureError(f"VDDA is {level:.4g} V in the window of {window.label} V")
         name = window.label.replace(".", "v")
+        settled(plot, window, window.label)
         figures[f"vdda_{name}_v"] = level
         figures[f"i_vdd_{name}_ua"] = i_vdd * 1e6
         figures[f"i_vdda_{name}_ua"] = i_vdda * 1e6

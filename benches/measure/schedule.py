@@ -320,13 +320,23 @@ def standby():
 SWEEP_LEVELS = (1.5, 1.2, 1.0, 0.9, 0.8, 0.7, 0.6)
 SWEEP_STEP = 40e-9          # each step of VDDA, 0.3 V at most: under 10 mV/ns
 
+# Under 0.8 V the cells' nodes follow a step of VDDA through devices near their
+# threshold, and at tt the array still returned 150 nA to VDDA 200 ns after the
+# step to 0.6 V, halving about every 70 ns.
+SWEEP_SETTLE = {0.7: 500e-9, 0.6: 1500e-9}
+
+
+def sweep_settle(label):
+    """Time from the end of a step of the sweep to its window."""
+    return STANDBY_SETTLE if label == "vdd" else SWEEP_SETTLE.get(float(label), STANDBY_SETTLE)
+
 
 def leakage_sweep():
     """A window of standby current at VDD and then at each level of
     SWEEP_LEVELS, with the clock stopped low and the data preset."""
     timeline = Timeline()
     for label in ["vdd"] + [f"{level:g}" for level in SWEEP_LEVELS]:
-        timeline.wait(SWEEP_STEP + STANDBY_SETTLE + STANDBY_SPAN)
+        timeline.wait(SWEEP_STEP + sweep_settle(label) + STANDBY_SPAN)
         timeline.windows.append(Window(label, timeline.time - STANDBY_SPAN, timeline.time, 0))
     return timeline, [0] * WORDS, 0
 
