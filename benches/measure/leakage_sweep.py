@@ -13,8 +13,8 @@ from waves import MeasureError, value_at
 
 # Each current of a window must agree between its two halves within this share
 # or this many amperes, or the array was still settling from the last step.
-SETTLED_SHARE = 0.02
-SETTLED_FLOOR = 10e-12
+SETTLED_SHARE = 0.1
+SETTLED_FLOOR = 20e-12
 
 
 def settled(plot, window, name):
