@@ -62,7 +62,7 @@ DC_SLOTS = 256
 # butterfly stay open for every shift of the cell within RETENTION_SIGMA
 RETENTION_SIGMA = 6.0
 RETENTION_COARSE = 0.2          # volts, grid from VDD down to the foot
-RETENTION_FOOT = 0.2
+RETENTION_FOOT = 0.1            # the nominal cell at fs_hot holds down to 0.19 V
 RETENTION_FINE = 4               # levels inside the coarse step that fails
 SPHERE_STEPS = 12
 SPHERE_SETTLED = 0.2             # sigma, move of the worst point that ends its walk

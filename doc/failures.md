@@ -485,3 +485,11 @@ ns after CLK (192 latch errors with every input moving 0 to 0.3 ns after CLK, a 
 deck). The NAND3 now drives a single inverter, whose output is G of every latch, so G falls two stages
 after open, and GN rises one stage later. The same sweep at ss_cold has no error from 0.2 ns after CLK, nor with the inputs settled 1.0 ns
 before it, within the datasheet's 0.5 ns hold and 1.5 ns setup.
+
+## 47. A nominal cell that held below the search's foot
+
+In the first whole run of the retention standby the model's characterisation at fs_hot stopped with an
+error, because the nominal cell there kept both lobes open at 0.2 V, the foot of the retention search, so
+the model's rows at that corner had no figures. The search now goes down to 0.1 V, and the nominal cell at
+fs_hot holds down to 0.193 V (the same with the foot at 0.05 V). The 6 sigma figures do not move, as each
+fails above 0.22 V, the grid's lowest step before its foot.

@@ -613,7 +613,7 @@ device 0.5 sigma, and goes half way to the point against it, back on the sphere,
 less than 0.2 sigma. The walk so ends at the least margin on the sphere, the most probable failure point
 once that margin is zero, not on the first-order line. Full steps swung between two points at sf_cold
 (Design failures, section 37). A walk whose margin lies more than 100 mV from zero after one step, or 30
-mV after two, keeps its sign and stops. The supplies are walked down from VDD in steps of 0.2 V to 0.2 V,
+mV after two, keeps its sign and stops. The supplies are walked down from VDD in steps of 0.2 V and then to 0.1 V,
 every supply's walks side by side in one deck a step; then four supplies inside the highest step that
 fails, and the crossing of the least margin between the highest failing supply and the one above it. Only
 the highest crossing counts, so a margin that opened again at a lower supply would not lower the figure.
