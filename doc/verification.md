@@ -655,7 +655,20 @@ mode after each pattern's four windows: VDDA lowered with the clock stopped low,
 of CLK with CE low, a window with the clock high, and VDDA raised. The stretch bench (retention, at tt)
 holds its checkerboard at 0.8 V for 0.2 us between the same ramps and reads it back at the least period.
 
-CHECKER_RETENTION_RESULTS
+The whole run (extracted core) read every bit back after the retention standby at each of the five
+corners, with the first reads' access below.
+
+| Corner | Bits read wrong | First read after the standby (ns) | Worst read access (ns) |
+|---|---|---|---|
+| tt | 0 | 1.764 | 1.766 |
+| ss_cold | 0 | 2.692 | 2.707 |
+| sf_cold | 0 | 2.411 | 2.432 |
+| ff_hot | 0 | 1.384 | 1.390 |
+| fs_hot | 0 | 2.260 | 2.260 |
+
+The first read after the standby is no slower than the later ones, so 20 ns of recovery leave nothing
+of the ramp in the read. The rows retention_bits and retention_first_read hold these at ss_cold, sf_cold
+and ff_hot. REF_FIRST_READ
 
 The retention standby costs the checker about a quarter of its time: at ss_cold, run beside each other
 on the same machine, the checker took 25.6 minutes with it and 20.2 without, with every other figure
@@ -665,7 +678,39 @@ array hold at 0.8 V, and the checker shows the 1 us hold at every corner.
 
 ### 10.3 Leakage in retention
 
-RETENTION_LEAKAGE_RESULTS
+The standby bench measures the whole macro (extracted core) at ff_hot in four windows of retention
+standby with VDDA at 0.8 V. Each window is the mean over 100 ns, from 100 ns after VDDA reached 0.8 V
+with the clock low, and from 100 ns after a rising edge of CLK with CE low for the clock high.
+
+| Data | Clock | Macro (uA) |
+|---|---|---|
+| all zeros | stopped low | 0.0328 |
+| all zeros | stopped high | 0.0318 |
+| all ones | stopped low | 0.0201 |
+| all ones | stopped high | 0.0188 |
+
+The worst, all zeros with the clock low, draws 0.0182 uA from VDD and 0.0145 uA from VDDA, inside the
+0.04 uA aim of the row retention_leakage. With VDDA at VDD the same bench gives 0.0521 uA at most (VDD
+0.0219, VDDA 0.0302). REF_RETENTION_LEAKAGE
+
+The periphery's own leakage was cut to reach this, since it had been the larger share of the VDD current
+(0.0281 of 0.0426 uA in retention before). The 38 input latches are now krill_latch, a clocked-inverter
+latch with hvt PMOS at l=0.18 and NMOS at l=0.2, whose gate comes in both phases from krill_ctrl, in place
+of the kit's dlxtn_1, each of which leaked 206 to 253 pA at ff_hot against 17 to 21 pA for krill_latch
+(latch_cmp block bench, four held states). Devices that are off in standby and not on a path that the
+timing needs were taken to l=0.18, in fingers of 0.84 um where wider (Design failures, section 44), and
+stacks were ordered so that no inner node charges through a device in weak inversion after the clock
+stops (section 45). The periphery alone now draws 5.7 to 5.8 nA at ff_hot in the four states of the
+periph_standby block bench (control 1.6 to 1.7 nA, row decoder 1.0, write sequence 0.6 to 0.7, 16 sense
+stages 1.4, 16 write drivers 0.56, 16 WS gates 0.55). The remaining 12.5 nA of the macro's VDD current in
+retention, by difference, flows from the bitlines held at VDD into the array. The cuts cost 2.5% of the
+read access at ss_cold (2.707 against 2.640 ns) and 2% of the write time (1.211 against 1.19 ns), and
+the input latches keep the datasheet's setup and hold: the ctrl_edges block bench, with every input of
+krill_ctrl moving at the setup and hold limits, took every value right at ss_cold and ff_hot, and a sweep
+of its edges at ss_cold found the first error with the inputs settled only 0.6 ns before CLK or moving
+0.1 ns after it.
+
+PERIPHERY_OFF
 
 ### 10.4 The model
 
