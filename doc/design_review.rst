@@ -402,7 +402,7 @@ macro must do to enter and leave the mode, and whose leakage remains once the ar
        to the least margin on the sphere; the retention level 0.8 V stands 0.13 V above the largest
      - sigma_retention at sf_cold (row retention_drv, at most 0.7 V); the five-corner run outside CI
        (Verification, section 10)
-     - RETENTION_DRV_STATUS
+     - Met: 0.670 V at sf_cold (whole run)
    * - 35
      - A closed lobe of the butterfly still shows a small positive square, the tail beyond the one
        stable point left, so a search on the largest square found the cell holding down to its foot.
@@ -419,14 +419,16 @@ macro must do to enter and leave the mode, and whose leakage remains once the ar
        first edge 20 ns after VDDA is back). The checker holds its checkerboard in retention for 1 us
        between its writes and its reads at every corner
      - checker at ss_cold, sf_cold and ff_hot (rows retention_bits and retention_first_read)
-     - RETENTION_BITS_STATUS
+     - Met: 0 bits at the five corners, the first read 2.692 ns at ss_cold (whole run)
    * - 37
      - With the array at 0.8 V the periphery's own leakage on VDD, with the write bitlines' leakage into
        the cells, is two thirds of the macro's: 0.0281 of 0.0426 uA at ff_hot.
      - The retention aim of 0.04 uA missed
-     - RETENTION_LEAKAGE_FIX
+     - Own input latches in place of the kit's, l=0.18 on the periphery's devices that are off in
+       standby where no timing needs them, and stacks ordered so that no inner node charges after the
+       clock stops (Design failures, sections 44 to 46)
      - standby at ff_hot, four windows in retention (row retention_leakage)
-     - RETENTION_LEAKAGE_STATUS
+     - Met: 0.0328 uA (VDD 0.0182, VDDA 0.0145), all zeros with the clock low (whole run)
    * - 38
      - The model had no array supply, so a system bench could not see data lost in retention or an
        access too soon after it.
@@ -435,4 +437,4 @@ macro must do to enter and leave the mode, and whose leakage remains once the ar
        access with VDDA low or inside the recovery time is counted and made unknown, and the standby
        current follows VDDA through a characterised table
      - model bench (rows model_retention_reads, model_retention_loss_flag and model_retention_access_flag)
-     - MODEL_RETENTION_STATUS
+     - Met at the five corners (whole run)
