@@ -64,43 +64,49 @@ hold-margin bench is schematic.
 |---|---|---|---|---|---|
 | function_tt | 0 bit errors | 0 | tt | extracted core | whole run |
 | checkerboard | 0 bit errors at every corner | 0 at each of the five corners | all | extracted core | whole run |
-| read_access | at most 5 ns | 2.64 ns (tt 1.73, ff_hot 1.37, sf_cold 2.43, fs_hot 2.21) | ss_cold | extracted core | whole run |
-| write_time | at most 2 ns | 1.19 ns (tt 0.44, ff_hot 0.31, sf_cold 0.63, fs_hot 0.75) | ss_cold | extracted core | whole run |
-| read_energy | at most 5 pJ a word | 3.97 pJ, the largest of the 16 reads (mean 3.83 pJ) | tt | extracted core | whole run |
-| standby_leakage | at most 2 uA | 0.066 uA (VDD 0.035, VDDA 0.030), all zeros with the clock stopped high after a write | ff_hot | extracted core | whole run |
-| half_select | at most 150 mV over 20 samples | 55.5 mV, the largest of 20 samples (tt 51.7, ss_cold 50.5, ff_hot 53.6, fs_hot 48.6) | sf_cold | drawn cell | whole run |
+| read_access | at most 5 ns | 2.71 ns (tt 1.77, ff_hot 1.39, sf_cold 2.43, fs_hot 2.26) | ss_cold | extracted core | whole run |
+| write_time | at most 2 ns | 1.21 ns (tt 0.45, ff_hot 0.31, sf_cold 0.63, fs_hot 0.77) | ss_cold | extracted core | whole run |
+| read_energy | at most 5 pJ a word | 3.93 pJ, the largest of the 16 reads (mean 3.79 pJ) | tt | extracted core | whole run |
+| standby_leakage | at most 2 uA | 0.052 uA (VDD 0.022, VDDA 0.030), all zeros with the clock stopped high after a write | ff_hot | extracted core | whole run |
+| half_select | at most 150 mV over 20 samples | 54.1 mV, the largest of 20 samples (tt 52.4, ss_cold 50.1, ff_hot 53.6, fs_hot 48.6) | sf_cold | drawn cell | whole run |
 | hold_snm | at least 200 mV over 40 samples | 536.8 mV, the least of 40 samples at 85 C (543.5 mV at -40 C) | ss_cold | schematic | whole run |
 | retention_0v8 (stretch) | 0 bit errors | 0 | tt, VDDA 0.8 V | extracted core | whole run |
+| retention_bits (own) | 0 bit errors after 1 us at VDDA 0.8 V | 0 at each of the five corners | ss_cold, sf_cold, ff_hot | extracted core | whole run |
+| retention_first_read (own) | at most 5 ns | 2.69 ns (sf_cold 2.41, ff_hot 1.38) | ss_cold | extracted core | whole run |
+| retention_leakage (own) | at most 0.04 uA | 0.033 uA (VDD 0.018, VDDA 0.015), all zeros with the clock stopped low, VDDA at 0.8 V | ff_hot | extracted core | whole run |
+| retention_drv (own) | at most 0.7 V | 0.670 V at 6 sigma (the nominal cell 0.574 V) | sf_cold | drawn cell | whole run |
 | address_bits, address_q_hold (own) | 0 bit errors | 0 and 0 | tt, ss_cold | extracted core | whole run |
 | clocks_bits, clocks_q_hold (own) | 0 bit errors | 0 and 0 | ss_cold, ff_hot | extracted core | whole run |
 | readcol_errors (own) | 0 over 20 samples | 0 in every sample | sf_cold, ss_cold | drawn cell | whole run |
-| readcol_access (own) | at most 5 ns over 20 samples | 2.64 ns, the largest of 20 samples (2.43 ns at sf_cold) | ss_cold | drawn cell | whole run |
-| readcol_precharge_lead (own) | at least 0.1 ns over 20 samples | 0.319 ns, the least of 20 samples (0.377 ns at ss_cold) | sf_cold | drawn cell | whole run |
-| readcol_capture_margin (own) | at least 0.5 ns over 20 samples | 1.09 ns, the least of 20 samples (1.15 ns at ss_cold) | sf_cold | drawn cell | whole run |
+| readcol_access (own) | at most 5 ns over 20 samples | 2.69 ns, the largest of 20 samples (2.42 ns at sf_cold) | ss_cold | drawn cell | whole run |
+| readcol_precharge_lead (own) | at least 0.1 ns over 20 samples | 0.327 ns, the least of 20 samples (0.385 ns at ss_cold) | sf_cold | drawn cell | whole run |
+| readcol_capture_margin (own) | at least 0.5 ns over 20 samples | 1.08 ns, the least of 20 samples (1.09 ns at ss_cold) | sf_cold | drawn cell | whole run |
 | halfsel_write_errors (own) | 0 cells over 20 samples | 0 at the five corners | all | drawn cell | whole run |
-| halfsel_write_time (own) | at most 2 ns over 20 samples | 1.25 ns, the largest of 20 samples (tt 0.45, ff_hot 0.31, sf_cold 0.64, fs_hot 0.84) | ss_cold | drawn cell | whole run |
-| sigma_write1 (own) | at least 6 sigma | 7.04 sigma (17.25 at fs_hot) | ss_cold | drawn cell | whole run |
+| halfsel_write_time (own) | at most 2 ns over 20 samples | 1.25 ns, the largest of 20 samples (tt 0.45, ff_hot 0.31, sf_cold 0.64, fs_hot 0.85) | ss_cold | drawn cell | whole run |
+| sigma_write1 (own) | at least 6 sigma | 7.06 sigma (17.35 at fs_hot) | ss_cold | drawn cell | whole run |
 | sigma_write0 (own) | at least 6 sigma | no failure within 20 sigma | fs_hot, tt | drawn cell | whole run |
-| sigma_read (own) | at least 6 sigma | 17.24 sigma (none within 20 at ss_cold) | fs_hot | drawn cell | whole run |
+| sigma_read (own) | at least 6 sigma | 17.71 sigma (none within 20 at ss_cold) | fs_hot | drawn cell | whole run |
 | sigma_halfsel (own) | at least 6 sigma | no failure within 20 sigma | sf_cold, ff_hot | drawn cell | whole run |
 | sigma_hold (own) | at least 6 sigma | no failure within 20 sigma | sf_cold, ss_cold, each at -40 and 85 C | drawn cell | whole run |
 | core_bits, core_write_errors (core's own) | 0 | 0 and 0 | tt, ss_cold, ff_hot | extracted core alone | whole run, krill_core.toml |
 | core_write_time (core's own) | at most 2 ns | 1.12 ns (tt 0.41, ff_hot 0.28) | ss_cold | extracted core alone | whole run, krill_core.toml |
-| model_agreement | at most 15% | 2.02% (tt 0.27, ff_hot 0.54, sf_cold 0.43, fs_hot 0.64) | ss_cold | model against extracted core | whole run |
-| model_access (own) | at most 5 ns | 2.67 ns (the transistors' 2.64 ns) | ss_cold | model, model_blocks bench | whole run |
+| model_agreement | at most 15% | 1.23% (tt 0.58, ss_cold 1.06, ff_hot 0.16, fs_hot 0.27) | sf_cold | model against extracted core | whole run |
+| model_access (own) | at most 5 ns | 2.75 ns (the transistors' 2.71 ns) | ss_cold | model, model_blocks bench | whole run |
 | model records (own) | 0 bit errors | 0 in the inverse, walking-one, walking-zero and 12,000-access random records at each corner | all | model | whole run |
 | model_clock_flag, model_setup_flag, model_hold_flag (own) | at least 1 flag each | 1, 1 and 1 at each corner: a short CLK low phase, a late address bit and a late data bit each leave their output unknown | all | model | whole run |
+| model_retention_reads, model_retention_loss_flag, model_retention_access_flag (own) | 0 bit errors, at least 1 flag each | 0, 1 and 1 at each corner: every word read back after three retention standbys, and a dip under the retention voltage and a read inside the recovery time each leave their data unknown | all | model | whole run |
 | bist_bench, bist_reset | 0 failures, 0 unknown outputs | 0 failures over the fault-free run and 16 injected faults, 0 unknown outputs | tt | controller RTL around the model | whole run |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns, at least 0 ns | 0, 12.22 ns at the slow corner, 0.252 ns at the fast corner | slow and fast Liberty | routed controller | whole run |
 | flow_clock, flow_derate | at most 50 ns, at least 5% | 50 ns, 5% | | routed controller | whole run |
 
 The read enables of the checker in the whole run, at its nominal corner runs: every edge of RLE, PCHN and
-LEN takes 0.09 to 0.16 ns (10 to 90%), PCHN leads RWL by 0.19 ns at ff_hot and 0.39 ns at ss_cold, LEN
-stays above 90% for 0.62 ns at ff_hot and 1.60 ns at ss_cold, and Q settles 0.44 ns before LEN falls at
-ff_hot, 1.18 ns at ss_cold (extracted core). The checker runs at reltol 1e-3, which overstates these edges
+LEN takes 0.09 to 0.17 ns (10 to 90%), PCHN leads RWL by 0.20 ns at ff_hot and 0.39 ns at ss_cold, LEN
+stays above 90% for 0.62 ns at ff_hot and 1.58 ns at ss_cold, and Q settles 0.43 ns before LEN falls at
+ff_hot, 1.11 ns at ss_cold (extracted core). The checker runs at reltol 1e-3, which overstates these edges
 by up to 44% and understates the capture margin by 4.7% at ss_cold against a reference run at reltol 1e-4;
-the read column, at reltol 1e-4, gives edges of 0.08 to 0.14 ns over its 40 samples. The read energy rose
-from 3.12 to 3.97 pJ with the sharp enable stages (Design failures, section 27).
+the read column, at reltol 1e-4, gives edges of 0.08 to 0.14 ns over its 40 samples (run of 100143e). The
+read energy rose from 3.12 to 3.97 pJ with the sharp enable stages (Design failures, section 27), and is
+3.93 pJ with the periphery's standby cuts.
 
 Every bench was run once outside CI at its worst corner against a reference with tighter step control
 (Verification, section 4). The read column, the core's bench and the sigma benches lie within 2% of their

@@ -227,8 +227,10 @@ reference of a bench at reltol 1e-3 is the same run at reltol 1e-4 (`signoff sim
 --corner CORNER -D reltol=1e-4`, which the [vars] entry of the configuration passes to ngspice). A bench
 that already runs at reltol 1e-4 is referred to a copy of its run with a quarter of its step cap (the
 `tran` line of the run's deck edited and run again with the same header and samples). The slices ran
-their 20 samples of the row, with the same draws in both runs. The whole run is that of README, section 2.
-The table gives each figure's error against its reference, and for the slices the spread over the
+their 20 samples of the row, with the same draws in both runs. The whole run here is that of 100143e,
+before the periphery's standby cuts (section 10.3), which moved the checker's figures by up to 2.5%. The
+checker at ss_cold and the standby bench at ff_hot were referred again on this tree (section 10). The
+table gives each figure's error against its reference, and for the slices the spread over the
 samples as well.
 
 | Bench, corner | Reference | Figure | Whole run | Reference | Error |
