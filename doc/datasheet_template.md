@@ -211,7 +211,9 @@ retention_first_read and retention_leakage).
 The table and plot below give the model's standby leakage, the larger of all zeros and all ones with the clock
 stopped at either level, over temperature and supply. Each point is a run of the model's block
 characterisation (`make leakage`, recorded in `doc/leakage_sweep.csv`), not a run of the whole macro. At
-ff_hot the model's figure lies within 1% of the whole-macro standby bench in section 7.
+ff_hot the model's figure lies within 2% of the whole-macro standby bench in section 7 (0.0529 against
+0.0521 uA in the whole run), and in retention standby it overstates the macro's by 14% (0.0372 against
+0.0328 uA).
 
 <!-- leakage -->
 

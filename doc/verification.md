@@ -446,12 +446,13 @@ also be the only ones of their kinds in the run, so a record or a retention entr
 inside a window fails their rows.
 
 `make model CORNER=ss` runs the command at one corner, in 2.5 to 3 CPU minutes. In the whole run the
-model's read access lies within 2.1% of the transistors' at every corner (2.67 against 2.64 ns at
-ss_cold). Its read energy of a checkerboard word at tt is 3.77 pJ, against 3.97 pJ for the largest of the
-16 reads of the whole macro and 3.83 pJ for their mean; the slice carries the schematic's wire estimates
+model's read access lies within 1.3% of the transistors' at every corner (2.75 against 2.72 ns at
+ss_cold). Its read energy of a checkerboard word at tt is 3.69 pJ, against 3.93 pJ for the largest of the
+16 reads of the whole macro and 3.79 pJ for their mean; the slice carries the schematic's wire estimates
 in place of the extracted core's wiring, and the difference was not traced further. Its standby current
-at ff_hot is 0.0657 uA, as the whole macro's 0.0657 uA. Its write time is that of the slice's far cell,
-0.99 ns at ss_cold, shorter than the slowest of the 256 cells in the checker (1.19 ns, a write of 1 that
+at ff_hot is 0.0529 uA, against the whole macro's 0.0521 uA, and in retention standby 0.0372 uA against
+0.0328 uA, 14% over, which was not traced further. Its write time is that of the slice's far cell,
+0.90 ns at ss_cold, shorter than the slowest of the 256 cells in the checker (1.21 ns, a write of 1 that
 rests near the write stack's pass level, section 4); the model uses it only to place the cell's change
 inside the cycle, which at the least period leaves more than 12 ns before the next edge either way. The
 model_access row is judged on the model_blocks bench (section 8).
