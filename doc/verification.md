@@ -713,7 +713,24 @@ krill_ctrl moving at the setup and hold limits, took every value right at ss_col
 of its edges at ss_cold found the first error with the inputs settled only 0.6 ns before CLK or moving
 0.1 ns after it.
 
-PERIPHERY_OFF
+With these cuts the periphery no longer dominates, but the VDD current is still the larger share in
+retention. A periphery switched off in retention would leave the array alone. The array_off block bench
+(16 schematic columns, 256 cells, at ff_hot with VDDA at 0.8 V, outside CI) holds every WL, RWL and WS at
+0 V and every footer gate WSDN at VDDA, as the array's own domain would drive them, with the bitlines
+either grounded or left floating. The table gives the currents that it measured after 1.5 to 2 us.
+
+| Data | Bitlines | VDDA (nA) | Bitlines (nA) | Cells lost |
+|---|---|---|---|---|
+| all zeros | grounded | 14.46 | 0.00 | 0 |
+| all ones | grounded | 14.92 | 6.96 | 0 |
+| all zeros | floating | 14.46 | | 0 |
+| all ones | floating | 8.26 | | 0 (WBL settles at 0.13 V) |
+
+A periphery switched off would so leave about 14.5 nA at ff_hot, against 32.8 nA now, with the bitlines
+left floating. The array would need the footer gates WSDN driven from VDDA, a clamp on every WL, RWL and
+WS that holds it low with VDD off, and the write and read bitlines released from their drivers rather
+than grounded, since a grounded WBL draws 7 nA from the stored ones through the write stacks. None of this
+is built.
 
 ### 10.4 The model
 
