@@ -363,6 +363,13 @@ since power-up.
 | VDD where the read and the write start latch clear (V) | 1.20, 1.33 | 0.61, 0.64 | 1.15, 1.14 |
 | Run time, one thread | 4.8 minutes | 4.4 minutes | 27.3 minutes |
 
+The table is from the tree before the periphery's standby cuts, whose input latches were the kit's. The
+two 1 us runs were repeated on this tree, with krill_latch (section 10.3): again no WL, RWL or WS pulse,
+no line left high, every RBL precharged, both busy flags low and 0 bit errors, with the highest WL, RWL
+and WS at 0.209, 0.210 and 0.200 V at ss_cold and 0.131, 0.130 and 0.123 V at ff_hot, and every line
+below 10% of VDD from 375.3 and 707.6 ns before the ramp ends. The supplies at which the start latches
+clear were not read off these runs, and the 10 us ramp was not repeated.
+
 No WL, RWL or WS fired in any of the three runs, so the end of the last pulse (t_last_fall_ns) has
 nothing to time and is not printed. Until VDD reaches about 1 V at ss_cold (0.5 V at ff_hot) every gate
 of the periphery sits near the middle of its swing, and the row lines and WS float up with the supply to at
