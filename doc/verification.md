@@ -701,7 +701,9 @@ with the clock low, and from 100 ns after a rising edge of CLK with CE low for t
 
 The worst, all zeros with the clock low, draws 0.0182 uA from VDD and 0.0145 uA from VDDA, inside the
 0.04 uA aim of the row retention_leakage. With VDDA at VDD the same bench gives 0.0521 uA at most (VDD
-0.0219, VDDA 0.0302). REF_RETENTION_LEAKAGE
+0.0219, VDDA 0.0302). Against a reference at reltol 1e-4 (the same bench on this tree, outside CI) the
+retention figure lies 2.0% over (0.0328 against 0.0322 uA, VDD 0.0182 against 0.0176 uA, VDDA equal)
+and the standby figure 0.2% over (0.0521 against 0.0520 uA), each far inside its limit.
 
 The periphery's own leakage was cut to reach this, since it had been the larger share of the VDD current
 (0.0281 of 0.0426 uA in retention before). The 38 input latches are now krill_latch, a clocked-inverter
