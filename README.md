@@ -181,7 +181,8 @@ sequence.
 | VDDA back at VDD to the next rising edge of CLK | 20 ns, least |
 
 The retention level stands 0.13 V above the highest data-retention voltage of the cell at 6 sigma, 0.670 V
-at sf_cold (Verification, section 10).
+at sf_cold (Verification, section 10). In retention standby the whole macro draws 0.033 uA at ff_hot,
+against 0.052 uA with VDDA at VDD (standby bench, extracted core, whole run).
 
 ## 5. Set-up and use
 
