@@ -103,7 +103,7 @@ The read enables of the checker in the whole run, at its nominal corner runs: ev
 LEN takes 0.09 to 0.17 ns (10 to 90%), PCHN leads RWL by 0.20 ns at ff_hot and 0.39 ns at ss_cold, LEN
 stays above 90% for 0.62 ns at ff_hot and 1.58 ns at ss_cold, and Q settles 0.43 ns before LEN falls at
 ff_hot, 1.11 ns at ss_cold (extracted core). The checker runs at reltol 1e-3, which overstates these edges
-by up to 44% and understates the capture margin by 4.7% at ss_cold against a reference run at reltol 1e-4;
+by up to 60% and understates the capture margin by 7.2% at ss_cold against a reference run at reltol 1e-4;
 the read column, at reltol 1e-4, gives edges of 0.08 to 0.14 ns over its 40 samples (run of 100143e). The
 read energy rose from 3.12 to 3.97 pJ with the sharp enable stages (Design failures, section 27), and is
 3.93 pJ with the periphery's standby cuts.
@@ -111,9 +111,10 @@ read energy rose from 3.12 to 3.97 pJ with the sharp enable stages (Design failu
 Every bench was run once outside CI at its worst corner against a reference with tighter step control
 (Verification, section 4). The read column, the core's bench and the sigma benches lie within 2% of their
 references. The checker, the standby bench, the half-select slice and the model's slice keep reltol 1e-3
-to fit the two-core budget, and the largest errors of their rows are the write time at ss_cold (1.19 ns
-against 1.16 ns), the half-select slice's write time at ss_cold (1.25 against 1.33 ns) and the model's
-access at ss_cold (2.67 against 2.61 ns), each at least three times its error inside its limit. The
+to fit the two-core budget, and the largest errors of their rows are the write time at ss_cold (1.21 ns
+against 1.16 ns on this tree), the half-select slice's write time at ss_cold (1.25 against 1.33 ns) and the model's
+access at ss_cold (2.67 against 2.61 ns, run of 100143e), each at least three times its error inside
+its limit. The
 datasheet quotes these references beside the figures.
 
 signoff's table of values names the netlist of every row of `krill.toml` "schematic", since the periphery

@@ -286,10 +286,11 @@ stated against the references above, and each row that they judge stays at least
 inside its limit:
 
 - write_time: 1.19 ns at ss_cold, 2.8% (0.033 ns) over the reference 1.16 ns, 0.81 ns inside the 2 ns
-  limit. The slowest write is a 1 whose storage node rests near 0.74 V, the pass level of the write
+  limit. On this tree, with the periphery's standby cuts, it is 1.21 ns, 4.4% (0.051 ns) over the
+  reference 1.16 ns, 0.79 ns inside the limit. The slowest write is a 1 whose storage node rests near 0.74 V, the pass level of the write
   stack, for about 0.4 ns while MNR and MPL take over, and when it leaves that rest depends on small
   errors of any integration. The datasheet quotes the reference beside the figure.
-- read_access: 2.64 ns, 1.4% over the reference, inside the 2% aim.
+- read_access: 2.64 ns, 1.4% over the reference, inside the 2% aim. On this tree 2.71 ns, 1.6% over.
 - standby_leakage: 0.0657 uA, 1.3% over the reference, inside the 2% aim. The other seven cases of the
   bench lie within 5.7% of theirs, far under the 2 uA limit.
 - half_select: 55.5 mV at sf_cold, 0.5% over the reference for the largest move, 94.5 mV inside the
@@ -678,7 +679,9 @@ corners, with the first reads' access below.
 
 The first read after the standby is no slower than the later ones, so 20 ns of recovery leave nothing
 of the ramp in the read. The rows retention_bits and retention_first_read hold these at ss_cold, sf_cold
-and ff_hot. REF_FIRST_READ
+and ff_hot. Against a reference at reltol 1e-4 (the checker at ss_cold on this tree, outside CI) the
+first read lies 1.1% over (2.692 against 2.664 ns) and the worst read access 1.6% over (2.707 against
+2.664 ns), with 0 bits read wrong in both.
 
 The retention standby costs the checker about a quarter of its time: at ss_cold, run beside each other
 on the same machine, the checker took 25.6 minutes with it and 20.2 without, with every other figure
