@@ -5,6 +5,7 @@
 
 from pathlib import Path
 
+from decks import wrapped
 from wires import scale_wires
 
 HERE = Path(__file__).resolve().parent
@@ -27,18 +28,6 @@ def header(title, name, description):
 def section(title):
     rule = "* " + "=" * 75
     return [rule, "* " + title, rule]
-
-
-def wrapped(head, items, width=100):
-    lines = []
-    current = head
-    for item in items:
-        if len(current) + len(item) + 1 > width:
-            lines.append(current)
-            current = "+"
-        current += " " + item
-    lines.append(current)
-    return lines
 
 
 def input_buffers(buffers):
