@@ -58,6 +58,7 @@ MACRO_SOURCES = {
     "sigma_read":   "extracted far cell and schematic sense stage, moved",
     "sigma_halfsel": "extracted far cell, moved, in the schematic periphery",
     "sigma_hold":   "extracted far cell's halves, moved",
+    "sigma_retention": "extracted far cell's halves, moved, at a lowered VDDA",
     "model":        "model (block runs) against the extracted core",
     "model_blocks": "model (block runs)",
     "bist":         "logic (Verilator, Icarus)",
