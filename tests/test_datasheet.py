@@ -324,3 +324,11 @@ def test_leakage_vdda_plot(tmp_path, monkeypatch):
     assert len(marks) == 1
     assert [text.get_text().strip() for text in axes.texts] == ["retention"]
     make_datasheet.plt.close(drawn[0])
+
+
+def test_every_row_of_the_project_has_a_source():
+    settings = make_datasheet.Settings.default()
+    for configuration in settings.configurations:
+        rows, _, _ = make_datasheet.configuration_rows(configuration, settings)
+        benches = {spec["figure"].split(".")[0] for spec in rows.values()}
+        assert benches <= set(configuration.sources), (configuration.name, benches - set(configuration.sources))
