@@ -51,8 +51,8 @@ off.
 ## 2. Results
 
 Each figure names its run, with the limits of the specification. The whole run is the `make test` of
-`.ci/run` on a clean clone of this tree (commit 100143e), on 26 December 2026, pinned to two cores, which
-took 93.2 minutes and 184.2 CPU minutes (Verification, section 9). In
+`.ci/run` on a clean clone of this tree (commit 5b384a4), on 26 December 2026, on six jobs of eight cores,
+which took 96.5 minutes and 465.5 CPU minutes. It was not pinned to two cores (Verification, section 9). In
 every macro bench (checker, address, clocks, standby, retention) the extracted core (Magic, capacitance
 only, couplings under 50 aF grounded) sits inside the schematic periphery with its wire estimates. The
 half-select and read-column slices and the sigma benches place the far cell of that extraction, its

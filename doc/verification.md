@@ -558,6 +558,18 @@ configuration ran beside the macro's, so its elapsed time is part of the macro's
 run equals that of the run of ed0ef7c, apart from the read column's and the core bench's, which now run at
 reltol 1e-4, and the model's two new flags.
 
+The tree with the retention standby (section 10) has not been run whole pinned to two cores on this
+machine. CI ran the whole `.ci/run` of e0d91b4, which holds the retention standby without the periphery's
+standby cuts, in 96.2 minutes, and failed there only on the model's characterisation at fs_hot (Design
+failures, section 47), which stopped that corner's model run early. The cuts add no run. On the day of
+this tree's runs this machine gave about half its earlier speed: a pinned run of b23c862 was stopped
+after 32 minutes, with its first two checker runs (tt and ss_cold) at 22 and 24 CPU minutes and not yet
+done, against about 11 CPU minutes for the average checker run of ed0ef7c below, and the whole run of
+5b384a4 on six jobs of eight cores took 96.5 minutes and 465.5 CPU minutes for `make test` (the macro's
+configuration 92.4 minutes and 456.6 CPU minutes), against 43.2 minutes and 181.8 CPU minutes for the
+same kind of run of the tree before the redrawn cell (below). With the retention hold's quarter added, a
+checker run of ed0ef7c would take about 14 CPU minutes.
+
 By the age of each run's files in the run of ed0ef7c, the benches took the CPU time below. The sigma
 benches printed their own.
 
