@@ -5,6 +5,7 @@
 
 import os
 import sys
+from dataclasses import replace
 
 import macro_bench
 import schedule
@@ -17,13 +18,13 @@ SETTLED_SHARE = 0.1
 SETTLED_FLOOR = 20e-12
 
 
-def settled(plot, window, name):
+def settled(plot, window):
     middle = (window.start + window.stop) / 2
-    first = macro_bench.supply_currents(plot, schedule.Window(window.label, window.start, middle, window.clock))
-    second = macro_bench.supply_currents(plot, schedule.Window(window.label, middle, window.stop, window.clock))
+    first = macro_bench.supply_currents(plot, replace(window, stop=middle))
+    second = macro_bench.supply_currents(plot, replace(window, start=middle))
     for supply, early, late in zip(("VDD", "VDDA"), first, second):
         if abs(early - late) > max(SETTLED_SHARE * abs(late), SETTLED_FLOOR):
-            raise MeasureError(f"the {supply} current of the {name} window moved from {early * 1e9:.4g} "
+            raise MeasureError(f"the {supply} current of the {window.label} window moved from {early * 1e9:.4g} "
                                f"to {late * 1e9:.4g} nA between its halves")
 
 
@@ -41,7 +42,7 @@ def measure(plot, ones=None):
         if window.label != "vdd" and abs(level - float(window.label)) > macro_bench.RETENTION_TOLERANCE:
             raise MeasureError(f"VDDA is {level:.4g} V in the window of {window.label} V")
         name = window.label.replace(".", "v")
-        settled(plot, window, window.label)
+        settled(plot, window)
         figures[f"vdda_{name}_v"] = level
         figures[f"i_vdd_{name}_ua"] = i_vdd * 1e6
         figures[f"i_vdda_{name}_ua"] = i_vdda * 1e6
