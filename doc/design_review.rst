@@ -438,3 +438,27 @@ macro must do to enter and leave the mode, and whose leakage remains once the ar
        current follows VDDA through a characterised table
      - model bench (rows model_retention_reads, model_retention_loss_flag and model_retention_access_flag)
      - Met at the five corners (whole run)
+
+
+8. Review of the output load
+============================
+
+A reading of the datasheet against the macro benches asked which load on Q its access figures hold for.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 18 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - 39
+     - Every macro bench loads each Q with one sky130_fd_sc_hd__inv_1 beyond 10 fF, and no document named
+       that load.
+     - Access longer than documented
+     - The datasheet and the README name the load
+     - None, text only
+     - Written (datasheet, sections 5 and 7)

@@ -52,13 +52,13 @@ off.
 
 Each figure names its run, with the limits of the specification. The whole run is the `make test` of
 `.ci/run` on a clean clone of this tree (commit 5b384a4), on 26 December 2026, on six jobs of eight cores,
-which took 96.5 minutes and 465.5 CPU minutes. It was not pinned to two cores (Verification, section 9). In
-every macro bench (checker, address, clocks, standby, retention) the extracted core (Magic, capacitance
-only, couplings under 50 aF grounded) sits inside the schematic periphery with its wire estimates. The
-half-select and read-column slices and the sigma benches place the far cell of that extraction, its
-devices and every capacitor on its inner nets, in schematic columns with the wire estimates of the
-verification document, `doc/verification.md` (Verification, section 2) ("drawn cell" below). The
-hold-margin bench is schematic.
+which took 96.5 minutes and 465.5 CPU minutes. It was not pinned to two cores (Verification, section 9).
+In every macro bench (checker, address, clocks, standby, retention), with one sky130_fd_sc_hd__inv_1 on
+each Q, the extracted core (Magic, capacitance only, couplings under 50 aF grounded) sits inside the
+schematic periphery with its wire estimates. The half-select and read-column slices and the sigma benches
+place the far cell of that extraction, its devices and every capacitor on its inner nets, in schematic
+columns with the wire estimates of the verification document, `doc/verification.md` (Verification, section
+2) ("drawn cell" below). The hold-margin bench is schematic.
 
 | Row | Limit | Figure | Where | Netlist | Run |
 |---|---|---|---|---|---|

@@ -96,7 +96,7 @@ and the least low time covers the slower sequence with the restore of its delay 
 | CLK high, least | tHIGH | 2 ns |
 | CLK low, least | tLOW | 14 ns |
 | Clock period, least | tCYC | 16 ns |
-| Read access, CLK rising 50% to Q within 10% of its rail | tACC | section 7 |
+| Read access, CLK rising 50% to Q within 10% of its rail, one sky130_fd_sc_hd__inv_1 on each Q | tACC | section 7 |
 | Write time, WS rising to the storage node past 90% of its swing | tWR | section 7 |
 
 The waveforms below are the write and the read of word 15 in the checkerboard bench of the whole macro at
@@ -193,9 +193,10 @@ block runs.
 | core_write_errors | Each write of a 1 and a 0 through the core's lines flips its cell | at most 0 | cells | 0 | 0 | 0 |  |  | extracted core |
 | core_write_time | Write time of the far and near cells, WS rising to the storage node past 90% | at most 2 | ns | 0.4093 | 1.125 | 0.2816 |  |  | extracted core |
 
-Read energy is taken at 20 MHz and tt, per 16-bit word, over the 16 reads of the checkerboard. Standby
-leakage is the largest of all zeros and all ones, each with the clock stopped low and high after a write
-and after a read.
+Read energy is taken at 20 MHz and tt, per 16-bit word, over the 16 reads of the checkerboard. Every macro
+bench, and the model's access, loads each Q with one sky130_fd_sc_hd__inv_1 beyond the macro's own 10 fF.
+A heavier load on Q lengthens the access and adds to the read energy. Standby leakage is the largest of
+all zeros and all ones, each with the clock stopped low and high after a write and after a read.
 
 The checker, the standby bench, the half-select slice and the model's slice run at ngspice's reltol of
 1e-3, because a tighter tolerance would not fit the sign-off's time. Each was run once outside CI at its
